@@ -1,0 +1,15 @@
+response: lowpass, bandpass and highpass at code 32, low range
+.param code = 32 rng = 0
+.include benches/fixture_ac.spice
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 200 100k 100meg
+let lp_gain = mag(v(lp)/v(in))
+let bp_gain = mag(v(bp)/v(in))
+let hp_gain = mag(v(hp)/v(in))
+wrdata response.txt lp_gain bp_gain hp_gain
+.endc
+.end

@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------
+* donquad.spice  Donquad tunable biquad, top level
+* ----------------------------------------------------------------------
+.subckt donquad vdd vss iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range
+
+* ---------------------------------------------------------------- bias
+xdac vdd vss iref code0 code1 code2 code3 code4 code5
++    ib_f1 ib_s1 ib_f2 ib_s2 ia1 ia2 ia3 ia4 ibuf1 ibuf2 ibuf3 trim_dac
+
+* ---------------------------------------------------------------- filter core
+* VDTA1: p = in, n = lp, z = hp, x- = hp, x+ to the dummy
+xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 vdta
+* VDTA2: p = hp, n = vcm, z = bp, x+ = lp, x- = hp
+xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 vdta
+
+* integrating capacitors, halved in the high range
+xcap1 vdd vss bp_core range cap_bank
+xcap2 vdd vss lp_core range cap_bank
+
+* unused x+ of VDTA1
+* A diode pair near 1.65 V takes this current. It must never go to the vcm
+* pin, which is a gate-only input.
+xdummy_n x1p x1p vss vss sg13_hv_nmos w=2u l=4u ng=1 * same stack as the F-stage termination
+xdummy_p x1p x1p vdd vdd sg13_hv_pmos w=6u l=4u ng=1 * 3x the NMOS width for a middle near 1.65 V
+
+* ---------------------------------------------------------------- outputs
+xbuf_lp vdd vss lp_core lp ibuf1 sf_buffer
+xbuf_bp vdd vss bp_core bp ibuf2 sf_buffer
+xbuf_hp vdd vss hp_core hp ibuf3 sf_buffer
+
+* ---------------------------------------------------------------- wire loads
+* Estimated at about 0.1 fF/um of Metal2 to Metal4 over the planned routes.
+cwire_hp    hp_core vss 60f
+cwire_bp    bp_core vss 80f
+cwire_lp    lp_core vss 80f
+cwire_in    in      vss 30f
+cwire_vcm   vcm     vss 60f
+cwire_x1p   x1p     vss 10f
+cwire_ib_f1 ib_f1   vss 20f
+cwire_ib_s1 ib_s1   vss 20f
+cwire_ib_f2 ib_f2   vss 20f
+cwire_ib_s2 ib_s2   vss 20f
+cwire_ia1   ia1     vss 20f
+cwire_ia2   ia2     vss 20f
+cwire_ia3   ia3     vss 20f
+cwire_ia4   ia4     vss 20f
+cwire_buf1  ibuf1   vss 20f
+cwire_buf2  ibuf2   vss 20f
+cwire_buf3  ibuf3   vss 20f
+.ends donquad

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+# bench.py  command benches: trim, THD and temperature drift
+# ----------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import measure, trim, wrdata
+from .measure import MeasureError
+
+TARGETS = {0: 4.5e6, 1: 9e6}
+RANGE_NAMES = {0: "low", 1: "high"}
+MEASURED_CODE = 32
+SWEEP = "ac dec 200 200k 100meg"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    """ngspice runs in the sign-off run folder, on the header and netlist it supplies."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.folder = environ["SIGNOFF_DIR"]
+            self.header = open(environ["SIGNOFF_HEADER"]).read()
+            self.netlist = environ["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set; run this from signoff") from None
+        self.root = os.getcwd()
+        pdk = os.path.join(environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        models = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\nset ng_nomodcheck\n")
+            for model in models:
+                init.write(f"osdi {os.path.join(pdk, model + '.osdi')}\n")
+            init.write(f"setcs sourcepath = ( $sourcepath {self.root} )\n")
+
+    def run(self, name, params, control, temp=None, fixture="fixture_ac"):
+        header = self.header
+        if temp is not None:
+            header, count = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp}", header)
+            if count != 1:
+                raise SimulationError("the header has no single .temp line")
+        deck = "\n".join([
+            f"* {name}",
+            header,
+            f".include {self.netlist}",
+            ".param " + " ".join(f"{key} = {value}" for key, value in params.items()),
+            f".include {os.path.join(self.root, 'benches', fixture + '.spice')}",
+            ".options method=gear reltol=1e-4",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ])
+        path = os.path.join(self.folder, name + ".sp")
+        with open(path, "w") as file:
+            file.write(deck)
+        log = os.path.join(self.folder, name + ".log")
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                    stdout=output, stderr=subprocess.STDOUT, timeout=1200)
+        text = open(log).read()
+        problems = [line for line in text.splitlines()
+                    if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
+        if result.returncode != 0 or problems:
+            raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
+                                  + "; ".join(problems[:3]) + f"; see {log}")
+
+    def table(self, name, columns):
+        return wrdata.read(os.path.join(self.folder, name), columns)
+
+
+def ac_block(code, range_bit, table):
+    return "\n".join([
+        f"alterparam code = {code}",
+        f"alterparam rng = {range_bit}",
+        "reset",
+        SWEEP,
+        "let bp_gain = mag(v(bp)/v(in))",
+        f"wrdata {table} bp_gain",
+    ])
+
+
+def peaks(session, name, settings, temp=None):
+    """fo and Q of the bandpass at each (code, range) setting, in one ngspice run."""
+    tables = {setting: f"{name}_code{setting[0]}_range{setting[1]}.txt" for setting in settings}
+    control = "\n".join(ac_block(code, range_bit, tables[(code, range_bit)])
+                        for code, range_bit in settings)
+    first = settings[0]
+    session.run(name, {"code": first[0], "rng": first[1]}, control, temp=temp)
+    result = {}
+    for setting, table in tables.items():
+        data = session.table(table, ["frequency", "bp_gain"])
+        fo, _, q = measure.bandpass_peak(data["frequency"], data["bp_gain"])
+        result[setting] = (fo, q)
+    return result
+
+
+def trimmed_codes(session, ranges, temp=None):
+    """Own measurement at code 32 and own code for each range."""
+    measured = peaks(session, "trim_measure", [(MEASURED_CODE, r) for r in ranges], temp=temp)
+    codes = {}
+    for range_bit in ranges:
+        law = trim.proportional_law(measured[(MEASURED_CODE, range_bit)][0], MEASURED_CODE)
+        codes[range_bit] = trim.choose_code(law, TARGETS[range_bit])
+    return codes
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- benches
+
+def trim_bench(session):
+    codes = trimmed_codes(session, (0, 1))
+    settings = []
+    for range_bit, code in codes.items():
+        settings += [(c, range_bit) for c in (code - 1, code, code + 1) if c in trim.CODES]
+    results = peaks(session, "trim_check", settings)
+    for range_bit, code in codes.items():
+        name = RANGE_NAMES[range_bit]
+        target = TARGETS[range_bit]
+        fo, q = results[(code, range_bit)]
+        figure(f"code_{name}", code)
+        figure(f"fo_{name}_error_pct", trim.error_pct(fo, target))
+        figure(f"q_{name}", q)
+        for label, neighbour in (("below", code - 1), ("above", code + 1)):
+            if (neighbour, range_bit) in results:
+                figure(f"fo_{name}_error_{label}_pct",
+                       trim.error_pct(results[(neighbour, range_bit)][0], target))
+
+
+THD_PERIODS = 4
+
+
+def thd_bench(session):
+    code = trimmed_codes(session, (0,))[0]
+    control = "\n".join([
+        "save v(lp)",
+        "tran 2n 8u 0 2n",
+        "linearize v(lp)",
+        "wrdata thd.txt v(lp)",
+    ])
+    fixture_params = {"code": code}
+    session.run("thd", fixture_params, control + "\n", fixture="fixture_thd")
+    data = session.table("thd.txt", ["time", "v(lp)"])
+    figure("code", code)
+    figure("thd_lp_dbc", measure.thd_dbc(data["time"], data["v(lp)"], 1e6, THD_PERIODS))
+
+
+def drift_bench(session):
+    code = trimmed_codes(session, (0,), temp=27)[0]
+    fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
+          for label, temp in (("room", 27), ("cold", -40), ("hot", 85))}
+    figure("code", code)
+    figure("fo_cold_pct", 100 * (fo[-40] - fo[27]) / fo[27])
+    figure("fo_hot_pct", 100 * (fo[85] - fo[27]) / fo[27])
+
+
+BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m donquad.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](Session())
+    except (MeasureError, SimulationError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
