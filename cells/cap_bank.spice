@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------
+* cap_bank.spice  two-range integrating capacitor with bottom-plate switch
+* ------------------------------------------------------------------
+
+.subckt cap_bank vdd vss top range
+
+* ---------------------------------------------------------------- capacitors
+* The switched part is the fixed unit plus a trim unit equal to the outside
+* parasitic at top (0.2 pF for now), so the node capacitance halves in the
+* high range. Resize only Xswtrim when that parasitic is known.
+Xfixed  top    vss    cap_cmim w=43.92u l=43.92u  $ 2.90 pF, well under the 5625 um2 MIM.g limit
+Xswmain top    bottom cap_cmim w=43.92u l=43.92u  $ 2.90 pF, same unit as Xfixed for matching
+Xswtrim top    bottom cap_cmim w=11.5u  l=11.5u   $ 0.20 pF, equals the outside parasitic
+
+* ---------------------------------------------------------------- range inverter
+Xinvn   gate   range  vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ drives about 40 fF of switch gate
+Xinvp   gate   range  vdd vdd sg13_hv_pmos w=2u   l=0.45u ng=1  $ twice Xinvn for a balanced edge
+
+* ---------------------------------------------------------------- switch and leaker
+Xswitch bottom gate   vss vss sg13_hv_nmos w=24u  l=0.45u ng=4  $ Ron 51 Ohm at slow_cold, 80 Ohm at slow_hot
+* The leaker is a kit resistor because a MOS channel of 2 MOhm with its
+* gate at vdd loads the bottom plate with about 140 fF of gate capacitance.
+Xleak   bottom vss    vss rhigh        w=0.5u l=850u        $ above 2 MOhm at fast_cold, 40 fF of end capacitance
+
+.ends cap_bank

@@ -1,0 +1,114 @@
+* ------------------------------------------------------------------
+* trim_dac.spice  6-bit cascoded PMOS trim DAC with IA and buffer bias
+* ------------------------------------------------------------------
+
+.subckt trim_dac vdd vss iref code0 code1 code2 code3 code4 code5 ib_f1 ib_s1 ib_f2 ib_s2
++ ia1 ia2 ia3 ia4 ibuf1 ibuf2 ibuf3
+
+* ------------------------------------------------------------------ input mirror
+xmn_ref    iref   iref   vss    vss  sg13_hv_nmos w=16u   l=8u    ng=4   $ L=8u and Vdsat near 0.2 V hold the copies within 1 % with drains at 0.45 V
+xmn_ib     nb     iref   vss    vss  sg13_hv_nmos w=16u   l=8u    ng=4   $ 10 uA into the IB master
+xmn_ia     ga     iref   vss    vss  sg13_hv_nmos w=8u    l=8u    ng=2   $ 5 uA into the IA master
+
+* ------------------------------------------------------------------ ib master
+* Every leg is a 0.5u/4u unit under a 2u/1u cascode. The master stacks two diodes, so each
+* output mirror runs at Vsd = Vsg exactly like the master and the ratio holds at every corner.
+xmp_ref    gp     gp     vdd    vdd  sg13_hv_pmos w=10u   l=4u    ng=20  $ 20 units, Vgt near 0.4 V keeps 1.2 um2 per 0.5 uA for matching
+xmc_ref    nb     nb     gp     vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ 20 cascode units, wide for low Vsg so nb stays above 0.45 V
+
+* ------------------------------------------------------------------ bit inverters
+* The inverters pull low to nb instead of vss, so an enabled bit switch also works as its cascode.
+xmi_p0     sw0    code0  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n0     sw0    code0  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_p1     sw1    code1  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n1     sw1    code1  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_p2     sw2    code2  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n2     sw2    code2  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_p3     sw3    code3  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n3     sw3    code3  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_p4     sw4    code4  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n4     sw4    code4  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_p5     sw5    code5  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
+xmi_n5     sw5    code5  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+
+* ------------------------------------------------------------------ ib_f1
+xmp_f1_b   df1b   gp     vdd    vdd  sg13_hv_pmos w=21u   l=4u    ng=42  $ 42 base units
+xmc_f1_b   ib_f1  nb     df1b   vdd  sg13_hv_pmos w=84u   l=1u    ng=42  $ base cascode, always on
+xmp_f1_0   df10   gp     vdd    vdd  sg13_hv_pmos w=0.5u  l=4u    ng=1   $ bit 0, 1 unit
+xmc_f1_0   ib_f1  sw0    df10   vdd  sg13_hv_pmos w=2u    l=1u    ng=1   $ bit 0 switch and cascode
+xmp_f1_1   df11   gp     vdd    vdd  sg13_hv_pmos w=1u    l=4u    ng=2   $ bit 1, 2 units
+xmc_f1_1   ib_f1  sw1    df11   vdd  sg13_hv_pmos w=4u    l=1u    ng=2   $ bit 1 switch and cascode
+xmp_f1_2   df12   gp     vdd    vdd  sg13_hv_pmos w=2u    l=4u    ng=4   $ bit 2, 4 units
+xmc_f1_2   ib_f1  sw2    df12   vdd  sg13_hv_pmos w=8u    l=1u    ng=4   $ bit 2 switch and cascode
+xmp_f1_3   df13   gp     vdd    vdd  sg13_hv_pmos w=4u    l=4u    ng=8   $ bit 3, 8 units
+xmc_f1_3   ib_f1  sw3    df13   vdd  sg13_hv_pmos w=16u   l=1u    ng=8   $ bit 3 switch and cascode
+xmp_f1_4   df14   gp     vdd    vdd  sg13_hv_pmos w=8u    l=4u    ng=16  $ bit 4, 16 units
+xmc_f1_4   ib_f1  sw4    df14   vdd  sg13_hv_pmos w=32u   l=1u    ng=16  $ bit 4 switch and cascode
+xmp_f1_5   df15   gp     vdd    vdd  sg13_hv_pmos w=16u   l=4u    ng=32  $ bit 5, 32 units
+xmc_f1_5   ib_f1  sw5    df15   vdd  sg13_hv_pmos w=64u   l=1u    ng=32  $ bit 5 switch and cascode
+
+* ------------------------------------------------------------------ ib_s1
+xmp_s1_b   ds1b   gp     vdd    vdd  sg13_hv_pmos w=21u   l=4u    ng=42  $ 42 base units
+xmc_s1_b   ib_s1  nb     ds1b   vdd  sg13_hv_pmos w=84u   l=1u    ng=42  $ base cascode, always on
+xmp_s1_0   ds10   gp     vdd    vdd  sg13_hv_pmos w=0.5u  l=4u    ng=1   $ bit 0, 1 unit
+xmc_s1_0   ib_s1  sw0    ds10   vdd  sg13_hv_pmos w=2u    l=1u    ng=1   $ bit 0 switch and cascode
+xmp_s1_1   ds11   gp     vdd    vdd  sg13_hv_pmos w=1u    l=4u    ng=2   $ bit 1, 2 units
+xmc_s1_1   ib_s1  sw1    ds11   vdd  sg13_hv_pmos w=4u    l=1u    ng=2   $ bit 1 switch and cascode
+xmp_s1_2   ds12   gp     vdd    vdd  sg13_hv_pmos w=2u    l=4u    ng=4   $ bit 2, 4 units
+xmc_s1_2   ib_s1  sw2    ds12   vdd  sg13_hv_pmos w=8u    l=1u    ng=4   $ bit 2 switch and cascode
+xmp_s1_3   ds13   gp     vdd    vdd  sg13_hv_pmos w=4u    l=4u    ng=8   $ bit 3, 8 units
+xmc_s1_3   ib_s1  sw3    ds13   vdd  sg13_hv_pmos w=16u   l=1u    ng=8   $ bit 3 switch and cascode
+xmp_s1_4   ds14   gp     vdd    vdd  sg13_hv_pmos w=8u    l=4u    ng=16  $ bit 4, 16 units
+xmc_s1_4   ib_s1  sw4    ds14   vdd  sg13_hv_pmos w=32u   l=1u    ng=16  $ bit 4 switch and cascode
+xmp_s1_5   ds15   gp     vdd    vdd  sg13_hv_pmos w=16u   l=4u    ng=32  $ bit 5, 32 units
+xmc_s1_5   ib_s1  sw5    ds15   vdd  sg13_hv_pmos w=64u   l=1u    ng=32  $ bit 5 switch and cascode
+
+* ------------------------------------------------------------------ ib_f2
+xmp_f2_b   df2b   gp     vdd    vdd  sg13_hv_pmos w=21u   l=4u    ng=42  $ 42 base units
+xmc_f2_b   ib_f2  nb     df2b   vdd  sg13_hv_pmos w=84u   l=1u    ng=42  $ base cascode, always on
+xmp_f2_0   df20   gp     vdd    vdd  sg13_hv_pmos w=0.5u  l=4u    ng=1   $ bit 0, 1 unit
+xmc_f2_0   ib_f2  sw0    df20   vdd  sg13_hv_pmos w=2u    l=1u    ng=1   $ bit 0 switch and cascode
+xmp_f2_1   df21   gp     vdd    vdd  sg13_hv_pmos w=1u    l=4u    ng=2   $ bit 1, 2 units
+xmc_f2_1   ib_f2  sw1    df21   vdd  sg13_hv_pmos w=4u    l=1u    ng=2   $ bit 1 switch and cascode
+xmp_f2_2   df22   gp     vdd    vdd  sg13_hv_pmos w=2u    l=4u    ng=4   $ bit 2, 4 units
+xmc_f2_2   ib_f2  sw2    df22   vdd  sg13_hv_pmos w=8u    l=1u    ng=4   $ bit 2 switch and cascode
+xmp_f2_3   df23   gp     vdd    vdd  sg13_hv_pmos w=4u    l=4u    ng=8   $ bit 3, 8 units
+xmc_f2_3   ib_f2  sw3    df23   vdd  sg13_hv_pmos w=16u   l=1u    ng=8   $ bit 3 switch and cascode
+xmp_f2_4   df24   gp     vdd    vdd  sg13_hv_pmos w=8u    l=4u    ng=16  $ bit 4, 16 units
+xmc_f2_4   ib_f2  sw4    df24   vdd  sg13_hv_pmos w=32u   l=1u    ng=16  $ bit 4 switch and cascode
+xmp_f2_5   df25   gp     vdd    vdd  sg13_hv_pmos w=16u   l=4u    ng=32  $ bit 5, 32 units
+xmc_f2_5   ib_f2  sw5    df25   vdd  sg13_hv_pmos w=64u   l=1u    ng=32  $ bit 5 switch and cascode
+
+* ------------------------------------------------------------------ ib_s2
+xmp_s2_b   ds2b   gp     vdd    vdd  sg13_hv_pmos w=21u   l=4u    ng=42  $ 42 base units
+xmc_s2_b   ib_s2  nb     ds2b   vdd  sg13_hv_pmos w=84u   l=1u    ng=42  $ base cascode, always on
+xmp_s2_0   ds20   gp     vdd    vdd  sg13_hv_pmos w=0.5u  l=4u    ng=1   $ bit 0, 1 unit
+xmc_s2_0   ib_s2  sw0    ds20   vdd  sg13_hv_pmos w=2u    l=1u    ng=1   $ bit 0 switch and cascode
+xmp_s2_1   ds21   gp     vdd    vdd  sg13_hv_pmos w=1u    l=4u    ng=2   $ bit 1, 2 units
+xmc_s2_1   ib_s2  sw1    ds21   vdd  sg13_hv_pmos w=4u    l=1u    ng=2   $ bit 1 switch and cascode
+xmp_s2_2   ds22   gp     vdd    vdd  sg13_hv_pmos w=2u    l=4u    ng=4   $ bit 2, 4 units
+xmc_s2_2   ib_s2  sw2    ds22   vdd  sg13_hv_pmos w=8u    l=1u    ng=4   $ bit 2 switch and cascode
+xmp_s2_3   ds23   gp     vdd    vdd  sg13_hv_pmos w=4u    l=4u    ng=8   $ bit 3, 8 units
+xmc_s2_3   ib_s2  sw3    ds23   vdd  sg13_hv_pmos w=16u   l=1u    ng=8   $ bit 3 switch and cascode
+xmp_s2_4   ds24   gp     vdd    vdd  sg13_hv_pmos w=8u    l=4u    ng=16  $ bit 4, 16 units
+xmc_s2_4   ib_s2  sw4    ds24   vdd  sg13_hv_pmos w=32u   l=1u    ng=16  $ bit 4 switch and cascode
+xmp_s2_5   ds25   gp     vdd    vdd  sg13_hv_pmos w=16u   l=4u    ng=32  $ bit 5, 32 units
+xmc_s2_5   ib_s2  sw5    ds25   vdd  sg13_hv_pmos w=64u   l=1u    ng=32  $ bit 5 switch and cascode
+
+* ------------------------------------------------------------------ buffer bias
+xmp_buf1   dbuf1  gp     vdd    vdd  sg13_hv_pmos w=10u   l=4u    ng=20  $ 20 units, 10 uA
+xmc_buf1   ibuf1  nb     dbuf1  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
+xmp_buf2   dbuf2  gp     vdd    vdd  sg13_hv_pmos w=10u   l=4u    ng=20  $ 20 units, 10 uA
+xmc_buf2   ibuf2  nb     dbuf2  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
+xmp_buf3   dbuf3  gp     vdd    vdd  sg13_hv_pmos w=10u   l=4u    ng=20  $ 20 units, 10 uA
+xmc_buf3   ibuf3  nb     dbuf3  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
+
+* ------------------------------------------------------------------ ia
+* No cascode fits with the pin at 2.65 V, so the IA units are wide (2u/4u) for Vdsat near 0.18 V.
+xmp_iaref  ga     ga     vdd    vdd  sg13_hv_pmos w=20u   l=4u    ng=10  $ 10 units, 5 uA
+xmp_ia1    ia1    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
+xmp_ia2    ia2    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
+xmp_ia3    ia3    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
+xmp_ia4    ia4    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
+
+.ends trim_dac
