@@ -10,7 +10,7 @@
 * high range. Resize only Xswtrim when that parasitic is known.
 Xfixed  top    vss    cap_cmim w=43.92u l=43.92u  $ 2.90 pF, well under the 5625 um2 MIM.g limit
 Xswmain top    bottom cap_cmim w=43.92u l=43.92u  $ 2.90 pF, same unit as Xfixed for matching
-Xswtrim top    bottom cap_cmim w=11.5u  l=11.5u   $ 0.20 pF, equals the outside parasitic
+Xswtrim top    bottom cap_cmim w=9.4u   l=9.4u    $ 0.13 pF, set by the range ratio at tt
 
 * ---------------------------------------------------------------- range inverter
 Xinvn   gate   range  vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ drives about 40 fF of switch gate

@@ -106,9 +106,9 @@ xmc_buf3   ibuf3  nb     dbuf3  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ casco
 * ------------------------------------------------------------------ ia
 * No cascode fits with the pin at 2.65 V, so the IA units are wide (2u/4u) for Vdsat near 0.18 V.
 xmp_iaref  ga     ga     vdd    vdd  sg13_hv_pmos w=20u   l=4u    ng=10  $ 10 units, 5 uA
-xmp_ia1    ia1    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
-xmp_ia2    ia2    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
-xmp_ia3    ia3    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
-xmp_ia4    ia4    ga     vdd    vdd  sg13_hv_pmos w=90u   l=4u    ng=45  $ 45 units, 360 um2 for 0.2 % sigma
+xmp_ia1    ia1    ga     vdd    vdd  sg13_hv_pmos w=96u   l=4u    ng=48  $ 48 units (24 uA) centre the tuning span at tt
+xmp_ia2    ia2    ga     vdd    vdd  sg13_hv_pmos w=96u   l=4u    ng=48  $ 48 units (24 uA) centre the tuning span at tt
+xmp_ia3    ia3    ga     vdd    vdd  sg13_hv_pmos w=96u   l=4u    ng=48  $ 48 units (24 uA) centre the tuning span at tt
+xmp_ia4    ia4    ga     vdd    vdd  sg13_hv_pmos w=96u   l=4u    ng=48  $ 48 units (24 uA) centre the tuning span at tt
 
 .ends trim_dac

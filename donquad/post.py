@@ -46,20 +46,27 @@ def tuning_bench():
             figure(f"q_{range_name}_code{code}", q)
 
 
-def response_bench():
-    data = table("response.txt", ["frequency", "lp_gain", "bp_gain", "hp_gain"])
+def passband(name):
+    data = table(name, ["frequency", "lp_gain", "bp_gain", "hp_gain"])
     freq = data["frequency"]
     fo, bp_db, q = measure.bandpass_peak(freq, data["bp_gain"])
     gains = {
-        "lp_db": measure.gain_at(freq, data["lp_gain"], fo / 10),
-        "bp_db": bp_db,
-        "hp_db": measure.gain_at(freq, data["hp_gain"], 4 * fo),
+        "lp": measure.gain_at(freq, data["lp_gain"], fo / 10),
+        "bp": bp_db,
+        "hp": measure.gain_at(freq, data["hp_gain"], 4 * fo),
     }
-    figure("fo_mhz", fo / 1e6)
-    figure("q", q)
-    for name, value in gains.items():
-        figure(name, value)
-    figure("passband_min_db", measure.lowest(gains)[1])
+    return fo, q, gains
+
+
+def response_bench():
+    for range_name in ("low", "high"):
+        fo, q, gains = passband(f"response_{range_name}.txt")
+        figure(f"fo_{range_name}_mhz", fo / 1e6)
+        figure(f"q_{range_name}", q)
+        for output, value in gains.items():
+            figure(f"{output}_{range_name}_db", value)
+        if range_name == "low":
+            figure("passband_min_db", measure.lowest(gains)[1])
 
 
 # ---------------------------------------------------------------- gm law
