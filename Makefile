@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------
+# Makefile  Donquad simulation, tests and sign-off
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test check lock clean
+
+# filter at tt, code 32, both ranges
+sim:
+	$(SIGNOFF) sim signoff/donquad.toml response --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build spec

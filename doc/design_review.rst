@@ -1,0 +1,118 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  review findings of the Donquad plan
+.. ----------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation,
+with no simulation. Each finding below gives the failing case, its severity,
+the fix taken into the design and the bench or run that covers it.
+
+1. Findings of the first review
+-------------------------------
+
+The table below lists the findings R1 to R8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 13.7 % drop of gm/IB from code 63 to code 0 puts code 0 11 % off a
+       least-squares line through the origin, over the 10 % limit.
+     - serious
+     - The figure is the largest deviation from the line through the origin
+       that minimises it, d/(2 - d) for a drop d. The capacitors are split
+       unevenly for a range ratio of 2.00, so a drop of 7 % is enough.
+     - gm_law at every corner prints the drop and each stage's deviation;
+       tuning at tt.
+   * - R2
+     - ISQ at code 0 is 2.45 uA against a 45 uA pedestal. A pedestal error of
+       0.5 % moves the drop to 8 or 16 %, and 1.25 % of device mismatch gives
+       sigma(gm) of 5 % at the trim code.
+     - serious
+     - The pedestal comes from a cascoded replica loop held at IB = 0, with
+       large loop and replica devices.
+     - gm_law prints ISQ against IB^2/(8 IA) at codes 0, 32 and 63; the
+       squarer's own testbench; the Q mismatch rows.
+   * - R3
+     - At fast_cold the 4.5 MHz code is about 8, where one step is 2.5 % of
+       fo, and a law fitted at tt errs by 1.3 %, so the trimmed error reaches
+       2.2 to 2.7 %.
+     - serious
+     - The trim law becomes the model's filter-level fo(code). Until then a
+       law proportional to IB is used, and the trim bench prints the error at
+       the chosen code and both neighbours.
+     - trim at every corner.
+   * - R4
+     - A termination of about 1/gm on x+ inside the VDTA halves the lowpass
+       gain of VDTA2 and gives Q = 0.71.
+     - serious
+     - x+ and x- are plain ports of the VDTA. Only the complementary output
+       of the F stage is terminated inside. x+ of VDTA1 goes to a diode pair
+       near mid-supply at the top level, never to the vcm pin.
+     - response at every corner; the vcm pin current in transient.
+   * - R5
+     - Six transconductor outputs on 6 pF give about 107 uV rms at lp to
+       20 MHz, 50.4 dB against the 55 dB stretch row.
+     - minor (stretch)
+     - The noise budget is about 100 uV. The stretch row stays unmet and is
+       printed with the model's figure.
+     - the model, not built yet.
+   * - R6
+     - One bias output for three followers gives each 53 uA and a 58 MHz
+       pole, which moves the 9 MHz peak reading by 0.6 % and Q by 1.8 %.
+     - minor
+     - Each buffer has its own bias output and a pole of 200 MHz or more
+       into 2 pF.
+     - the sf_buffer testbench.
+   * - R7
+     - At slow_cold the tail node sits near 0.39 V at code 63 and the
+       followers near 0.42 V.
+     - minor
+     - The tail Vdsat is at most 0.2 V and the follower sink's 0.15 V, with
+       100 mV above saturation on every device.
+     - the operating-point listing at slow_cold in doc/notes.
+   * - R8
+     - After a power-up in the high range the floating bottom plates sit near
+       1.63 V, so closing the switches steps bp and lp by about -0.8 V.
+     - minor
+     - A leaker of at least 2 MOhm holds each switched bottom plate near vss.
+     - transient (function_tt), whose windows follow both range changes.
+
+2. Cases of the second review
+-----------------------------
+
+The table below lists the cases of a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim measures at code 32 while 4.5 MHz needs about code 7 at
+       fast_cold. A pedestal error moves gm by 6.7 e there and 3.0 e at code
+       32, which the trim cannot see, so trimmed fo has a sigma of about
+       0.95 % and no row runs trimmed fo with mismatch.
+     - serious
+     - The trim bench prints the trimmed fo error in every mismatch sample,
+       held by the project's rows fo_low_mismatch and fo_high_mismatch.
+     - trim with 10 mismatch samples.
+   * - S2
+     - One stored code for both ranges misses the high-range target by 4.3 %
+       with a trim error of -1.3 % and a range ratio of 1.94.
+     - serious
+     - Each range has its own measurement at code 32 and its own stored
+       code, applied together with the range pin.
+     - trim, which measures and picks a code separately in each range.

@@ -1,0 +1,39 @@
+# Headroom at slow_cold
+
+The listing below was made by `python3 -m donquad.headroom --corner slow_cold`
+on the schematic (ss, 3.0 V, -40 C, passives wcs). It runs an operating point
+of the whole filter, low range, at codes 0 and 63 with in held at 1.60 V and
+at 1.70 V, and reads Vds and Vdsat of every one of the 253 MOS devices from
+the PSP model. Switches, inverters and devices that carry no current are
+left out of the ranking. The five smallest margins of each setting are shown.
+
+| code | in (V) | device | Id (uA) | Vds - Vdsat (mV) |
+|---|---|---|---|---|
+| 0 | 1.60 | xdac.xmn_ib | 9.9 | 191 |
+| 0 | 1.60 | xvdta1.xsquare_f.xm1 | 15.0 | 304 |
+| 0 | 1.60 | xvdta1.xsquare_s.xm1 | 15.0 | 304 |
+| 0 | 1.60 | xvdta2.xsquare_f.xm1 | 15.0 | 304 |
+| 0 | 1.60 | xvdta2.xsquare_s.xm1 | 15.0 | 304 |
+| 0 | 1.70 | xdac.xmn_ib | 9.9 | 191 |
+| 0 | 1.70 | xvdta1.xsquare_f.xm1 | 15.0 | 304 |
+| 0 | 1.70 | xvdta1.xsquare_s.xm1 | 15.0 | 304 |
+| 0 | 1.70 | xvdta2.xsquare_f.xm1 | 15.0 | 304 |
+| 0 | 1.70 | xvdta2.xsquare_s.xm1 | 15.0 | 304 |
+| 63 | 1.60 | xdac.xmn_ib | 9.9 | 191 |
+| 63 | 1.60 | xvdta1.xsquare_f.xm1 | 6.1 | 196 |
+| 63 | 1.60 | xvdta1.xsquare_s.xm1 | 6.1 | 196 |
+| 63 | 1.60 | xvdta2.xsquare_f.xm1 | 6.1 | 196 |
+| 63 | 1.60 | xvdta2.xsquare_s.xm1 | 6.1 | 196 |
+| 63 | 1.70 | xdac.xmn_ib | 9.9 | 191 |
+| 63 | 1.70 | xvdta1.xsquare_f.xm1 | 6.1 | 196 |
+| 63 | 1.70 | xvdta1.xsquare_s.xm1 | 6.1 | 196 |
+| 63 | 1.70 | xvdta2.xsquare_f.xm1 | 6.1 | 196 |
+| 63 | 1.70 | xvdta2.xsquare_s.xm1 | 6.1 | 196 |
+
+lowest margin over all settings: 191 mV (xdac.xmn_ib), 253 devices listed
+
+Every saturated device keeps more than the 100 mV that the plan asks for. The
+smallest margin is the IB branch of the DAC's NMOS input mirror, whose drain
+sits one cascoded PMOS diode below vdd. The transconductor tail units
+keep 252 mV or more at code 63 with in at 1.60 V (read from the same tables),
+which is more than the plan estimated for this corner.
