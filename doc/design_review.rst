@@ -57,7 +57,8 @@ The table below lists the findings R1 to R8.
      - x+ and x- are plain ports of the VDTA. Only the complementary output
        of the F stage is terminated inside. x+ of VDTA1 goes to a diode pair
        near mid-supply at the top level, never to the vcm pin.
-     - response at every corner; the vcm pin current in transient.
+     - response at every corner; transient prints the largest vcm pin
+       current in its settled windows.
    * - R5
      - Six transconductor outputs on 6 pF give about 107 uV rms at lp to
        20 MHz, 50.4 dB against the 55 dB stretch row.

@@ -111,8 +111,11 @@ def transient_bench():
         gains[name] = 20 * np.log10(lp / source)
         figure(f"lp_gain_{name}_db", gains[name])
     figure("lp_gain_db", measure.lowest(gains)[1])
-    settled = time >= TRANSIENT_WINDOWS["high_powerup"][0]
-    figure("vcm_current_max_ua", 1e6 * float(np.max(np.abs(data["i(vcommon)"][settled]))))
+    # the vcm pin must carry gate current only once each window has settled
+    settled = np.zeros_like(time, dtype=bool)
+    for start, stop in TRANSIENT_WINDOWS.values():
+        settled |= (time >= start) & (time <= stop)
+    figure("vcm_current_max_na", 1e9 * float(np.max(np.abs(data["i(vcommon)"][settled]))))
 
 
 def power_bench():

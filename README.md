@@ -31,6 +31,8 @@ The table below is taken from `signoff run signoff/donquad.toml` at commit
 0cd2c81 (2026-12-24, verdict SIGNOFF OPEN). Every figure comes from the
 schematic on transistors, with estimated wire loads. No layout is drawn yet,
 so none comes from an extracted netlist, and the model rows are not measured.
+Junction areas come from the PDK's own calculation (as = ad = 2.38 µm² on a
+7 µm pair device, read back from an operating point at tt).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
