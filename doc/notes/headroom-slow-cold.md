@@ -32,8 +32,8 @@ left out of the ranking. The five smallest margins of each setting are shown.
 
 lowest margin over all settings: 191 mV (xdac.xmn_ib), 253 devices listed
 
-Every saturated device keeps more than the 100 mV that the plan asks for. The
+Every saturated device keeps more than the 100 mV that the headroom budget asks for. The
 smallest margin is the IB branch of the DAC's NMOS input mirror, whose drain
 sits one cascoded PMOS diode below vdd. The transconductor tail units
 keep 252 mV or more at code 63 with in at 1.60 V (read from the same tables),
-which is more than the plan estimated for this corner.
+which is more than the operating-point budget estimated for this corner.

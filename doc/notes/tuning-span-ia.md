@@ -3,7 +3,7 @@
 The first whole-filter runs at tt (`signoff sim signoff/donquad.toml tuning --corner tt`
 and `range`) gave fo at code 0 of 2.709 MHz in the low range and 5.481 MHz in
 the high range, against limits of 2.7 and 5.4 MHz. fo at code 63 was 7.53 MHz,
-above the 7.3 to 7.5 MHz that the plan aims at, and the range ratio at code 32
+above the 7.3 to 7.5 MHz aimed at, and the range ratio at code 32
 was 2.022.
 
 The cause was IA. With 45 DAC units (22.5 uA) Km was about 2 % too high for the
