@@ -6,12 +6,7 @@
 
 * The deck sets code and drives in_source and range_source itself.
 .param ramp = 1u
-.param bit0 = {floor(code/1)  - 2*floor(code/2)}
-.param bit1 = {floor(code/2)  - 2*floor(code/4)}
-.param bit2 = {floor(code/4)  - 2*floor(code/8)}
-.param bit3 = {floor(code/8)  - 2*floor(code/16)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-.param bit5 = {floor(code/32) - 2*floor(code/64)}
+.include benches/fixture_bits.spice
 
 * supply, reference and common mode ramp together
 vsupply    vdd  0    pwl(0 0 {ramp} {vdd})

@@ -3,31 +3,13 @@ gm_law: gm of one VDTA against the IB that the trim DAC delivers
 .include cells/vdta.spice
 .options method=gear reltol=1e-4
 
-.param bit0 = {floor(code/1)  - 2*floor(code/2)}
-.param bit1 = {floor(code/2)  - 2*floor(code/4)}
-.param bit2 = {floor(code/4)  - 2*floor(code/8)}
-.param bit3 = {floor(code/8)  - 2*floor(code/16)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-.param bit5 = {floor(code/32) - 2*floor(code/64)}
-
 * supply, reference and common mode
 vsupply    vdd 0    dc {vdd}
 ireference vdd iref dc 10u
 vcommon    vcm 0    dc 1.65
 
-* code pins through 1 kOhm
-vcode0 code0_source 0 dc {vdd*bit0}
-vcode1 code1_source 0 dc {vdd*bit1}
-vcode2 code2_source 0 dc {vdd*bit2}
-vcode3 code3_source 0 dc {vdd*bit3}
-vcode4 code4_source 0 dc {vdd*bit4}
-vcode5 code5_source 0 dc {vdd*bit5}
-rcode0 code0_source code0 1k
-rcode1 code1_source code1 1k
-rcode2 code2_source code2 1k
-rcode3 code3_source code3 1k
-rcode4 code4_source code4 1k
-rcode5 code5_source code5 1k
+* code pins from .param code
+.include benches/fixture_codes.spice
 
 xdac vdd 0 iref code0 code1 code2 code3 code4 code5
 +    ib_f ib_s ib_c ib_spare ia_f ia_s ia_c ia_spare ibuf1 ibuf2 ibuf3 trim_dac
