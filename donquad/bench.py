@@ -10,6 +10,7 @@ import numpy as np
 
 from . import measure, trim, wrdata
 from .measure import MeasureError
+from .post import figure
 
 TARGETS = {0: 4.5e6, 1: 9e6}
 RANGE_NAMES = {0: "low", 1: "high"}
@@ -115,12 +116,6 @@ def trimmed_codes(session, ranges, temp=None):
     return codes
 
 
-def figure(name, value):
-    if not np.isfinite(value):
-        raise MeasureError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
-
-
 # ---------------------------------------------------------------- benches
 
 def trim_bench(session):
@@ -169,7 +164,53 @@ def drift_bench(session):
     figure("fo_hot_pct", 100 * (fo[85] - fo[27]) / fo[27])
 
 
-BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench}
+HEADROOM_SETTINGS = [(0, 1.60), (0, 1.70), (63, 1.60), (63, 1.70)]
+# switches and logic run in triode by design
+TRIODE = re.compile(r"xswitch|xinv|xmi_|xleak")
+
+
+def headroom_bench(session):
+    """Vds - Vdsat of every MOS of the filter, low range, codes 0 and 63, in at 1.60 and 1.70 V."""
+    params = {"code": 63, "rng": 0}
+    session.run("headroom_listing", params, "listing e > listing.txt\nop")
+    listing = open(os.path.join(session.folder, "listing.txt")).read()
+    devices = sorted(set(re.findall(r"(?m)^\s*\d+\s*:\s*(n\.\S+\.nsg13_hv_[np]mos)\b", listing)))
+    if not devices:
+        raise MeasureError("the listing holds no sg13_hv device")
+
+    control = []
+    for code, vin in HEADROOM_SETTINGS:
+        table = f"margin_{code}_{int(vin * 100)}.txt"
+        control += [f"alterparam code = {code}", "reset", f"alter @vinput[dc] = {vin}", "op",
+                    f"echo \"device ids vds vdss\" > {table}"]
+        control += [f"echo \"{device} $&@{device}[ids] $&@{device}[vds] $&@{device}[vdss]\" >> {table}"
+                    for device in devices]
+    session.run("headroom", params, "\n".join(control))
+
+    lines = ["| code | in (V) | device | Id (uA) | Vds - Vdsat (mV) |", "|---|---|---|---|---|"]
+    worst = []
+    for code, vin in HEADROOM_SETTINGS:
+        data = open(os.path.join(session.folder, f"margin_{code}_{int(vin * 100)}.txt")).read().splitlines()[1:]
+        rows = []
+        for line in data:
+            name, ids, vds, vdss = line.split()
+            short = re.sub(r"\.nsg13_hv_[np]mos$", "", name[len("n.xdut."):])
+            if abs(float(ids)) < 1e-8 or TRIODE.search(short):
+                continue
+            rows.append((1e3 * (float(vds) - float(vdss)), short, 1e6 * abs(float(ids))))
+        if not rows:
+            raise MeasureError(f"no saturated device at code {code}, in {vin} V")
+        rows.sort()
+        lines += [f"| {code} | {vin:.2f} | {short} | {current:.1f} | {margin:.0f} |"
+                  for margin, short, current in rows[:5]]
+        worst.append(rows[0][0])
+    with open(os.path.join(session.folder, "headroom.md"), "w") as listing_file:
+        listing_file.write("\n".join(lines) + "\n")
+    figure("devices", len(devices))
+    figure("margin_min_mv", min(worst))
+
+
+BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench}
 
 
 def main(argv):

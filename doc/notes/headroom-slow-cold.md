@@ -1,11 +1,13 @@
 # Headroom at slow_cold
 
-The listing below was made by `python3 -m donquad.headroom --corner slow_cold`
-on the schematic (ss, 3.0 V, -40 C, passives wcs). It runs an operating point
-of the whole filter, low range, at codes 0 and 63 with in held at 1.60 V and
-at 1.70 V, and reads Vds and Vdsat of every one of the 253 MOS devices from
-the PSP model. Switches, inverters and devices that carry no current are
-left out of the ranking. The five smallest margins of each setting are shown.
+The listing below was made by
+`signoff sim signoff/donquad.toml headroom --corner slow_cold`, which writes it
+to headroom.md in the run folder. It runs on the schematic (ss, 3.0 V, -40 C,
+passives wcs) an operating point of the whole filter, low range, at codes 0
+and 63 with in held at 1.60 V and at 1.70 V, and reads Vds and Vdsat of every
+one of the 253 MOS devices from the PSP model. Switches, inverters and devices
+that carry no current are left out of the ranking. The five smallest margins
+of each setting are shown.
 
 | code | in (V) | device | Id (uA) | Vds - Vdsat (mV) |
 |---|---|---|---|---|
@@ -30,7 +32,7 @@ left out of the ranking. The five smallest margins of each setting are shown.
 | 63 | 1.70 | xvdta2.xsquare_f.xm1 | 6.1 | 196 |
 | 63 | 1.70 | xvdta2.xsquare_s.xm1 | 6.1 | 196 |
 
-lowest margin over all settings: 191 mV (xdac.xmn_ib), 253 devices listed
+The lowest margin over all settings is 191 mV (xdac.xmn_ib).
 
 Every saturated device keeps more than the 100 mV that the headroom budget asks for. The
 smallest margin is the IB branch of the DAC's NMOS input mirror, whose drain
