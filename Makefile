@@ -14,10 +14,15 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the pending list is printed whole whatever the verdict, because signoff
+# shows only its keys with a colon
 check: test
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo; echo "signoff/pending (open rows and parts not built yet):"; \
+	cat signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

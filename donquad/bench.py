@@ -33,7 +33,11 @@ class Session:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run this from signoff") from None
         self.root = os.getcwd()
-        pdk = os.path.join(environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        if not environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+        pdk = os.path.join(environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        if not os.path.isdir(pdk):
+            raise SimulationError(f"PDK_ROOT holds no ihp-sg13g2 ngspice models ({pdk} is missing)")
         models = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
         with open(os.path.join(self.folder, ".spiceinit"), "w") as init:
             init.write("set num_threads=1\nset ng_nomodcheck\n")
