@@ -136,6 +136,20 @@ def overshoot_pct(time, value, step_time, settle_from):
     return float(100.0 * (extreme - final) / swing)
 
 
+def first_reach(time, value, level):
+    """First time a rising waveform reaches level, interpolated between samples."""
+    time, value = _check(time, value, 2)
+    above = np.nonzero(value >= level)[0]
+    if above.size == 0:
+        raise MeasureError(f"the waveform never reaches {level:g}")
+    index = int(above[0])
+    if index == 0:
+        raise MeasureError(f"the waveform starts at or above {level:g}")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
 # ---------------------------------------------------------------- gm law
 
 def line_error_pct(current, gm):

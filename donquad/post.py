@@ -111,6 +111,11 @@ def transient_bench():
         gains[name] = 20 * np.log10(lp / source)
         figure(f"lp_gain_{name}_db", gains[name])
     figure("lp_gain_db", measure.lowest(gains)[1])
+
+    # start-up: lp reaches the bottom of its first settled swing
+    start, stop = TRANSIENT_WINDOWS["high_powerup"]
+    settled_low = float(np.min(data["v(lp)"][(time >= start) & (time <= stop)]))
+    figure("startup_us", 1e6 * measure.first_reach(time, data["v(lp)"], settled_low))
     # the vcm pin must carry gate current only once each window has settled
     settled = np.zeros_like(time, dtype=bool)
     for start, stop in TRANSIENT_WINDOWS.values():

@@ -163,3 +163,22 @@ def test_lowest_refuses_nothing_or_nan():
         measure.lowest({})
     with pytest.raises(MeasureError):
         measure.lowest({"lp": float("nan"), "bp": 0.0})
+
+
+def test_first_reach_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.first_reach(time, value, 0.25) == pytest.approx(1.25)
+    assert measure.first_reach(time, value, 1.0) == pytest.approx(2.0)
+
+
+def test_first_reach_takes_the_first_of_two_crossings():
+    time = np.arange(6.0)
+    value = np.array([0.0, 2.0, 0.0, 0.0, 2.0, 2.0])
+    assert measure.first_reach(time, value, 1.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("value", [[0.0, 0.1, 0.2], [1.0, 1.2, 1.4]])
+def test_first_reach_refuses_never_or_already(value):
+    with pytest.raises(MeasureError):
+        measure.first_reach(np.arange(3.0), np.array(value), 0.5)
