@@ -117,3 +117,63 @@ The table below lists the cases of a second reading of the plan.
      - Each range has its own measurement at code 32 and its own stored
        code, applied together with the range pin.
      - trim, which measures and picks a code separately in each range.
+
+3. Cases of the third review
+----------------------------
+
+A third reading covered the trim law, the Q margin and the layout of the
+VDTA, checked against the kit's rule deck and a sweep of all 64 codes in both
+ranges of the first schematic. The table below lists its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A pedestal error e moves gm by 6.6 e at code 11, the 4.5 MHz code at
+       fast_cold, and by 3.4 e at code 32, where the trim measures. Four
+       squarers of sigma 0.25 % leave about 0.8 % of sigma in trimmed fo at
+       fast_cold on top of a grid error of 1.0 %, while every mismatch row ran
+       at tt, where the term is 0.2 %.
+     - serious
+     - The known code moves near code 21, where the residual is about 0.5 %
+       at both fast_cold and slow_hot. The trimmed-fo mismatch rows of the
+       project run at tt, fast_cold and slow_hot.
+     - trim with 10 mismatch samples at tt, fast_cold and slow_hot
+       (fo_low_mismatch, fo_high_mismatch).
+   * - T2
+     - Q is nearly flat in code but sits at 1.03 in the low range and 1.07 to
+       1.09 in the high range, so a fixed capacitive term of about 0.4 pF
+       and 2 % of sigma(Q) at the fast_cold codes, with extraction adding
+       phase, bring the high range to 1.14 or 1.15.
+     - serious
+     - The nominal Q is centred at 1.00 within 0.03 in both ranges at every
+       corner by the capacitor totals, before the VDTA is drawn.
+     - range at every corner; trim with 10 mismatch samples at tt, fast_cold
+       and slow_hot (q_low_mismatch, q_high_mismatch and the project's Q
+       rows at the other two corners).
+   * - T3
+     - The five loop NMOS of a squarer have five bulk nets. Interdigitated
+       finger by finger they need about 48 isolated pockets a squarer, and a
+       PMOS loop needs 2.4 times the width and reverses every current.
+     - serious
+     - The loop stays NMOS and is matched at pocket level: each device in two
+       isolated pockets, placed in common centroid with its replica. One
+       squarer's pockets pass DRC and LVS before the rest is drawn.
+     - drc and lvs of the VDTA configuration; the gm law of the extracted
+       VDTA.
+   * - T4
+     - The model row compares 128 settings at four corners and the DAC fault
+       reruns it at every corner. An extracted VDTA that keeps every finger
+       grows the filter from 253 to about 700 MOS and its runs by two to
+       three times.
+     - minor
+     - The operating point and AC run of the filter with the extracted VDTA
+       is timed before the model bench is written, and each peak is found by
+       a coarse and then a fine sweep.
+     - the layout timing note; the time of the CI run in the README.
