@@ -5,12 +5,13 @@
 .subckt cap_bank vdd vss top range
 
 * ---------------------------------------------------------------- capacitors
-* The switched part is the fixed unit plus a trim unit equal to the outside
-* parasitic at top (0.2 pF for now), so the node capacitance halves in the
-* high range. Resize only Xswtrim when that parasitic is known.
-Xfixed  top    vss    cap_cmim w=43.92u l=43.92u  $ 2.90 pF, well under the 5625 um2 MIM.g limit
-Xswmain top    bottom cap_cmim w=43.92u l=43.92u  $ 2.90 pF, same unit as Xfixed for matching
-Xswtrim top    bottom cap_cmim w=9.4u   l=9.4u    $ 0.13 pF, set by the range ratio at tt
+* The switched part is the fixed unit plus a trim unit, so the node
+* capacitance halves in the high range. The trim unit covers the outside
+* parasitic at top and the lift of fo by the transconductors' excess phase,
+* and is set by the range ratio at tt.
+Xfixed  top    vss    cap_cmim w=42.48u l=42.48u  $ 2.71 pF, well under the 5625 um2 MIM.g limit
+Xswmain top    bottom cap_cmim w=42.48u l=42.48u  $ 2.71 pF, same unit as Xfixed for matching
+Xswtrim top    bottom cap_cmim w=14.39u l=14.39u  $ 0.31 pF, set by the range ratio at tt
 
 * ---------------------------------------------------------------- range inverter
 Xinvn   gate   range  vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ drives about 40 fF of switch gate
