@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test check clean
+.PHONY: sim test layout check clean
 
 # filter at tt, code 32, both ranges
 sim:
@@ -14,7 +14,21 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# VDTA layout into build/gds
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := squarer
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdta.tcl < /dev/null > build/magic.log 2>&1 \
+	  || { tail -20 build/magic.log >&2; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; \
+	done
+
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
