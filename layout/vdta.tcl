@@ -288,6 +288,186 @@ proc squarer_cell {} {
     }
 }
 
+# ---------------------------------------------------------------- rows and buses
+
+# Rows of single devices. Gate terminals rise to buses above the row and
+# source or drain terminals fall to buses below it, both on metal 4, so
+# the two sets never cross. Buses are metal 3 and end on metal 4 spines
+# at the right of the cell. A strip marked tie joins the row's tap.
+set terminals {}
+
+proc gate_tab {x cy w} {
+    set h [expr {$w / 2.0}]
+    rect m1 [expr {$x - 0.15}] [expr {$cy + $h + 0.115}] [expr {$x + 0.15}] [expr {$cy + $h + 0.94}]
+    set y [expr {$cy + $h + 0.75}]
+    stack $x $y 1 3
+    return $y
+}
+
+# specs: {name nf gate {strip nets}} ...; returns the right end of the row
+proc device_row {type w l specs x0 cy} {
+    set h [expr {$w / 2.0}]
+    set kind [expr {$type eq "sg13_hv_pmos" ? "n" : "p"}]
+    set pitch [expr {$l + 0.38}]
+    set yt [expr {$cy - $h - 0.7}]
+    set xa $x0
+    set first 1
+    foreach spec $specs {
+        lassign $spec name nf gate nets
+        set cx [expr {$xa + 0.15 + $nf * $pitch / 2.0}]
+        device $type $name $w $l $nf $cx $cy
+        set i 0
+        foreach net $nets {
+            set x [strip_x $cx $l $nf $i]
+            if {$net eq "tie"} {
+                rect m1 [expr {$x - 0.15}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$cy - $h + 0.2}]
+            } else {
+                stack $x $cy 2 3
+                lappend ::terminals [list $net $x $cy down]
+            }
+            incr i
+        }
+        set xs0 [strip_x $cx $l $nf 0]
+        set xs1 [strip_x $cx $l $nf $nf]
+        set yg [expr {$cy + $h + 0.22}]
+        if {$gate eq "tie"} {
+            # dummy gate joined to the tap on the outer side
+            if {$first} {set xo [expr {$xs0 - 0.65}]; set xe $xs0} else {set xo [expr {$xs1 + 0.65}]; set xe $xs1}
+            rect m1 [expr {min($xo, $xe) - 0.15}] [expr {$yg - 0.105}] [expr {max($xo, $xe)}] [expr {$yg + 0.105}]
+            rect m1 [expr {$xo - 0.15}] [expr {$yt - 0.13}] [expr {$xo + 0.15}] [expr {$yg + 0.105}]
+        } else {
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y up]
+        }
+        set xa [expr {$xs1 + 0.15 + 1.3}]
+        set first 0
+    }
+    set xend [expr {$xa - 1.3}]
+    set diff [expr {$kind eq "p" ? "hvpsd" : "hvnsd"}]
+    set cont [expr {$kind eq "p" ? "hvpsc" : "hvnsc"}]
+    rect $diff [expr {$x0 - 0.8}] [expr {$yt - 0.2}] [expr {$xend + 0.8}] [expr {$yt + 0.2}]
+    cut $cont [expr {$x0 - 0.7}] [expr {$yt - 0.08}] [expr {$xend + 0.7}] [expr {$yt + 0.08}]
+    rect m1 [expr {$x0 - 0.85}] [expr {$yt - 0.13}] [expr {$xend + 0.85}] [expr {$yt + 0.13}]
+    if {$kind eq "n"} {
+        rect nwell [expr {$x0 - 1.5}] [expr {$yt - 0.85}] [expr {$xend + 1.5}] [expr {$cy + $h + 0.8}]
+    }
+    return [list $xend $yt]
+}
+
+# Lays out rows bottom to top. rows: {type w l specs supply} ...
+# Returns the top y; bus places go to ::bus(net,row,side).
+proc row_stack {rows x0 y0} {
+    set y $y0
+    set r 0
+    set ::taps {}
+    foreach row $rows {
+        lassign $row type w l specs supply
+        set h [expr {$w / 2.0}]
+        set below {}
+        set above {}
+        foreach spec $specs {
+            lassign $spec name nf gate nets
+            if {$gate ne "tie" && $gate ni $above} {lappend above $gate}
+            foreach net $nets {
+                if {$net ne "tie" && $net ni $below} {lappend below $net}
+            }
+        }
+        set k 0
+        foreach net $below {
+            set ::bus($net,$r,down) [expr {$y + 0.4 + 0.8 * $k}]
+            incr k
+        }
+        set ytap [expr {$y + 0.8 * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
+        set cy [expr {$ytap + 0.9 + $h}]
+        set before [llength $::terminals]
+        lassign [device_row $type $w $l $specs $x0 $cy] xend yt
+        lappend ::taps [list $supply $x0 $xend $yt]
+        # tag this row's terminals with the row number
+        set tagged [lrange $::terminals 0 [expr {$before - 1}]]
+        foreach term [lrange $::terminals $before end] {lappend tagged [concat $term $r]}
+        set ::terminals $tagged
+        set y [expr {$cy + $h + 1.6}]
+        set k 0
+        foreach net $above {
+            set ::bus($net,$r,up) [expr {$y + 0.8 * $k}]
+            incr k
+        }
+        set y [expr {$y + 0.8 * $k + ($type eq "sg13_hv_pmos" ? 1.0 : 0.4)}]
+        incr r
+    }
+    return $y
+}
+
+# Buses, terminal drops and spines; spines: {net ...} from left to right
+proc route_rows {spines xspine ybottom ytop} {
+    set k 0
+    foreach net $spines {
+        set ::spine($net) [expr {$xspine + 0.8 * $k}]
+        vwire 4 $::spine($net) $ybottom $ytop
+        incr k
+    }
+    foreach term $::terminals {
+        lassign $term net x y dir r
+        set yb $::bus($net,$r,$dir)
+        vwire 4 $x $y $yb
+        stack $x $y 3 4
+        stack $x $yb 3 4
+        if {![info exists left($net,$r,$dir)] || $x < $left($net,$r,$dir)} {set left($net,$r,$dir) $x}
+    }
+    foreach key [array names left] {
+        lassign [split $key ,] net r dir
+        set yb $::bus($net,$r,$dir)
+        hwire 3 $left($key) $::spine($net) $yb
+        stack $::spine($net) $yb 3 4
+    }
+    foreach tap $::taps {
+        lassign $tap net xa xb yt
+        rect m1 [expr {$xb}] [expr {$yt - 0.13}] [expr {$::spine($net) + 0.19}] [expr {$yt + 0.13}]
+        stack $::spine($net) $yt 1 4
+    }
+    set ::terminals {}
+}
+
+# ---------------------------------------------------------------- transconductor
+
+proc gm_cell_cell {} {
+    cellname create gm_cell
+    load gm_cell
+    set tie {tie tie}
+    set rows [list \
+        [list sg13_hv_nmos 2 1.5 {
+            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp {outn tie}} {xmirp 1 mirp {mirp tie}}
+            {xmirn 1 mirn {mirn tie}} {xsinkp 1 mirn {outp tie}} {xdum_s2 1 tie {tie tie}}
+        } vss] \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail1 2 isq {tail tie tail}} {xtail2 2 isq {tail tie tail}} {xtail3 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail4 2 isq {tail tie tail}} {xtaild 2 isq {isq tie isq}} {xtail5 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail6 2 isq {tail tie tail}} {xtail7 2 isq {tail tie tail}} {xtail8 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 3.5 1 {
+            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp {loadp tail}} {xpairn_a 1 inn {loadn tail}}
+            {xpairn_b 1 inn {tail loadn}} {xpairp_b 1 inp {tail loadp}} {xdum_p2 1 tie {tie tie}}
+        } vss] \
+        [list sg13_hv_pmos 4 0.55 {
+            {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp {outp tie}} {xcopyn 1 loadn {mirn tie}}
+            {xloadp 1 loadp {loadp tie}} {xloadn 1 loadn {tie loadn}} {xcopyp 1 loadp {tie mirp}}
+            {xsrcn 1 loadn {tie outn}} {xdum_l2 1 tie {tie tie}}
+        } vdd] \
+    ]
+    set top [row_stack $rows 1.0 0.0]
+    route_rows {vss vdd isq tail inp inn loadp loadn mirp mirn outp outn} 24.0 0.0 $top
+    flush_cuts
+    set k 1
+    foreach net {vdd vss inp inn outp outn isq} {
+        label_port $net m4 $::spine($net) [expr {$top - 0.5}] $k
+        incr k
+    }
+}
+
 # ---------------------------------------------------------------- output
 
 proc write_cell {name} {
@@ -299,6 +479,8 @@ proc write_cell {name} {
 if {[catch {
     squarer_cell
     write_cell squarer
+    gm_cell_cell
+    write_cell gm_cell
 } message]} {
     puts stderr "vdta.tcl: $message"
     exit 1
