@@ -16,7 +16,7 @@ test:
 
 # VDTA layout into build/gds
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := squarer gm_cell
+LAYOUT_CELLS := squarer gm_cell vdta
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }

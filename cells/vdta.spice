@@ -16,11 +16,6 @@ xgm_s vdd vss z vcm xp xn isq_s gm_cell
 * complementary output termination
 * A diode pair holds zc near mid-supply, so the unused branch stays in
 * saturation and loads the pair exactly as the used branch does.
-xterm_n zc zc vss vss sg13_hv_nmos w=2u l=4u ng=1 * about 10 uA of stack current at tt
-xterm_p zc zc vdd vdd sg13_hv_pmos w=6u l=4u ng=1 * 3x the NMOS width for a middle near 1.65 V
-
-* wire loads, estimated
-cwire_isq_f isq_f vss 10f
-cwire_isq_s isq_s vss 10f
-cwire_zc    zc    vss 5f
+xterm_n zc zc vss vss sg13_hv_nmos w=2u l=4u ng=1 $ about 10 uA of stack current at tt
+xterm_p zc zc vdd vdd sg13_hv_pmos w=6u l=4u ng=1 $ 3x the NMOS width for a middle near 1.65 V
 .ends vdta

@@ -235,6 +235,7 @@ proc squarer_cell {} {
     load squarer
     set nets {vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
     set top 113.0
+    set ::squarer_top $top
     trunks $nets 0.8 0.0 $top
     set x0 12.0
 
@@ -460,10 +461,170 @@ proc gm_cell_cell {} {
     ]
     set top [row_stack $rows 1.0 0.0]
     route_rows {vss vdd isq tail inp inn loadp loadn mirp mirn outp outn} 24.0 0.0 $top
+    set ::gm_top $top
+    array set ::gm_spine [array get ::spine]
     flush_cuts
     set k 1
     foreach net {vdd vss inp inn outp outn isq} {
         label_port $net m4 $::spine($net) [expr {$top - 0.5}] $k
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------- VDTA
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+    select clear
+}
+
+# supply ring on metal 1 and metal 2, joined by via1 along its middle
+proc ring {x0 y0 x1 y1 width} {
+    foreach m {m1 m2} {
+        rect $m $x0 $y0 $x1 [expr {$y0 + $width}]
+        rect $m $x0 [expr {$y1 - $width}] $x1 $y1
+        rect $m $x0 $y0 [expr {$x0 + $width}] $y1
+        rect $m [expr {$x1 - $width}] $y0 $x1 $y1
+    }
+    set a [expr {$width / 2.0 - 0.4}]
+    set b [expr {$width / 2.0 + 0.4}]
+    cut via1 [expr {$x0 + 1.0}] [expr {$y0 + $a}] [expr {$x1 - 1.0}] [expr {$y0 + $b}]
+    cut via1 [expr {$x0 + 1.0}] [expr {$y1 - $b}] [expr {$x1 - 1.0}] [expr {$y1 - $a}]
+    cut via1 [expr {$x0 + $a}] [expr {$y0 + 1.0}] [expr {$x0 + $b}] [expr {$y1 - 1.0}]
+    cut via1 [expr {$x1 - $b}] [expr {$y0 + 1.0}] [expr {$x1 - $a}] [expr {$y1 - 1.0}]
+}
+
+proc vdta_cell {} {
+    cellname create vdta
+    load vdta
+    set width  234.0
+    set height 254.0
+    set ring_w 2.0
+
+    # placement
+    set xg 8.0
+    set xs 44.0
+    set yf 8.0
+    set ys 132.0
+    place gm_cell xgm_f $xg $yf
+    place squarer xsquare_f $xs $yf
+    place gm_cell xgm_s $xg $ys
+    place squarer xsquare_s $xs $ys
+    foreach net [array names ::gm_spine] {
+        set gx($net) [expr {$xg + $::gm_spine($net)}]
+    }
+    foreach net [array names ::trunk] {
+        set sx($net) [expr {$xs + $::trunk($net)}]
+    }
+    set gm_f_top [expr {$yf + $::gm_top}]
+    set gm_s_top [expr {$ys + $::gm_top}]
+    set sq_f_top [expr {$yf + $::squarer_top}]
+    set sq_s_top [expr {$ys + $::squarer_top}]
+
+    # complementary output termination above the F transconductor
+    set rows [list \
+        [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
+        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc tie}}} vdd] \
+    ]
+    set y0 [expr {$gm_f_top + 4.0}]
+    set top [row_stack $rows [expr {$xg + 2.0}] $y0]
+    route_rows {vss vdd zc} [expr {$xg + 10.0}] $y0 $top
+    array set tx [array get ::spine]
+
+    # supply rings, vss outside
+    ring 0 0 $width $height $ring_w
+    ring 3.0 3.0 [expr {$width - 3.0}] [expr {$height - 3.0}] $ring_w
+    set vss_low  1.0
+    set vdd_low  4.0
+    set vss_high [expr {$height - 1.0}]
+    set vdd_high [expr {$height - 4.0}]
+
+    # channel between the two rows: tail currents, z, zc, termination supply
+    set c0 [expr {$sq_f_top + 2.0}]
+    set y_isq [expr {$c0}]
+    set y_z   [expr {$c0 + 1.6}]
+    set y_zc  [expr {$c0 + 3.2}]
+    set y_tvss [expr {$c0 + 4.8}]
+    set y_tvdd [expr {$c0 + 6.4}]
+    vwire 4 $gx(isq) $gm_f_top $y_isq
+    vwire 4 $sx(isq) $sq_f_top $y_isq
+    hwire 3 $gx(isq) $sx(isq) $y_isq
+    stack $gx(isq) $y_isq 3 4
+    stack $sx(isq) $y_isq 3 4
+
+    vwire 4 $gx(outp) $gm_f_top $y_z
+    vwire 4 $gx(inp) $y_z $ys
+    hwire 3 $gx(inp) $gx(outp) $y_z
+    stack $gx(outp) $y_z 3 4
+    stack $gx(inp) $y_z 3 4
+
+    vwire 4 $gx(outn) $gm_f_top $y_zc
+    vwire 4 $tx(zc) $top $y_zc
+    hwire 3 $tx(zc) $gx(outn) $y_zc
+    stack $gx(outn) $y_zc 3 4
+    stack $tx(zc) $y_zc 3 4
+
+    vwire 4 $tx(vss) $top $y_tvss
+    hwire 3 $vss_low $tx(vss) $y_tvss
+    stack $tx(vss) $y_tvss 3 4
+    stack $vss_low $y_tvss 1 3
+    vwire 4 $tx(vdd) $top $y_tvdd
+    hwire 3 $vdd_low $tx(vdd) $y_tvdd
+    stack $tx(vdd) $y_tvdd 3 4
+    stack $vdd_low $y_tvdd 1 3
+
+    # channel above the S row
+    set y_isq_s [expr {$sq_s_top + 1.5}]
+    vwire 4 $gx(isq) $gm_s_top $y_isq_s
+    vwire 4 $sx(isq) $sq_s_top $y_isq_s
+    hwire 3 $gx(isq) $sx(isq) $y_isq_s
+    stack $gx(isq) $y_isq_s 3 4
+    stack $sx(isq) $y_isq_s 3 4
+
+    # supplies down to the low ring (F row) and up to the high ring (S row)
+    foreach x [list $gx(vss) $sx(vss)] {
+        vwire 4 $x $vss_low $yf
+        stack $x $vss_low 1 4
+    }
+    foreach x [list $gx(vdd) $sx(vdd)] {
+        vwire 4 $x $vdd_low $yf
+        stack $x $vdd_low 1 4
+    }
+    vwire 4 $gx(vss) $gm_s_top $vss_high
+    vwire 4 $sx(vss) $sq_s_top $vss_high
+    stack $gx(vss) $vss_high 1 4
+    stack $sx(vss) $vss_high 1 4
+    vwire 4 $gx(vdd) $gm_s_top $vdd_high
+    vwire 4 $sx(vdd) $sq_s_top $vdd_high
+    stack $gx(vdd) $vdd_high 1 4
+    stack $sx(vdd) $vdd_high 1 4
+
+    # signal ports leave on metal 4 across the rings
+    set low {}
+    lappend low p $gx(inp) n $gx(inn) ibf $sx(ib) iaf $sx(ia)
+    foreach {net x} $low {
+        vwire 4 $x 0.2 $yf
+        set pin($net) [list $x 0.3]
+    }
+    set high {}
+    lappend high z $gx(inp) xp $gx(outp) xn $gx(outn) vcm $gx(inn)
+    foreach {net x} $high {
+        vwire 4 $x $gm_s_top [expr {$height - 0.2}]
+        set pin($net) [list $x [expr {$height - 0.3}]]
+    }
+    foreach {net x} [list ibs $sx(ib) ias $sx(ia)] {
+        vwire 4 $x $sq_s_top [expr {$height - 0.2}]
+        set pin($net) [list $x [expr {$height - 0.3}]]
+    }
+
+    flush_cuts
+    label_port vdd m2 [expr {$width / 2.0}] $vdd_low 1
+    label_port vss m2 [expr {$width / 2.0}] $vss_low 2
+    set k 3
+    foreach net {p n z xp xn vcm ibf ibs iaf ias} {
+        label_port $net m4 {*}$pin($net) $k
         incr k
     }
 }
@@ -481,6 +642,8 @@ if {[catch {
     write_cell squarer
     gm_cell_cell
     write_cell gm_cell
+    vdta_cell
+    write_cell vdta
 } message]} {
     puts stderr "vdta.tcl: $message"
     exit 1
