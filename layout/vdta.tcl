@@ -355,12 +355,24 @@ proc device_row {type w l specs x0 cy} {
     return [list $xend $yt]
 }
 
+# A grounded line between every two signal lines keeps their coupling off
+# the filter nodes, where it would raise Q.
+proc shielded {nets} {
+    set out {}
+    foreach net $nets {
+        if {[llength $out]} {lappend out shield}
+        lappend out $net
+    }
+    return $out
+}
+
 # Lays out rows bottom to top. rows: {type w l specs supply} ...
 # Returns the top y; bus places go to ::bus(net,row,side).
 proc row_stack {rows x0 y0} {
     set y $y0
     set r 0
     set ::taps {}
+    set ::bus_shields {}
     foreach row $rows {
         lassign $row type w l specs supply
         set h [expr {$w / 2.0}]
@@ -374,8 +386,9 @@ proc row_stack {rows x0 y0} {
             }
         }
         set k 0
-        foreach net $below {
-            set ::bus($net,$r,down) [expr {$y + 0.4 + 0.8 * $k}]
+        foreach net [shielded $below] {
+            set yb [expr {$y + 0.4 + 0.8 * $k}]
+            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$r,down) $yb}
             incr k
         }
         set ytap [expr {$y + 0.8 * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
@@ -389,8 +402,9 @@ proc row_stack {rows x0 y0} {
         set ::terminals $tagged
         set y [expr {$cy + $h + 1.6}]
         set k 0
-        foreach net $above {
-            set ::bus($net,$r,up) [expr {$y + 0.8 * $k}]
+        foreach net [shielded $above] {
+            set yb [expr {$y + 0.8 * $k}]
+            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$r,up) $yb}
             incr k
         }
         set y [expr {$y + 0.8 * $k + ($type eq "sg13_hv_pmos" ? 1.0 : 0.4)}]
@@ -400,12 +414,42 @@ proc row_stack {rows x0 y0} {
 }
 
 # Buses, terminal drops and spines; spines: {net ...} from left to right
-proc route_rows {spines xspine ybottom ytop} {
+# Spines of the nets in ports run the full height; the others span only
+# their own buses, which keeps the inner nodes of a stage small.
+proc route_rows {spines ports xspine ybottom ytop} {
+    foreach key [array names ::bus] {
+        lassign [split $key ,] net
+        set yb $::bus($key)
+        if {![info exists low($net)] || $yb < $low($net)} {set low($net) $yb}
+        if {![info exists high($net)] || $yb > $high($net)} {set high($net) $yb}
+    }
     set k 0
-    foreach net $spines {
-        set ::spine($net) [expr {$xspine + 0.8 * $k}]
-        vwire 4 $::spine($net) $ybottom $ytop
+    set ::shields {}
+    set ybar [expr {$ybottom - 0.6}]
+    foreach net [shielded $spines] {
+        set x [expr {$xspine + 0.8 * $k}]
+        if {$net eq "shield"} {
+            lappend ::shields $x
+            vwire 4 $x $ybar $ytop
+            stack $x $ybar 3 4
+        } elseif {$net in $ports} {
+            set ::spine($net) $x
+            vwire 4 $x $ybottom $ytop
+        } else {
+            set ::spine($net) $x
+            vwire 4 $x $low($net) $high($net)
+        }
         incr k
+    }
+    if {[llength $::shields]} {
+        hwire 3 $xspine [lindex $::shields end] $ybar
+        vwire 4 $::spine(vss) $ybar $ybottom
+        stack $::spine(vss) $ybar 3 4
+    }
+    foreach item $::bus_shields {
+        lassign $item xa yb
+        hwire 3 $xa $::spine(vss) $yb
+        stack $::spine(vss) $yb 3 4
     }
     foreach term $::terminals {
         lassign $term net x y dir r
@@ -427,6 +471,7 @@ proc route_rows {spines xspine ybottom ytop} {
         stack $::spine($net) $yt 1 4
     }
     set ::terminals {}
+    array unset ::bus
 }
 
 # ---------------------------------------------------------------- transconductor
@@ -434,12 +479,7 @@ proc route_rows {spines xspine ybottom ytop} {
 proc gm_cell_cell {} {
     cellname create gm_cell
     load gm_cell
-    set tie {tie tie}
     set rows [list \
-        [list sg13_hv_nmos 2 1.5 {
-            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp {outn tie}} {xmirp 1 mirp {mirp tie}}
-            {xmirn 1 mirn {mirn tie}} {xsinkp 1 mirn {outp tie}} {xdum_s2 1 tie {tie tie}}
-        } vss] \
         [list sg13_hv_nmos 6 1.5 {
             {xtail1 2 isq {tail tie tail}} {xtail2 2 isq {tail tie tail}} {xtail3 2 isq {tail tie tail}}
         } vss] \
@@ -458,11 +498,17 @@ proc gm_cell_cell {} {
             {xloadp 1 loadp {loadp tie}} {xloadn 1 loadn {tie loadn}} {xcopyp 1 loadp {tie mirp}}
             {xsrcn 1 loadn {tie outn}} {xdum_l2 1 tie {tie tie}}
         } vdd] \
+        [list sg13_hv_nmos 2 1.5 {
+            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp {outn tie}} {xmirp 1 mirp {mirp tie}}
+            {xmirn 1 mirn {mirn tie}} {xsinkp 1 mirn {outp tie}} {xdum_s2 1 tie {tie tie}}
+        } vss] \
     ]
     set top [row_stack $rows 1.0 0.0]
-    route_rows {vss vdd isq tail inp inn loadp loadn mirp mirn outp outn} 24.0 0.0 $top
+    route_rows {vss vdd isq tail inp inn loadp loadn mirp mirn outp outn} \
+        {vss vdd isq inp inn outp outn} 24.0 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
+    set ::gm_shields $::shields
     flush_cuts
     set k 1
     foreach net {vdd vss inp inn outp outn isq} {
@@ -499,13 +545,13 @@ proc ring {x0 y0 x1 y1 width} {
 proc vdta_cell {} {
     cellname create vdta
     load vdta
-    set width  234.0
+    set width  243.0
     set height 254.0
     set ring_w 2.0
 
     # placement
     set xg 8.0
-    set xs 44.0
+    set xs 53.0
     set yf 8.0
     set ys 132.0
     place gm_cell xgm_f $xg $yf
@@ -530,7 +576,7 @@ proc vdta_cell {} {
     ]
     set y0 [expr {$gm_f_top + 4.0}]
     set top [row_stack $rows [expr {$xg + 2.0}] $y0]
-    route_rows {vss vdd zc} [expr {$xg + 10.0}] $y0 $top
+    route_rows {vss vdd zc} {vss vdd zc} [expr {$xg + 10.0}] $y0 $top
     array set tx [array get ::spine]
 
     # supply rings, vss outside
@@ -600,6 +646,14 @@ proc vdta_cell {} {
     vwire 4 $sx(vdd) $sq_s_top $vdd_high
     stack $gx(vdd) $vdd_high 1 4
     stack $sx(vdd) $vdd_high 1 4
+
+    # transconductor shields run from ring to ring
+    foreach shield $::gm_shields {
+        set x [expr {$xg + $shield}]
+        vwire 4 $x $vss_low $vss_high
+        stack $x $vss_low 1 4
+        stack $x $vss_high 1 4
+    }
 
     # signal ports leave on metal 4 across the rings
     set low {}
