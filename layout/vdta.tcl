@@ -291,10 +291,11 @@ proc squarer_cell {} {
 
 # ---------------------------------------------------------------- rows and buses
 
-# Rows of single devices. Gate terminals rise to buses above the row and
-# source or drain terminals fall to buses below it, both on metal 4, so
-# the two sets never cross. Buses are metal 3 and end on metal 4 spines
-# at the right of the cell. A strip marked tie joins the row's tap.
+# Rows of single devices. A terminal drops on metal 4 to a metal 3 bus in
+# the channel below its row (sources and drains by default) or above it
+# (gates by default); net/up or net/down in a spec overrides that. Buses
+# of one net in two channels are joined by a metal 4 spine at the right of
+# the cell. A strip marked tie joins the row's tap.
 set terminals {}
 
 proc gate_tab {x cy w} {
@@ -303,6 +304,13 @@ proc gate_tab {x cy w} {
     set y [expr {$cy + $h + 0.75}]
     stack $x $y 1 3
     return $y
+}
+
+# {net direction} of a spec token
+proc term_dir {token default} {
+    set parts [split $token /]
+    if {[llength $parts] == 2} {return $parts}
+    return [list $token $default]
 }
 
 # specs: {name nf gate {strip nets}} ...; returns the right end of the row
@@ -318,19 +326,21 @@ proc device_row {type w l specs x0 cy} {
         set cx [expr {$xa + 0.15 + $nf * $pitch / 2.0}]
         device $type $name $w $l $nf $cx $cy
         set i 0
-        foreach net $nets {
+        foreach token $nets {
+            lassign [term_dir $token down] net dir
             set x [strip_x $cx $l $nf $i]
             if {$net eq "tie"} {
                 rect m1 [expr {$x - 0.15}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$cy - $h + 0.2}]
             } else {
                 stack $x $cy 2 3
-                lappend ::terminals [list $net $x $cy down]
+                lappend ::terminals [list $net $x $cy $dir]
             }
             incr i
         }
         set xs0 [strip_x $cx $l $nf 0]
         set xs1 [strip_x $cx $l $nf $nf]
         set yg [expr {$cy + $h + 0.22}]
+        lassign [term_dir $gate up] gate dir
         if {$gate eq "tie"} {
             # dummy gate joined to the tap on the outer side
             if {$first} {set xo [expr {$xs0 - 0.65}]; set xe $xs0} else {set xo [expr {$xs1 + 0.65}]; set xe $xs1}
@@ -338,7 +348,7 @@ proc device_row {type w l specs x0 cy} {
             rect m1 [expr {$xo - 0.15}] [expr {$yt - 0.13}] [expr {$xo + 0.15}] [expr {$yg + 0.105}]
         } else {
             set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
-            lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y up]
+            lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y $dir]
         }
         set xa [expr {$xs1 + 0.15 + 1.3}]
         set first 0
@@ -366,57 +376,90 @@ proc shielded {nets} {
     return $out
 }
 
-# Lays out rows bottom to top. rows: {type w l specs supply} ...
-# Returns the top y; bus places go to ::bus(net,row,side).
+# Lays out channels and rows bottom to top. rows: {type w l specs supply} ...
+# Channel c lies below row c. In a channel the nets reached only from
+# below come first and those reached only from above last, so drops from
+# the two sides meet as little as possible. Returns the top y.
 proc row_stack {rows x0 y0} {
-    set y $y0
-    set r 0
     set ::taps {}
     set ::bus_shields {}
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} {
+        set below($c) {}
+        set above($c) {}
+    }
+    set r 0
     foreach row $rows {
         lassign $row type w l specs supply
-        set h [expr {$w / 2.0}]
-        set below {}
-        set above {}
         foreach spec $specs {
             lassign $spec name nf gate nets
-            if {$gate ne "tie" && $gate ni $above} {lappend above $gate}
-            foreach net $nets {
-                if {$net ne "tie" && $net ni $below} {lappend below $net}
+            set tokens [list [term_dir $gate up]]
+            foreach token $nets {lappend tokens [term_dir $token down]}
+            foreach token $tokens {
+                lassign $token net dir
+                if {$net eq "tie"} continue
+                if {$dir eq "up"} {
+                    if {$net ni $below([expr {$r + 1}])} {lappend below([expr {$r + 1}]) $net}
+                } elseif {$net ni $above($r)} {
+                    lappend above($r) $net
+                }
             }
         }
+        incr r
+    }
+    set y $y0
+    for {set c 0} {$c <= $count} {incr c} {
+        set order {}
+        foreach net $below($c) {if {$net ni $above($c)} {lappend order $net}}
+        foreach net $below($c) {if {$net in $above($c)} {lappend order $net}}
+        foreach net $above($c) {if {$net ni $below($c)} {lappend order $net}}
         set k 0
-        foreach net [shielded $below] {
+        foreach net [shielded $order] {
             set yb [expr {$y + 0.4 + 0.8 * $k}]
-            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$r,down) $yb}
+            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$c) $yb}
             incr k
         }
+        if {$c == $count} {
+            return [expr {$y + 0.8 * $k + 0.4}]
+        }
+        lassign [lindex $rows $c] type w l specs supply
+        set h [expr {$w / 2.0}]
         set ytap [expr {$y + 0.8 * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
         set cy [expr {$ytap + 0.9 + $h}]
         set before [llength $::terminals]
         lassign [device_row $type $w $l $specs $x0 $cy] xend yt
         lappend ::taps [list $supply $x0 $xend $yt]
-        # tag this row's terminals with the row number
+        # tag this row's terminals with their channel
         set tagged [lrange $::terminals 0 [expr {$before - 1}]]
-        foreach term [lrange $::terminals $before end] {lappend tagged [concat $term $r]}
-        set ::terminals $tagged
-        set y [expr {$cy + $h + 1.6}]
-        set k 0
-        foreach net [shielded $above] {
-            set yb [expr {$y + 0.8 * $k}]
-            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$r,up) $yb}
-            incr k
+        foreach term [lrange $::terminals $before end] {
+            set channel [expr {[lindex $term 3] eq "up" ? $c + 1 : $c}]
+            lappend tagged [concat $term $channel]
         }
-        set y [expr {$y + 0.8 * $k + ($type eq "sg13_hv_pmos" ? 1.0 : 0.4)}]
-        incr r
+        set ::terminals $tagged
+        set y [expr {$cy + $h + 1.2 + ($type eq "sg13_hv_pmos" ? 0.6 : 0.0)}]
     }
-    return $y
 }
 
-# Buses, terminal drops and spines; spines: {net ...} from left to right
-# Spines of the nets in ports run the full height; the others span only
-# their own buses, which keeps the inner nodes of a stage small.
-proc route_rows {spines ports xspine ybottom ytop} {
+# Two drops of different nets must not come near each other.
+proc check_drops {drops} {
+    set n [llength $drops]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $drops $i] net1 x1 ya1 yb1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $drops $j] net2 x2 ya2 yb2
+            if {$net1 eq $net2 || abs($x1 - $x2) >= 0.6} continue
+            if {min($yb1, $yb2) + 0.45 > max($ya1, $ya2)} {
+                error "drops of $net1 at $x1 and $net2 at $x2 meet"
+            }
+        }
+    }
+}
+
+# Buses, terminal drops and spines; spines: {net ...} from left to right.
+# Spines of the nets in ports run the full height and those in rising from
+# their lowest bus to the top; the others span only their own buses, which
+# keeps the inner nodes of a stage small.
+proc route_rows {spines ports rising xspine ybottom ytop} {
     foreach key [array names ::bus] {
         lassign [split $key ,] net
         set yb $::bus($key)
@@ -435,9 +478,14 @@ proc route_rows {spines ports xspine ybottom ytop} {
         } elseif {$net in $ports} {
             set ::spine($net) $x
             vwire 4 $x $ybottom $ytop
-        } else {
+        } elseif {$net in $rising} {
+            set ::spine($net) $x
+            vwire 4 $x $low($net) $ytop
+        } elseif {$low($net) < $high($net)} {
             set ::spine($net) $x
             vwire 4 $x $low($net) $high($net)
+        } else {
+            set ::spine($net) ""
         }
         incr k
     }
@@ -451,19 +499,27 @@ proc route_rows {spines ports xspine ybottom ytop} {
         hwire 3 $xa $::spine(vss) $yb
         stack $::spine(vss) $yb 3 4
     }
+    set drops {}
     foreach term $::terminals {
-        lassign $term net x y dir r
-        set yb $::bus($net,$r,$dir)
+        lassign $term net x y dir c
+        set yb $::bus($net,$c)
+        lappend drops [list $net $x [expr {min($y, $yb)}] [expr {max($y, $yb)}]]
         vwire 4 $x $y $yb
         stack $x $y 3 4
         stack $x $yb 3 4
-        if {![info exists left($net,$r,$dir)] || $x < $left($net,$r,$dir)} {set left($net,$r,$dir) $x}
+        if {![info exists left($net,$c)] || $x < $left($net,$c)} {set left($net,$c) $x}
+        if {![info exists right($net,$c)] || $x > $right($net,$c)} {set right($net,$c) $x}
     }
+    check_drops $drops
     foreach key [array names left] {
-        lassign [split $key ,] net r dir
-        set yb $::bus($net,$r,$dir)
-        hwire 3 $left($key) $::spine($net) $yb
-        stack $::spine($net) $yb 3 4
+        lassign [split $key ,] net c
+        set yb $::bus($net,$c)
+        if {$::spine($net) eq ""} {
+            hwire 3 $left($key) $right($key) $yb
+        } else {
+            hwire 3 $left($key) $::spine($net) $yb
+            stack $::spine($net) $yb 3 4
+        }
     }
     foreach tap $::taps {
         lassign $tap net xa xb yt
@@ -490,8 +546,8 @@ proc gm_cell_cell {} {
             {xtail6 2 isq {tail tie tail}} {xtail7 2 isq {tail tie tail}} {xtail8 2 isq {tail tie tail}}
         } vss] \
         [list sg13_hv_nmos 3.5 1 {
-            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp {loadp tail}} {xpairn_a 1 inn {loadn tail}}
-            {xpairn_b 1 inn {tail loadn}} {xpairp_b 1 inp {tail loadp}} {xdum_p2 1 tie {tie tie}}
+            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp {loadp/up tail}} {xpairn_a 1 inn {loadn/up tail}}
+            {xpairn_b 1 inn {tail loadn/up}} {xpairp_b 1 inp {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
         } vss] \
         [list sg13_hv_pmos 4 0.55 {
             {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp {outp tie}} {xcopyn 1 loadn {mirn tie}}
@@ -499,13 +555,15 @@ proc gm_cell_cell {} {
             {xsrcn 1 loadn {tie outn}} {xdum_l2 1 tie {tie tie}}
         } vdd] \
         [list sg13_hv_nmos 2 1.5 {
-            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp {outn tie}} {xmirp 1 mirp {mirp tie}}
-            {xmirn 1 mirn {mirn tie}} {xsinkp 1 mirn {outp tie}} {xdum_s2 1 tie {tie tie}}
+            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
+            {xmirn 1 mirn/down {mirn tie}} {xsinkp 1 mirn/down {outp tie}} {xdum_s2 1 tie {tie tie}}
         } vss] \
     ]
     set top [row_stack $rows 1.0 0.0]
-    route_rows {vss vdd isq tail inp inn loadp loadn mirp mirn outp outn} \
-        {vss vdd isq inp inn outp outn} 24.0 0.0 $top
+    set xend 0
+    foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
+    route_rows {tail loadp loadn mirp mirn vss vdd isq inp inn outp outn} \
+        {vss vdd inp inn} {isq outp outn} [expr {$xend + 2.0}] 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
     set ::gm_shields $::shields
@@ -576,7 +634,7 @@ proc vdta_cell {} {
     ]
     set y0 [expr {$gm_f_top + 4.0}]
     set top [row_stack $rows [expr {$xg + 2.0}] $y0]
-    route_rows {vss vdd zc} {vss vdd zc} [expr {$xg + 10.0}] $y0 $top
+    route_rows {vss vdd zc} {vss vdd} {zc} [expr {$xg + 10.0}] $y0 $top
     array set tx [array get ::spine]
 
     # supply rings, vss outside
