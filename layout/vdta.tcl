@@ -236,8 +236,9 @@ proc squarer_cell {} {
     set nets {vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
     set top 113.0
     set ::squarer_top $top
-    trunks $nets 0.8 0.0 $top
     set x0 12.0
+    set ::squarer_right [expr {$x0 + 3.2 + 4 * $::pocket_half + 0.8}]
+    trunks $nets 0.8 0.0 $top
 
     # substrate half of the loop, sources at vss
     set ytop [loop_block $x0 0.0 4.3 {
@@ -297,6 +298,7 @@ proc squarer_cell {} {
 # of one net in two channels are joined by a metal 4 spine at the right of
 # the cell. A strip marked tie joins the row's tap.
 set terminals {}
+set track 1.2
 
 proc gate_tab {x cy w} {
     set h [expr {$w / 2.0}]
@@ -415,16 +417,16 @@ proc row_stack {rows x0 y0} {
         foreach net $above($c) {if {$net ni $below($c)} {lappend order $net}}
         set k 0
         foreach net [shielded $order] {
-            set yb [expr {$y + 0.4 + 0.8 * $k}]
+            set yb [expr {$y + 0.4 + $::track * $k}]
             if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$c) $yb}
             incr k
         }
         if {$c == $count} {
-            return [expr {$y + 0.8 * $k + 0.4}]
+            return [expr {$y + $::track * $k + 0.4}]
         }
         lassign [lindex $rows $c] type w l specs supply
         set h [expr {$w / 2.0}]
-        set ytap [expr {$y + 0.8 * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
+        set ytap [expr {$y + $::track * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
         set cy [expr {$ytap + 0.9 + $h}]
         set before [llength $::terminals]
         lassign [device_row $type $w $l $specs $x0 $cy] xend yt
@@ -456,10 +458,11 @@ proc check_drops {drops} {
 }
 
 # Buses, terminal drops and spines; spines: {net ...} from left to right.
-# Spines of the nets in ports run the full height and those in rising from
-# their lowest bus to the top; the others span only their own buses, which
-# keeps the inner nodes of a stage small.
-proc route_rows {spines ports rising xspine ybottom ytop} {
+# Spines of the nets in ports run the full height, those in rising from
+# their lowest bus to the top and those in falling from the bottom to their
+# highest bus. The others span only their own buses, which keeps the inner
+# nodes of a stage small.
+proc route_rows {spines ports rising falling xspine ybottom ytop} {
     foreach key [array names ::bus] {
         lassign [split $key ,] net
         set yb $::bus($key)
@@ -470,7 +473,7 @@ proc route_rows {spines ports rising xspine ybottom ytop} {
     set ::shields {}
     set ybar [expr {$ybottom - 0.6}]
     foreach net [shielded $spines] {
-        set x [expr {$xspine + 0.8 * $k}]
+        set x [expr {$xspine + $::track * $k}]
         if {$net eq "shield"} {
             lappend ::shields $x
             vwire 4 $x $ybar $ytop
@@ -481,6 +484,9 @@ proc route_rows {spines ports rising xspine ybottom ytop} {
         } elseif {$net in $rising} {
             set ::spine($net) $x
             vwire 4 $x $low($net) $ytop
+        } elseif {$net in $falling} {
+            set ::spine($net) $x
+            vwire 4 $x $ybottom $high($net)
         } elseif {$low($net) < $high($net)} {
             set ::spine($net) $x
             vwire 4 $x $low($net) $high($net)
@@ -563,10 +569,11 @@ proc gm_cell_cell {} {
     set xend 0
     foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
     route_rows {tail loadp loadn mirp mirn vss vdd isq inp inn outp outn} \
-        {vss vdd inp inn} {isq outp outn} [expr {$xend + 2.0}] 0.0 $top
+        {vss vdd} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
     set ::gm_shields $::shields
+    set ::gm_right [expr {[lindex $::shields end] + $::track + 0.5}]
     flush_cuts
     set k 1
     foreach net {vdd vss inp inn outp outn isq} {
@@ -603,15 +610,28 @@ proc ring {x0 y0 x1 y1 width} {
 proc vdta_cell {} {
     cellname create vdta
     load vdta
-    set width  243.0
-    set height 254.0
     set ring_w 2.0
-
-    # placement
     set xg 8.0
-    set xs 53.0
+    set xs [expr {$xg + $::gm_right + 3.0}]
     set yf 8.0
-    set ys 132.0
+    set width [expr {$xs + $::squarer_right + 7.0}]
+    set gm_f_top [expr {$yf + $::gm_top}]
+    set sq_f_top [expr {$yf + $::squarer_top}]
+
+    # complementary output termination above the F transconductor
+    set rows [list \
+        [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
+        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc tie}}} vdd] \
+    ]
+    set y0 [expr {$gm_f_top + 3.0}]
+    set top [row_stack $rows [expr {$xg + 2.0}] $y0]
+    route_rows {vss vdd zc} {vss vdd} {zc} {} [expr {$xg + 10.0}] $y0 $top
+    array set tx [array get ::spine]
+
+    # the S row sits above the channel
+    set c0 [expr {max($sq_f_top, $top + 1.0) + 2.0}]
+    set ys [expr {$c0 + 10.0}]
+    set height [expr {$ys + $::squarer_top + 9.0}]
     place gm_cell xgm_f $xg $yf
     place squarer xsquare_f $xs $yf
     place gm_cell xgm_s $xg $ys
@@ -622,20 +642,8 @@ proc vdta_cell {} {
     foreach net [array names ::trunk] {
         set sx($net) [expr {$xs + $::trunk($net)}]
     }
-    set gm_f_top [expr {$yf + $::gm_top}]
     set gm_s_top [expr {$ys + $::gm_top}]
-    set sq_f_top [expr {$yf + $::squarer_top}]
     set sq_s_top [expr {$ys + $::squarer_top}]
-
-    # complementary output termination above the F transconductor
-    set rows [list \
-        [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
-        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc tie}}} vdd] \
-    ]
-    set y0 [expr {$gm_f_top + 4.0}]
-    set top [row_stack $rows [expr {$xg + 2.0}] $y0]
-    route_rows {vss vdd zc} {vss vdd} {zc} [expr {$xg + 10.0}] $y0 $top
-    array set tx [array get ::spine]
 
     # supply rings, vss outside
     ring 0 0 $width $height $ring_w
@@ -645,13 +653,14 @@ proc vdta_cell {} {
     set vss_high [expr {$height - 1.0}]
     set vdd_high [expr {$height - 4.0}]
 
-    # channel between the two rows: tail currents, z, zc, termination supply
-    set c0 [expr {$sq_f_top + 2.0}]
+    # channel between the two rows: tail currents, z, zc, termination
+    # supply and vcm; z and vcm leave on its left
     set y_isq [expr {$c0}]
     set y_z   [expr {$c0 + 1.6}]
     set y_zc  [expr {$c0 + 3.2}]
     set y_tvss [expr {$c0 + 4.8}]
     set y_tvdd [expr {$c0 + 6.4}]
+    set y_vcm  [expr {$c0 + 8.0}]
     vwire 4 $gx(isq) $gm_f_top $y_isq
     vwire 4 $sx(isq) $sq_f_top $y_isq
     hwire 3 $gx(isq) $sx(isq) $y_isq
@@ -660,7 +669,8 @@ proc vdta_cell {} {
 
     vwire 4 $gx(outp) $gm_f_top $y_z
     vwire 4 $gx(inp) $y_z $ys
-    hwire 3 $gx(inp) $gx(outp) $y_z
+    hwire 3 0.3 $gx(outp) $y_z
+    set pin(z) [list 0.3 $y_z]
     stack $gx(outp) $y_z 3 4
     stack $gx(inp) $y_z 3 4
 
@@ -669,6 +679,11 @@ proc vdta_cell {} {
     hwire 3 $tx(zc) $gx(outn) $y_zc
     stack $gx(outn) $y_zc 3 4
     stack $tx(zc) $y_zc 3 4
+
+    vwire 4 $gx(inn) $y_vcm $ys
+    hwire 3 0.3 $gx(inn) $y_vcm
+    stack $gx(inn) $y_vcm 3 4
+    set pin(vcm) [list 0.3 $y_vcm]
 
     vwire 4 $tx(vss) $top $y_tvss
     hwire 3 $vss_low $tx(vss) $y_tvss
@@ -721,7 +736,7 @@ proc vdta_cell {} {
         set pin($net) [list $x 0.3]
     }
     set high {}
-    lappend high z $gx(inp) xp $gx(outp) xn $gx(outn) vcm $gx(inn)
+    lappend high xp $gx(outp) xn $gx(outn)
     foreach {net x} $high {
         vwire 4 $x $gm_s_top [expr {$height - 0.2}]
         set pin($net) [list $x [expr {$height - 0.3}]]
@@ -736,7 +751,7 @@ proc vdta_cell {} {
     label_port vss m2 [expr {$width / 2.0}] $vss_low 2
     set k 3
     foreach net {p n z xp xn vcm ibf ibs iaf ias} {
-        label_port $net m4 {*}$pin($net) $k
+        label_port $net [expr {$net in {z vcm} ? "m3" : "m4"}] {*}$pin($net) $k
         incr k
     }
 }
