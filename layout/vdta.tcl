@@ -348,6 +348,12 @@ proc device_row {type w l specs x0 cy} {
             if {$first} {set xo [expr {$xs0 - 0.65}]; set xe $xs0} else {set xo [expr {$xs1 + 0.65}]; set xe $xs1}
             rect m1 [expr {min($xo, $xe) - 0.15}] [expr {$yg - 0.105}] [expr {max($xo, $xe)}] [expr {$yg + 0.105}]
             rect m1 [expr {$xo - 0.15}] [expr {$yt - 0.13}] [expr {$xo + 0.15}] [expr {$yg + 0.105}]
+        } elseif {$dir eq "gapdown"} {
+            # short gates drop in the gap right of the device, clear of the strips
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            set xg [expr {$xs1 + 0.8}]
+            hwire 3 [expr {$xs0 + $pitch / 2.0}] $xg $y
+            lappend ::terminals [list $gate $xg $y down]
         } else {
             set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
             lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y $dir]
@@ -378,7 +384,9 @@ proc shielded {nets} {
     return $out
 }
 
-# Lays out channels and rows bottom to top. rows: {type w l specs supply} ...
+# Lays out channels and rows bottom to top. rows: {type w l specs supply
+# ?shift?} ..., where shift moves a row right to keep its drops clear of
+# the drops of the row it faces.
 # Channel c lies below row c. In a channel the nets reached only from
 # below come first and those reached only from above last, so drops from
 # the two sides meet as little as possible. Returns the top y.
@@ -424,13 +432,15 @@ proc row_stack {rows x0 y0} {
         if {$c == $count} {
             return [expr {$y + $::track * $k + 0.4}]
         }
-        lassign [lindex $rows $c] type w l specs supply
+        lassign [lindex $rows $c] type w l specs supply shift
+        if {$shift eq ""} {set shift 0.0}
         set h [expr {$w / 2.0}]
         set ytap [expr {$y + $::track * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
         set cy [expr {$ytap + 0.9 + $h}]
         set before [llength $::terminals]
-        lassign [device_row $type $w $l $specs $x0 $cy] xend yt
-        lappend ::taps [list $supply $x0 $xend $yt]
+        set xrow [expr {$x0 + $shift}]
+        lassign [device_row $type $w $l $specs $xrow $cy] xend yt
+        lappend ::taps [list $supply $xrow $xend $yt]
         # tag this row's terminals with their channel
         set tagged [lrange $::terminals 0 [expr {$before - 1}]]
         foreach term [lrange $::terminals $before end] {
@@ -469,6 +479,7 @@ proc route_rows {spines ports rising falling xspine ybottom ytop} {
         if {![info exists low($net)] || $yb < $low($net)} {set low($net) $yb}
         if {![info exists high($net)] || $yb > $high($net)} {set high($net) $yb}
     }
+    array unset ::spine
     set k 0
     set ::shields {}
     set ybar [expr {$ybottom - 0.6}]
@@ -520,7 +531,7 @@ proc route_rows {spines ports rising falling xspine ybottom ytop} {
     foreach key [array names left] {
         lassign [split $key ,] net c
         set yb $::bus($net,$c)
-        if {$::spine($net) eq ""} {
+        if {![info exists ::spine($net)] || $::spine($net) eq ""} {
             hwire 3 $left($key) $right($key) $yb
         } else {
             hwire 3 $left($key) $::spine($net) $yb
@@ -552,23 +563,24 @@ proc gm_cell_cell {} {
             {xtail6 2 isq {tail tie tail}} {xtail7 2 isq {tail tie tail}} {xtail8 2 isq {tail tie tail}}
         } vss] \
         [list sg13_hv_nmos 3.5 1 {
-            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp {loadp/up tail}} {xpairn_a 1 inn {loadn/up tail}}
-            {xpairn_b 1 inn {tail loadn/up}} {xpairp_b 1 inp {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
+            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp/down {loadp/up tail}} {xpairn_a 1 inn/down {loadn/up tail}}
+            {xpairn_b 1 inn/down {tail loadn/up}} {xpairp_b 1 inp/down {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
         } vss] \
         [list sg13_hv_pmos 4 0.55 {
-            {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp {outp tie}} {xcopyn 1 loadn {mirn tie}}
-            {xloadp 1 loadp {loadp tie}} {xloadn 1 loadn {tie loadn}} {xcopyp 1 loadp {tie mirp}}
-            {xsrcn 1 loadn {tie outn}} {xdum_l2 1 tie {tie tie}}
+            {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp/gapdown {outp/up tie}}
+            {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
+            {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
+            {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
         } vdd] \
         [list sg13_hv_nmos 2 1.5 {
             {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
             {xmirn 1 mirn/down {mirn tie}} {xsinkp 1 mirn/down {outp tie}} {xdum_s2 1 tie {tie tie}}
-        } vss] \
+        } vss 0.4] \
     ]
     set top [row_stack $rows 1.0 0.0]
     set xend 0
     foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
-    route_rows {tail loadp loadn mirp mirn vss vdd isq inp inn outp outn} \
+    route_rows {tail vss vdd isq inp inn outp outn} \
         {vss vdd} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
