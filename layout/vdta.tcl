@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # vdta.tcl  Magic layout of the VDTA, squarer and transconductor
 # ----------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vdta.tcl
-# Lengths are in um. Devices come from the kit's generators; every wire,
-# tap and well is drawn here.
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "vdta.tcl: PDK_ROOT is not set"
@@ -740,7 +737,7 @@ proc vdta_cell {} {
         stack $x $vss_high 1 4
     }
 
-    # signal ports leave on metal 4 across the rings
+    # the other ports leave on metal 4 across the rings
     set low {}
     lappend low p $gx(inp) n $gx(inn) ibf $sx(ib) iaf $sx(ia)
     foreach {net x} $low {
