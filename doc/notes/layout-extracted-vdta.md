@@ -41,3 +41,25 @@ The shields turn the coupling into capacitance to ground, and the later steps sh
 | high | 10.126 | 1.085 | 10.256 | 1.114 | 1.071 |
 
 In the high range, removing the capacitors on the load and mirror nodes (7 to 11 fF each) takes Q down by 2.5 %, and removing those on the outputs (z 32 fF, xp 14 fF, xn 12 fF) by 2.3 %. Both act through the poles of the transconductors, which the wiring moves down. The capacitor totals that centre Q must therefore be set on the extracted VDTA.
+
+## 3 Filter rows with the drawn VDTA
+
+A scratch copy of signoff/donquad.toml under build/, with vdta added to the cells as a drawn cell (layout build/gds/vdta.gds, schematic from the vdta, squarer and gm_cell files), was run with `signoff sim CONFIG range --corner CORNER` and `signoff sim CONFIG tuning --corner tt`. The figures at code 32 are listed below against the schematic.
+
+| Corner | fo low, schematic (MHz) | fo low, drawn (MHz) | Q low, schematic | Q low, drawn | Q high, schematic | Q high, drawn | Range ratio, drawn |
+|---|---|---|---|---|---|---|---|
+| tt | 5.063 | 5.121 | 1.035 | 1.047 | 1.085 | 1.114 | 2.003 |
+| slow_cold | 4.958 | 5.074 | 1.030 | 1.041 | 1.075 | 1.102 | 2.006 |
+| slow_hot | 3.895 | 3.911 | 1.029 | 1.040 | 1.073 | 1.099 | 2.007 |
+| fast_cold | 6.666 | 6.828 | 1.041 | 1.055 | 1.097 | 1.131 | 1.997 |
+
+The span rows at tt still hold, with less margin, because gm rises most at code 0.
+
+| Row | Limit | Schematic | Drawn |
+|---|---|---|---|
+| span_low_bottom (MHz) | ≤ 2.7 | 2.629 | 2.676 |
+| span_low_top (MHz) | ≥ 7.2 | 7.371 | 7.418 |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.261 | 5.361 |
+| span_high_top (MHz) | ≥ 14.4 | 14.736 | 14.851 |
+
+Q in the high range at fast_cold comes within 2 % of its 1.15 limit at the nominal point, so the capacitor totals must be set again on the drawn VDTA before the mismatch rows can hold.
