@@ -1,0 +1,787 @@
+# ----------------------------------------------------------------------
+# vdta.tcl  Magic layout of the VDTA, squarer and transconductor
+# ----------------------------------------------------------------------
+
+if {![info exists ::env(PDK_ROOT)]} {
+    puts stderr "vdta.tcl: PDK_ROOT is not set"
+    exit 1
+}
+set gds_dir build/gds
+file mkdir $gds_dir
+units microns
+snap internal
+
+# ---------------------------------------------------------------- drawing
+
+# Cuts are painted after the metal of a cell, because metal painted over
+# a contact in Magic can take its residue away.
+set cuts {}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc cut {layer x1 y1 x2 y2} {
+    lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc flush_cuts {} {
+    foreach item $::cuts {rect {*}$item}
+    set ::cuts {}
+}
+
+# via stack at one point, from metal $from up to metal $to
+proc stack {x y from to} {
+    for {set k $from} {$k <= $to} {incr k} {
+        rect m$k [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        cut via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# horizontal wire of width 0.3 on metal $m
+proc hwire {m x1 x2 y} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect m$m [expr {$x1 - 0.19}] [expr {$y - 0.15}] [expr {$x2 + 0.19}] [expr {$y + 0.15}]
+}
+
+proc vwire {m x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect m$m [expr {$x - 0.15}] [expr {$y1 - 0.19}] [expr {$x + 0.15}] [expr {$y2 + 0.19}]
+}
+
+proc label_port {name layer x y index} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make $index
+}
+
+# ---------------------------------------------------------------- devices
+
+# Places a generator device with its active area centred on (cx, cy).
+# The generator centres its bounding box, which the single top gate
+# contact moves 95 nm above the channel.
+proc device {type name w l nf cx cy} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        full_metal 1 conn_gates 1 gate_ring 0 viagate 0 doports 0
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum [expr {$cy + 0.095}]]
+    identify $name
+    select clear
+}
+
+proc strip_x {cx l nf i} {
+    return [expr {$cx + ($i - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# Tap row under a device, joined to the device's source strips (odd
+# strips) when tie_source is set. Returns the y of the row centre.
+proc tap_row {kind cx cy w l nf xleft tie_source} {
+    set h [expr {$w / 2.0}]
+    set x0 [strip_x $cx $l $nf 0]
+    set x1 [strip_x $cx $l $nf $nf]
+    set yc [expr {$cy - $h - 0.7}]
+    if {$kind eq "p"} {set diff hvpsd; set cont hvpsc} else {set diff hvnsd; set cont hvnsc}
+    rect $diff [expr {$x0 - 0.15}] [expr {$yc - 0.2}] [expr {$x1 + 0.15}] [expr {$yc + 0.2}]
+    rect m1 $xleft [expr {$yc - 0.13}] [expr {$x1 + 0.15}] [expr {$yc + 0.13}]
+    cut $cont $x0 [expr {$yc - 0.08}] $x1 [expr {$yc + 0.08}]
+    if {$tie_source} {
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            set x [strip_x $cx $l $nf $i]
+            rect m1 [expr {$x - 0.15}] [expr {$yc - 0.13}] [expr {$x + 0.15}] [expr {$cy - $h + 0.2}]
+        }
+    }
+    return $yc
+}
+
+# Metal3 rail through a device at height dy, with a cut on each listed strip
+proc rail {cx cy l nf dy strips xleft} {
+    set y [expr {$cy + $dy}]
+    set xr $xleft
+    foreach i $strips {
+        set x [strip_x $cx $l $nf $i]
+        cut via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$x > $xr} {set xr $x}
+    }
+    rect m3 $xleft [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
+    return $y
+}
+
+# gate strap carried to the left of the device
+proc gate_exit {cx cy w l nf xleft} {
+    set y [expr {$cy + $w / 2.0 + 0.22}]
+    rect m1 $xleft [expr {$y - 0.105}] [strip_x $cx $l $nf 0] [expr {$y + 0.105}]
+    return $y
+}
+
+# ---------------------------------------------------------------- trunks
+
+# Vertical Metal4 trunks on the left of a cell; a stub on metal 3 or 5
+# ends on its trunk with one cut.
+proc trunks {names x0 y0 y1} {
+    set k 0
+    foreach net $names {
+        set ::trunk($net) [expr {$x0 + 0.8 * $k}]
+        vwire 4 $::trunk($net) $y0 $y1
+        incr k
+    }
+}
+
+proc stub {net m xstack y} {
+    set tx $::trunk($net)
+    hwire $m $tx $xstack $y
+    if {$m == 3} {stack $tx $y 3 4} else {stack $tx $y 4 5}
+}
+
+# A terminal at (x, y) on metal 1 or metal 3, carried to its trunk on
+# metal 3 (left devices) or metal 5 (devices behind another).
+proc terminal {net x y from m} {
+    stack $x $y $from $m
+    stub $net $m $x $y
+}
+
+# ---------------------------------------------------------------- squarer
+
+set loop_l     16
+set loop_pitch 7.5
+set pocket_half 41.8
+
+# One half of a loop device, 5 or 4 fingers of 16 um, with its tap row
+# tied to the source. Column 0 leaves on metal 3, column 1 on metal 5.
+proc pocket {name w nf cx cy d g s column} {
+    set l $::loop_l
+    set xstack [expr {$cx - $::pocket_half - 0.4}]
+    set m [expr {$column == 0 ? 3 : 5}]
+    device sg13_hv_nmos $name $w $l $nf $cx $cy
+    set drains {}
+    for {set i 0} {$i <= $nf} {incr i 2} {lappend drains $i}
+    set ys [tap_row p $cx $cy $w $l $nf [expr {$xstack - 0.19}] 1]
+    set yd [rail $cx $cy $l $nf 0.75 $drains [expr {$xstack - 0.19}]]
+    set yg [gate_exit $cx $cy $w $l $nf [expr {$xstack - 0.19}]]
+    terminal $g $xstack $yg 1 $m
+    terminal $s $xstack $ys 1 $m
+    terminal $d $xstack $yd 3 $m
+}
+
+# Two columns of five pockets. Each device has one pocket in each column,
+# and the replica's pockets take the mirror places, so both share one
+# centroid at the middle of the block.
+proc loop_block {x0 y0 w devices isolated} {
+    set inner [expr {2 * $::pocket_half}]
+    set wall_side 1.6
+    set wall_end 1.8
+    set x1 [expr {$x0 + 2 * $wall_side + 2 * $inner + 0.8}]
+    set y1 [expr {$y0 + 2 * $wall_end + 5 * $::loop_pitch - 0.8}]
+    if {$isolated} {
+        rect dnwell $x0 $y0 $x1 $y1
+        rect nwell $x0 $y0 $x1 $y1
+        foreach yc [list [expr {$y0 + 0.9}] [expr {$y1 - 0.9}]] {
+            rect hvnsd [expr {$x0 + 0.7}] [expr {$yc - 0.2}] [expr {$x1 - 0.7}] [expr {$yc + 0.2}]
+            rect m1 [expr {$::trunk(vdd) - 0.19}] [expr {$yc - 0.13}] [expr {$x1 - 0.7}] [expr {$yc + 0.13}]
+            cut hvnsc [expr {$x0 + 0.8}] [expr {$yc - 0.08}] [expr {$x1 - 0.8}] [expr {$yc + 0.08}]
+            stack $::trunk(vdd) $yc 1 4
+        }
+    }
+    set row 0
+    foreach {left right} $devices {
+        set ylow [expr {$y0 + $wall_end + $row * $::loop_pitch}]
+        set cy [expr {$ylow + 3.8}]
+        set column 0
+        foreach spec [list $left $right] {
+            lassign $spec name nf d g s
+            set xlow [expr {$x0 + $wall_side + $column * ($inner + 0.8)}]
+            if {$isolated} {
+                rect pwell $xlow $ylow [expr {$xlow + $inner}] [expr {$ylow + 6.7}]
+            }
+            pocket $name $w $nf [expr {$xlow + $::pocket_half}] $cy $d $g $s $column
+            incr column
+        }
+        incr row
+    }
+    return $y1
+}
+
+# A row device (PMOS or NMOS) with its tap row tied to the source and one
+# rail per drain net. rails: {net dy strips} ...
+proc row_device {type name w l nf cx cy gate source rails m} {
+    set kind [expr {$type eq "sg13_hv_pmos" ? "n" : "p"}]
+    set xstack [expr {[strip_x $cx $l $nf 0] - 1.05}]
+    device $type $name $w $l $nf $cx $cy
+    set ys [tap_row $kind $cx $cy $w $l $nf [expr {$xstack - 0.19}] 1]
+    set yg [gate_exit $cx $cy $w $l $nf [expr {$xstack - 0.19}]]
+    terminal $gate $xstack $yg 1 $m
+    terminal $source $xstack $ys 1 $m
+    foreach {net dy strips} $rails {
+        set y [rail $cx $cy $l $nf $dy $strips [expr {$xstack - 0.19}]]
+        terminal $net $xstack $y 3 $m
+    }
+    if {$type eq "sg13_hv_pmos"} {
+        set h [expr {$w / 2.0}]
+        rect nwell [expr {[strip_x $cx $l $nf 0] - 0.8}] [expr {$ys - 0.85}] \
+            [expr {[strip_x $cx $l $nf $nf] + 0.8}] [expr {$cy + $h + 0.8}]
+    }
+}
+
+proc squarer_cell {} {
+    cellname create squarer
+    load squarer
+    set nets {vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
+    set top 113.0
+    set ::squarer_top $top
+    set x0 12.0
+    set ::squarer_right [expr {$x0 + 3.2 + 4 * $::pocket_half + 0.8}]
+    trunks $nets 0.8 0.0 $top
+
+    # substrate half of the loop, sources at vss
+    set ytop [loop_block $x0 0.0 4.3 {
+        {xm2a 5 ib ib vss}    {xm2ra 5 xr xr vss}
+        {xm3a 5 c3 ib vss}    {xm3ra 5 c3r xr vss}
+        {xmb2a 5 nb nb vss}   {xmb2b 5 nb nb vss}
+        {xm3rb 4 c3r xr vss}  {xm3b 5 c3 ib vss}
+        {xm2rb 4 xr xr vss}   {xm2b 5 ib ib vss}
+    } 0]
+
+    # isolated half, bulk at source
+    set ytop [loop_block $x0 [expr {$ytop + 1.5}] 4.4 {
+        {xm1a 5 p ia ib}      {xm1ra 5 q ia xr}
+        {xmc3a 5 p ia c3}     {xmc3ra 5 q ia c3r}
+        {xmb1a 5 ia ia nb}    {xmb1b 5 ia ia nb}
+        {xmc3rb 4 q ia c3r}   {xmc3b 5 p ia c3}
+        {xm1rb 4 q ia xr}     {xm1b 5 p ia ib}
+    } 1]
+
+    # sum mirror, interdigitated: drain strips alternate q and p
+    set cy [expr {$ytop + 9.0}]
+    set p_strips {}
+    set q_strips {}
+    for {set i 0} {$i <= 18} {incr i 2} {
+        if {($i / 2) % 2 == 0} {lappend q_strips $i} else {lappend p_strips $i}
+    }
+    set l 7
+    set cx [expr {$x0 + 2.0 + 9.5 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_pmos xmpp 10 $l 19 $cx $cy p vdd [list p 2.0 $p_strips q 0.0 $q_strips] 3
+    set cx [expr {[strip_x $cx $l 19 19] + 0.15 + 3.0 + 0.5 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_pmos xmpb1 8 $l 1 $cx $cy b1 vdd {b1 1.0 {0}} 5
+
+    # output cascode and its bias
+    set cy [expr {$cy + 15.0}]
+    set l 2
+    set cx [expr {$x0 + 2.0 + 2 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_pmos xmpk 10 $l 4 $cx $cy vk q {isq 2.0 {0 2 4}} 3
+    set cx [expr {[strip_x $cx $l 4 4] + 0.15 + 3.7 + 1.5 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_pmos xmpb2 10 $l 3 $cx $cy vk b1 {vk 1.0 {0 2}} 5
+    set l 16
+    set cx [expr {[strip_x $cx 2 3 3] + 0.15 + 3.5 + 0.5 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_nmos xmnb 5.5 $l 1 $cx $cy nb vss {vk -0.5 {0}} 5
+
+    flush_cuts
+    set k 1
+    foreach net {vdd vss ib ia isq} {
+        label_port $net m4 $::trunk($net) [expr {$top - 0.5}] $k
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------- rows and buses
+
+# Rows of single devices. A terminal drops on metal 4 to a metal 3 bus in
+# the channel below its row (sources and drains by default) or above it
+# (gates by default); net/up or net/down in a spec overrides that. Buses
+# of one net in two channels are joined by a metal 4 spine at the right of
+# the cell. A strip marked tie joins the row's tap.
+set terminals {}
+set track 1.2
+
+proc gate_tab {x cy w} {
+    set h [expr {$w / 2.0}]
+    rect m1 [expr {$x - 0.15}] [expr {$cy + $h + 0.115}] [expr {$x + 0.15}] [expr {$cy + $h + 0.94}]
+    set y [expr {$cy + $h + 0.75}]
+    stack $x $y 1 3
+    return $y
+}
+
+# {net direction} of a spec token
+proc term_dir {token default} {
+    set parts [split $token /]
+    if {[llength $parts] == 2} {return $parts}
+    return [list $token $default]
+}
+
+# specs: {name nf gate {strip nets}} ...; returns the right end of the row
+proc device_row {type w l specs x0 cy} {
+    set h [expr {$w / 2.0}]
+    set kind [expr {$type eq "sg13_hv_pmos" ? "n" : "p"}]
+    set pitch [expr {$l + 0.38}]
+    set yt [expr {$cy - $h - 0.7}]
+    set xa $x0
+    set first 1
+    foreach spec $specs {
+        lassign $spec name nf gate nets
+        set cx [expr {$xa + 0.15 + $nf * $pitch / 2.0}]
+        device $type $name $w $l $nf $cx $cy
+        set i 0
+        foreach token $nets {
+            lassign [term_dir $token down] net dir
+            set x [strip_x $cx $l $nf $i]
+            if {$net eq "tie"} {
+                rect m1 [expr {$x - 0.15}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$cy - $h + 0.2}]
+            } else {
+                stack $x $cy 2 3
+                lappend ::terminals [list $net $x $cy $dir]
+            }
+            incr i
+        }
+        set xs0 [strip_x $cx $l $nf 0]
+        set xs1 [strip_x $cx $l $nf $nf]
+        set yg [expr {$cy + $h + 0.22}]
+        lassign [term_dir $gate up] gate dir
+        if {$gate eq "tie"} {
+            # dummy gate joined to the tap on the outer side
+            if {$first} {set xo [expr {$xs0 - 0.65}]; set xe $xs0} else {set xo [expr {$xs1 + 0.65}]; set xe $xs1}
+            rect m1 [expr {min($xo, $xe) - 0.15}] [expr {$yg - 0.105}] [expr {max($xo, $xe)}] [expr {$yg + 0.105}]
+            rect m1 [expr {$xo - 0.15}] [expr {$yt - 0.13}] [expr {$xo + 0.15}] [expr {$yg + 0.105}]
+        } elseif {$dir eq "gapdown"} {
+            # short gates drop in the gap right of the device, clear of the strips
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            set xg [expr {$xs1 + 0.8}]
+            hwire 3 [expr {$xs0 + $pitch / 2.0}] $xg $y
+            lappend ::terminals [list $gate $xg $y down]
+        } else {
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y $dir]
+        }
+        set xa [expr {$xs1 + 0.15 + 1.3}]
+        set first 0
+    }
+    set xend [expr {$xa - 1.3}]
+    set diff [expr {$kind eq "p" ? "hvpsd" : "hvnsd"}]
+    set cont [expr {$kind eq "p" ? "hvpsc" : "hvnsc"}]
+    rect $diff [expr {$x0 - 0.8}] [expr {$yt - 0.2}] [expr {$xend + 0.8}] [expr {$yt + 0.2}]
+    cut $cont [expr {$x0 - 0.7}] [expr {$yt - 0.08}] [expr {$xend + 0.7}] [expr {$yt + 0.08}]
+    rect m1 [expr {$x0 - 0.85}] [expr {$yt - 0.13}] [expr {$xend + 0.85}] [expr {$yt + 0.13}]
+    if {$kind eq "n"} {
+        rect nwell [expr {$x0 - 1.5}] [expr {$yt - 0.85}] [expr {$xend + 1.5}] [expr {$cy + $h + 0.8}]
+    }
+    return [list $xend $yt]
+}
+
+# A grounded line between every two signal lines keeps their coupling off
+# the filter nodes, where it would raise Q.
+proc shielded {nets} {
+    set out {}
+    foreach net $nets {
+        if {[llength $out]} {lappend out shield}
+        lappend out $net
+    }
+    return $out
+}
+
+# Lays out channels and rows bottom to top. rows: {type w l specs supply
+# ?shift?} ..., where shift moves a row right to keep its drops clear of
+# the drops of the row it faces.
+# Channel c lies below row c. In a channel the nets reached only from
+# below come first and those reached only from above last, so drops from
+# the two sides meet as little as possible. Returns the top y.
+proc row_stack {rows x0 y0} {
+    set ::taps {}
+    set ::bus_shields {}
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} {
+        set below($c) {}
+        set above($c) {}
+    }
+    set r 0
+    foreach row $rows {
+        lassign $row type w l specs supply
+        foreach spec $specs {
+            lassign $spec name nf gate nets
+            set tokens [list [term_dir $gate up]]
+            foreach token $nets {lappend tokens [term_dir $token down]}
+            foreach token $tokens {
+                lassign $token net dir
+                if {$net eq "tie"} continue
+                if {$dir eq "up"} {
+                    if {$net ni $below([expr {$r + 1}])} {lappend below([expr {$r + 1}]) $net}
+                } elseif {$net ni $above($r)} {
+                    lappend above($r) $net
+                }
+            }
+        }
+        incr r
+    }
+    set y $y0
+    for {set c 0} {$c <= $count} {incr c} {
+        set order {}
+        foreach net $below($c) {if {$net ni $above($c)} {lappend order $net}}
+        foreach net $below($c) {if {$net in $above($c)} {lappend order $net}}
+        foreach net $above($c) {if {$net ni $below($c)} {lappend order $net}}
+        set k 0
+        foreach net [shielded $order] {
+            set yb [expr {$y + 0.4 + $::track * $k}]
+            if {$net eq "shield"} {lappend ::bus_shields [list $x0 $yb]} else {set ::bus($net,$c) $yb}
+            incr k
+        }
+        if {$c == $count} {
+            return [expr {$y + $::track * $k + 0.4}]
+        }
+        lassign [lindex $rows $c] type w l specs supply shift
+        if {$shift eq ""} {set shift 0.0}
+        set h [expr {$w / 2.0}]
+        set ytap [expr {$y + $::track * $k + 0.6 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
+        set cy [expr {$ytap + 0.9 + $h}]
+        set before [llength $::terminals]
+        set xrow [expr {$x0 + $shift}]
+        lassign [device_row $type $w $l $specs $xrow $cy] xend yt
+        lappend ::taps [list $supply $xrow $xend $yt]
+        # tag this row's terminals with their channel
+        set tagged [lrange $::terminals 0 [expr {$before - 1}]]
+        foreach term [lrange $::terminals $before end] {
+            set channel [expr {[lindex $term 3] eq "up" ? $c + 1 : $c}]
+            lappend tagged [concat $term $channel]
+        }
+        set ::terminals $tagged
+        set y [expr {$cy + $h + 1.2 + ($type eq "sg13_hv_pmos" ? 0.6 : 0.0)}]
+    }
+}
+
+# Two drops of different nets must not come near each other.
+proc check_drops {drops} {
+    set n [llength $drops]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $drops $i] net1 x1 ya1 yb1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $drops $j] net2 x2 ya2 yb2
+            if {$net1 eq $net2 || abs($x1 - $x2) >= 0.6} continue
+            if {min($yb1, $yb2) + 0.45 > max($ya1, $ya2)} {
+                error "drops of $net1 at $x1 and $net2 at $x2 meet"
+            }
+        }
+    }
+}
+
+# Buses, terminal drops and spines; spines: {net ...} from left to right.
+# Spines of the nets in ports run the full height, those in rising from
+# their lowest bus to the top and those in falling from the bottom to their
+# highest bus. The others span only their own buses, which keeps the inner
+# nodes of a stage small.
+proc route_rows {spines ports rising falling xspine ybottom ytop} {
+    foreach key [array names ::bus] {
+        lassign [split $key ,] net
+        set yb $::bus($key)
+        if {![info exists low($net)] || $yb < $low($net)} {set low($net) $yb}
+        if {![info exists high($net)] || $yb > $high($net)} {set high($net) $yb}
+    }
+    array unset ::spine
+    set k 0
+    set ::shields {}
+    set ybar [expr {$ybottom - 0.6}]
+    foreach net [shielded $spines] {
+        set x [expr {$xspine + $::track * $k}]
+        if {$net eq "shield"} {
+            lappend ::shields $x
+            vwire 4 $x $ybar $ytop
+            stack $x $ybar 3 4
+        } elseif {$net in $ports} {
+            set ::spine($net) $x
+            vwire 4 $x $ybottom $ytop
+        } elseif {$net in $rising} {
+            set ::spine($net) $x
+            vwire 4 $x $low($net) $ytop
+        } elseif {$net in $falling} {
+            set ::spine($net) $x
+            vwire 4 $x $ybottom $high($net)
+        } elseif {$low($net) < $high($net)} {
+            set ::spine($net) $x
+            vwire 4 $x $low($net) $high($net)
+        } else {
+            set ::spine($net) ""
+        }
+        incr k
+    }
+    if {[llength $::shields]} {
+        hwire 3 $xspine [lindex $::shields end] $ybar
+        vwire 4 $::spine(vss) $ybar $ybottom
+        stack $::spine(vss) $ybar 3 4
+    }
+    foreach item $::bus_shields {
+        lassign $item xa yb
+        hwire 3 $xa $::spine(vss) $yb
+        stack $::spine(vss) $yb 3 4
+    }
+    set drops {}
+    foreach term $::terminals {
+        lassign $term net x y dir c
+        set yb $::bus($net,$c)
+        lappend drops [list $net $x [expr {min($y, $yb)}] [expr {max($y, $yb)}]]
+        vwire 4 $x $y $yb
+        stack $x $y 3 4
+        stack $x $yb 3 4
+        if {![info exists left($net,$c)] || $x < $left($net,$c)} {set left($net,$c) $x}
+        if {![info exists right($net,$c)] || $x > $right($net,$c)} {set right($net,$c) $x}
+    }
+    check_drops $drops
+    foreach key [array names left] {
+        lassign [split $key ,] net c
+        set yb $::bus($net,$c)
+        if {![info exists ::spine($net)] || $::spine($net) eq ""} {
+            hwire 3 $left($key) $right($key) $yb
+        } else {
+            hwire 3 $left($key) $::spine($net) $yb
+            stack $::spine($net) $yb 3 4
+        }
+    }
+    foreach tap $::taps {
+        lassign $tap net xa xb yt
+        rect m1 [expr {$xb}] [expr {$yt - 0.13}] [expr {$::spine($net) + 0.19}] [expr {$yt + 0.13}]
+        stack $::spine($net) $yt 1 4
+    }
+    set ::terminals {}
+    array unset ::bus
+}
+
+# ---------------------------------------------------------------- transconductor
+
+proc gm_cell_cell {} {
+    cellname create gm_cell
+    load gm_cell
+    set rows [list \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail1 2 isq {tail tie tail}} {xtail2 2 isq {tail tie tail}} {xtail3 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail4 2 isq {tail tie tail}} {xtaild 2 isq {isq tie isq}} {xtail5 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 6 1.5 {
+            {xtail6 2 isq {tail tie tail}} {xtail7 2 isq {tail tie tail}} {xtail8 2 isq {tail tie tail}}
+        } vss] \
+        [list sg13_hv_nmos 3.5 1 {
+            {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp/down {loadp/up tail}} {xpairn_a 1 inn/down {loadn/up tail}}
+            {xpairn_b 1 inn/down {tail loadn/up}} {xpairp_b 1 inp/down {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
+        } vss] \
+        [list sg13_hv_pmos 4 0.55 {
+            {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp/gapdown {outp/up tie}}
+            {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
+            {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
+            {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
+        } vdd] \
+        [list sg13_hv_nmos 2 1.5 {
+            {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
+            {xmirn 1 mirn/down {mirn tie}} {xsinkp 1 mirn/down {outp tie}} {xdum_s2 1 tie {tie tie}}
+        } vss 0.4] \
+    ]
+    set top [row_stack $rows 1.0 0.0]
+    set xend 0
+    foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
+    route_rows {tail vss vdd isq inp inn outp outn} \
+        {vss vdd} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
+    set ::gm_top $top
+    array set ::gm_spine [array get ::spine]
+    set ::gm_shields $::shields
+    set ::gm_right [expr {[lindex $::shields end] + $::track + 0.5}]
+    flush_cuts
+    set k 1
+    foreach net {vdd vss inp inn outp outn isq} {
+        label_port $net m4 $::spine($net) [expr {$top - 0.5}] $k
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------- VDTA
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+    select clear
+}
+
+# supply ring on metal 1 and metal 2, joined by via1 along its middle
+proc ring {x0 y0 x1 y1 width} {
+    foreach m {m1 m2} {
+        rect $m $x0 $y0 $x1 [expr {$y0 + $width}]
+        rect $m $x0 [expr {$y1 - $width}] $x1 $y1
+        rect $m $x0 $y0 [expr {$x0 + $width}] $y1
+        rect $m [expr {$x1 - $width}] $y0 $x1 $y1
+    }
+    set a [expr {$width / 2.0 - 0.4}]
+    set b [expr {$width / 2.0 + 0.4}]
+    cut via1 [expr {$x0 + 1.0}] [expr {$y0 + $a}] [expr {$x1 - 1.0}] [expr {$y0 + $b}]
+    cut via1 [expr {$x0 + 1.0}] [expr {$y1 - $b}] [expr {$x1 - 1.0}] [expr {$y1 - $a}]
+    cut via1 [expr {$x0 + $a}] [expr {$y0 + 1.0}] [expr {$x0 + $b}] [expr {$y1 - 1.0}]
+    cut via1 [expr {$x1 - $b}] [expr {$y0 + 1.0}] [expr {$x1 - $a}] [expr {$y1 - 1.0}]
+}
+
+proc vdta_cell {} {
+    cellname create vdta
+    load vdta
+    set ring_w 2.0
+    set xg 8.0
+    set xs [expr {$xg + $::gm_right + 3.0}]
+    set yf 8.0
+    set width [expr {$xs + $::squarer_right + 7.0}]
+    set gm_f_top [expr {$yf + $::gm_top}]
+    set sq_f_top [expr {$yf + $::squarer_top}]
+
+    # complementary output termination above the F transconductor
+    set rows [list \
+        [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
+        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc tie}}} vdd] \
+    ]
+    set y0 [expr {$gm_f_top + 3.0}]
+    set top [row_stack $rows [expr {$xg + 2.0}] $y0]
+    route_rows {vss vdd zc} {vss vdd} {zc} {} [expr {$xg + 10.0}] $y0 $top
+    array set tx [array get ::spine]
+
+    # the S row sits above the channel
+    set c0 [expr {max($sq_f_top, $top + 1.0) + 2.0}]
+    set ys [expr {$c0 + 10.0}]
+    set height [expr {$ys + $::squarer_top + 9.0}]
+    place gm_cell xgm_f $xg $yf
+    place squarer xsquare_f $xs $yf
+    place gm_cell xgm_s $xg $ys
+    place squarer xsquare_s $xs $ys
+    foreach net [array names ::gm_spine] {
+        set gx($net) [expr {$xg + $::gm_spine($net)}]
+    }
+    foreach net [array names ::trunk] {
+        set sx($net) [expr {$xs + $::trunk($net)}]
+    }
+    set gm_s_top [expr {$ys + $::gm_top}]
+    set sq_s_top [expr {$ys + $::squarer_top}]
+
+    # supply rings, vss outside
+    ring 0 0 $width $height $ring_w
+    ring 3.0 3.0 [expr {$width - 3.0}] [expr {$height - 3.0}] $ring_w
+    set vss_low  1.0
+    set vdd_low  4.0
+    set vss_high [expr {$height - 1.0}]
+    set vdd_high [expr {$height - 4.0}]
+
+    # channel between the two rows: tail currents, z, zc, termination
+    # supply and vcm; z and vcm leave on its left
+    set y_isq [expr {$c0}]
+    set y_z   [expr {$c0 + 1.6}]
+    set y_zc  [expr {$c0 + 3.2}]
+    set y_tvss [expr {$c0 + 4.8}]
+    set y_tvdd [expr {$c0 + 6.4}]
+    set y_vcm  [expr {$c0 + 8.0}]
+    vwire 4 $gx(isq) $gm_f_top $y_isq
+    vwire 4 $sx(isq) $sq_f_top $y_isq
+    hwire 3 $gx(isq) $sx(isq) $y_isq
+    stack $gx(isq) $y_isq 3 4
+    stack $sx(isq) $y_isq 3 4
+
+    vwire 4 $gx(outp) $gm_f_top $y_z
+    vwire 4 $gx(inp) $y_z $ys
+    hwire 3 0.3 $gx(outp) $y_z
+    set pin(z) [list 0.3 $y_z]
+    stack $gx(outp) $y_z 3 4
+    stack $gx(inp) $y_z 3 4
+
+    vwire 4 $gx(outn) $gm_f_top $y_zc
+    vwire 4 $tx(zc) $top $y_zc
+    hwire 3 $tx(zc) $gx(outn) $y_zc
+    stack $gx(outn) $y_zc 3 4
+    stack $tx(zc) $y_zc 3 4
+
+    vwire 4 $gx(inn) $y_vcm $ys
+    hwire 3 0.3 $gx(inn) $y_vcm
+    stack $gx(inn) $y_vcm 3 4
+    set pin(vcm) [list 0.3 $y_vcm]
+
+    vwire 4 $tx(vss) $top $y_tvss
+    hwire 3 $vss_low $tx(vss) $y_tvss
+    stack $tx(vss) $y_tvss 3 4
+    stack $vss_low $y_tvss 1 3
+    vwire 4 $tx(vdd) $top $y_tvdd
+    hwire 3 $vdd_low $tx(vdd) $y_tvdd
+    stack $tx(vdd) $y_tvdd 3 4
+    stack $vdd_low $y_tvdd 1 3
+
+    # channel above the S row
+    set y_isq_s [expr {$sq_s_top + 1.5}]
+    vwire 4 $gx(isq) $gm_s_top $y_isq_s
+    vwire 4 $sx(isq) $sq_s_top $y_isq_s
+    hwire 3 $gx(isq) $sx(isq) $y_isq_s
+    stack $gx(isq) $y_isq_s 3 4
+    stack $sx(isq) $y_isq_s 3 4
+
+    # supplies down to the low ring (F row) and up to the high ring (S row)
+    foreach x [list $gx(vss) $sx(vss)] {
+        vwire 4 $x $vss_low $yf
+        stack $x $vss_low 1 4
+    }
+    foreach x [list $gx(vdd) $sx(vdd)] {
+        vwire 4 $x $vdd_low $yf
+        stack $x $vdd_low 1 4
+    }
+    vwire 4 $gx(vss) $gm_s_top $vss_high
+    vwire 4 $sx(vss) $sq_s_top $vss_high
+    stack $gx(vss) $vss_high 1 4
+    stack $sx(vss) $vss_high 1 4
+    vwire 4 $gx(vdd) $gm_s_top $vdd_high
+    vwire 4 $sx(vdd) $sq_s_top $vdd_high
+    stack $gx(vdd) $vdd_high 1 4
+    stack $sx(vdd) $vdd_high 1 4
+
+    # transconductor shields run from ring to ring
+    foreach shield $::gm_shields {
+        set x [expr {$xg + $shield}]
+        vwire 4 $x $vss_low $vss_high
+        stack $x $vss_low 1 4
+        stack $x $vss_high 1 4
+    }
+
+    # the other ports leave on metal 4 across the rings
+    set low {}
+    lappend low p $gx(inp) n $gx(inn) ibf $sx(ib) iaf $sx(ia)
+    foreach {net x} $low {
+        vwire 4 $x 0.2 $yf
+        set pin($net) [list $x 0.3]
+    }
+    set high {}
+    lappend high xp $gx(outp) xn $gx(outn)
+    foreach {net x} $high {
+        vwire 4 $x $gm_s_top [expr {$height - 0.2}]
+        set pin($net) [list $x [expr {$height - 0.3}]]
+    }
+    foreach {net x} [list ibs $sx(ib) ias $sx(ia)] {
+        vwire 4 $x $sq_s_top [expr {$height - 0.2}]
+        set pin($net) [list $x [expr {$height - 0.3}]]
+    }
+
+    flush_cuts
+    label_port vdd m2 [expr {$width / 2.0}] $vdd_low 1
+    label_port vss m2 [expr {$width / 2.0}] $vss_low 2
+    set k 3
+    foreach net {p n z xp xn vcm ibf ibs iaf ias} {
+        label_port $net [expr {$net in {z vcm} ? "m3" : "m4"}] {*}$pin($net) $k
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------- output
+
+proc write_cell {name} {
+    load $name
+    select top cell
+    gds write $::gds_dir/$name.gds
+}
+
+if {[catch {
+    squarer_cell
+    write_cell squarer
+    gm_cell_cell
+    write_cell gm_cell
+    vdta_cell
+    write_cell vdta
+} message]} {
+    puts stderr "vdta.tcl: $message"
+    exit 1
+}
+quit -noprompt
