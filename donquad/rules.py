@@ -146,11 +146,47 @@ def wide_spacing(layout, cell, layer, width_um, run_um, space_um):
     return violations, margin
 
 
+# ---------------------------------------------------------------- netlist
+
+def subcircuit_ports(netlist, name):
+    if not os.path.isfile(netlist):
+        raise RuleError(f"no netlist at {netlist}")
+    words = []
+    with open(netlist) as file:
+        for line in file:
+            if words and line.startswith("+"):
+                words += line[1:].split()
+            elif words:
+                break
+            elif line.lower().startswith(".subckt") and len(line.split()) > 1 \
+                    and line.split()[1].lower() == name.lower():
+                words = line.split()
+    if not words:
+        raise RuleError(f"{netlist} has no subcircuit {name}")
+    return [word for word in words[2:] if "=" not in word]
+
+
+def labelled_ports(layout, cell, netlist):
+    """Every port of the cell's subcircuit in the netlist must be labelled in the layout."""
+    ports = subcircuit_ports(netlist, cell.name)
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string.lower())
+    missing = [port for port in ports if port.lower() not in labels]
+    if missing:
+        raise RuleError(f"the layout of {cell.name} has no label for port {', '.join(missing)}")
+    return len(ports)
+
+
 # ---------------------------------------------------------------- report
 
-def measure(path, cell_name=None):
+def measure(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
     figures = {}
+    if netlist is not None:
+        figures["ports_labelled"] = labelled_ports(layout, cell, netlist)
     violations, margin = tie_distance(layout, cell)
     figures["lu_b_violations"] = violations
     figures["lu_b_margin_um"] = margin
@@ -171,9 +207,11 @@ def main(argv):
                     "wide lines on Metal1 to Metal5 and TopMetal2 of a GDS.")
     parser.add_argument("gds", help="layout to measure")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the same name the layout must label "
+                                          "port by port, so the figures belong to that circuit")
     arguments = parser.parse_args(argv)
     try:
-        figures = measure(arguments.gds, arguments.cell)
+        figures = measure(arguments.gds, arguments.cell, arguments.netlist)
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,14 +12,16 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
 
 
-def write(tmp_path, boxes, name="case.gds"):
-    """A one-cell GDS from (layer, x1, y1, x2, y2) boxes in um."""
+def write(tmp_path, boxes, name="case.gds", labels=()):
+    """A one-cell GDS from (layer, x1, y1, x2, y2) boxes in um, with Metal1 labels."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
     for layer, x1, y1, x2, y2 in boxes:
         index = layout.layer(*layer)
         top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+    for text in labels:
+        top.shapes(layout.layer(8, 25)).insert(db.DText(text, 0.0, 0.0))
     path = tmp_path / name
     layout.write(str(path))
     return str(path)
@@ -150,3 +152,40 @@ def test_command_prints_every_figure(tmp_path, capsys):
     assert "lu_b_violations = 0" in printed
     assert "wide_spacing_violations = 0" in printed
     assert printed.count(" = ") == 2 + 2 * len(rules.WIDE_SPACING) + 1
+
+
+# ---------------------------------------------------------------- netlist
+
+NETLIST = """* extracted
+.subckt top vdd vss
++ out
+m1 out vdd vss vss sg13_hv_nmos w=1u l=1u
+.ends top
+"""
+
+
+def test_netlist_ports_all_labelled(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    gds = write(tmp_path, tie(0.0, 0.0), labels=("vdd", "vss", "out"))
+    assert rules.measure(gds, netlist=str(netlist))["ports_labelled"] == 3
+
+
+def test_netlist_port_without_label_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    gds = write(tmp_path, tie(0.0, 0.0), labels=("vdd", "vss"))
+    with pytest.raises(rules.RuleError, match="no label for port out"):
+        rules.measure(gds, netlist=str(netlist))
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("top", "other"))
+    with pytest.raises(rules.RuleError, match="no subcircuit top"):
+        rules.measure(write(tmp_path, tie(0.0, 0.0)), netlist=str(netlist))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="no netlist"):
+        rules.measure(write(tmp_path, tie(0.0, 0.0)), netlist=str(tmp_path / "absent.spice"))
