@@ -18,8 +18,8 @@ Xtail7  tail  isq   vss vss sg13_hv_nmos w=12u  l=1.5u  ng=2  $ tail unit
 Xtail8  tail  isq   vss vss sg13_hv_nmos w=12u  l=1.5u  ng=2  $ tail unit
 
 * ---------------------------------------------------------------- input pair
-Xpairp  loadp inp   tail vss sg13_hv_nmos w=7u  l=1u    ng=1  $ 290 uS at 61 uA, IC about 25
-Xpairn  loadn inn   tail vss sg13_hv_nmos w=7u  l=1u    ng=1  $ matched to Xpairp
+Xpairp  loadp inp   tail vss sg13_hv_nmos w=7u  l=1u    ng=2  $ 290 uS at 61 uA, IC about 25; two fingers for the ABBA pair
+Xpairn  loadn inn   tail vss sg13_hv_nmos w=7u  l=1u    ng=2  $ matched to Xpairp
 
 * ---------------------------------------------------------------- PMOS loads and copies
 * Short L keeps the load node pole near 700 MHz, at the cost of ro.
