@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout check clean
+.PHONY: sim test layout layout-plot check clean
 
 # filter at tt, code 32, both ranges
 sim:
@@ -27,6 +27,10 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; \
 	done
+
+# picture of the drawn VDTA for the datasheet
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/vdta.gds doc/vdta_layout.png --width 700
 
 # the pending list is printed whole whatever the verdict, because signoff
 # shows only its keys with a colon
