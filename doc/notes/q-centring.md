@@ -46,7 +46,7 @@ The excess phase of the transconductors therefore gives almost all of the Q exce
 
 ## 4. Fix
 
-Since Q = √(gmF1·gmS1·C1/(gmF2·gmS2·C2)), a fixed offset of C2 over C1 cancels a term that grows as 1/C in both ranges. A cap_cmim of 0.40 pF (16.28 µm square, xcap_q) is placed at lp in the top level, and the fixed and main switched units of both banks shrink from 2.90 pF (43.92 µm) to 2.71 pF (42.48 µm), which holds fo at code 32 within 0.02 % of its old value. The bank's trim unit grows from 0.13 pF (9.4 µm) to 0.31 pF (14.39 µm) to bring the range ratio back to 2.00 at tt. The largest plate is 1805 µm², under the 5625 µm² of MIM.g. The cap_bank testbench (`signoff sim signoff/donquad.toml cap_bank_block --corner tt`) now reads 5.740 pF in the low range and 2.766 pF in the high range, with a residual of 52 fF. The planted fault of the missing range inverter was rebased onto the new cell and still fails range_ratio (0.500 at tt).
+Since Q = √(gmF1·gmS1·C1/(gmF2·gmS2·C2)), a fixed offset of C2 over C1 cancels a term that grows as 1/C in both ranges. A cap_cmim of 0.40 pF (16.28 µm square, xcap_q) is placed at lp in the top level, and the fixed and main switched units of both banks shrink from 2.90 pF (43.92 µm) to 2.71 pF (42.43 µm), which holds fo at code 32 within 0.02 % of its old value. The bank's trim unit grows from 0.13 pF (9.4 µm) to 0.33 pF (14.68 µm) to bring the range ratio back to 2.00 at tt. The largest plate is 1800 µm², under the 5625 µm² of MIM.g. The unit and trim sizes also absorb the longer leaker that the crossing runs called for (see the note on the crossing runs). The cap_bank testbench (`signoff sim signoff/donquad.toml cap_bank_block --corner tt`) now reads 5.740 pF in the low range and 2.766 pF in the high range, with a residual of 59 fF. The planted fault of the missing range inverter was rebased onto the new cell and still fails range_ratio (0.500 at tt).
 
 ## 5. Results
 
@@ -54,18 +54,18 @@ The range bench before and after the change is given below (`signoff sim signoff
 
 | Corner | q_low before | q_low after | q_high before | q_high after | ratio after |
 |---|---|---|---|---|---|
-| tt | 1.0349 | 0.9998 | 1.0845 | 1.0081 | 1.9999 |
-| slow_cold | 1.0304 | 0.9956 | 1.0752 | 1.0000 | 2.0032 |
-| slow_hot | 1.0293 | 0.9947 | 1.0734 | 0.9987 | 2.0045 |
-| fast_cold | 1.0414 | 1.0058 | 1.0972 | 1.0188 | 1.9945 |
+| tt | 1.0349 | 0.9998 | 1.0845 | 1.0085 | 1.9993 |
+| slow_cold | 1.0304 | 0.9956 | 1.0752 | 1.0003 | 2.0031 |
+| slow_hot | 1.0293 | 0.9947 | 1.0734 | 0.9992 | 2.0042 |
+| fast_cold | 1.0414 | 1.0058 | 1.0972 | 1.0192 | 1.9934 |
 
 Q over the code was read with the range bench's code parameter set by hand in a working copy (restored afterwards). Each cell gives the low range and then the high range.
 
 | Corner | Code 0 | Code 10 | Code 21 | Code 43 | Code 63 |
 |---|---|---|---|---|---|
-| tt | 0.997, 0.996 | 0.998, 1.001 | 0.999, 1.005 | 1.001, 1.011 | 1.002, 1.015 |
-| fast_cold | 1.001, 1.006 | 1.003, 1.011 | 1.005, 1.015 | 1.007, 1.022 | 1.009, 1.025 |
-| slow_hot | 0.993, 0.988 | 0.994, 0.992 | 0.994, 0.996 | 0.995, 1.001 | 0.995, 1.004 |
+| tt | 0.996, 0.997 | 0.998, 1.001 | 0.999, 1.005 | 1.001, 1.011 | 1.002, 1.015 |
+| fast_cold | 1.001, 1.007 | 1.003, 1.012 | 1.005, 1.016 | 1.007, 1.022 | 1.009, 1.025 |
+| slow_hot | 0.993, 0.988 | 0.994, 0.992 | 0.994, 0.996 | 0.995, 1.002 | 0.995, 1.005 |
 | slow_cold | 0.993, 0.990 | 0.994, 0.994 | 0.995, 0.997 | 0.996, 1.003 | 0.997, 1.007 |
 
 The other benches were run before and after the change with `signoff sim signoff/donquad.toml BENCH --corner CORNER`.
@@ -73,15 +73,15 @@ The other benches were run before and after the change with `signoff sim signoff
 | Bench and figure | Corner | Before | After |
 |---|---|---|---|
 | tuning, fo low code 0 / 63 (MHz) | tt | 2.629 / 7.371 | 2.630 / 7.371 |
-| tuning, fo high code 0 / 63 (MHz) | tt | 5.261 / 14.736 | 5.263 / 14.736 |
+| tuning, fo high code 0 / 63 (MHz) | tt | 5.261 / 14.736 | 5.261 / 14.732 |
 | response, passband_min_db | tt | -1.522 | -1.525 |
 | response, passband_min_db | fast_cold | -1.426 | -1.429 |
-| step, overshoot_pct | tt | 17.81 | 14.93 |
-| step, overshoot_pct | fast_cold | 18.04 | 15.11 |
-| transient, lp_gain_db | tt | | -1.561 |
-| transient, lp_gain_db | fast_cold | | -1.482 |
+| step, overshoot_pct | tt | 17.81 | 15.26 |
+| step, overshoot_pct | fast_cold | 18.04 | 15.48 |
+| transient, lp_gain_db | tt | | -1.555 |
+| transient, lp_gain_db | fast_cold | | -1.476 |
 | trim, q_low / q_high | tt | 1.034 / 1.082 | 0.999 / 1.006 |
-| trim, q_low / q_high over 10 samples | tt | | 0.993 to 1.040 / 0.999 to 1.047 |
-| trim, fo_low_error_pct / fo_high_error_pct | tt | -1.06 / -1.05 | -1.04 / -1.02 |
+| trim, q_low / q_high over 10 samples | tt | | 0.993 to 1.040 / 0.999 to 1.048 |
+| trim, fo_low_error_pct / fo_high_error_pct | tt | -1.06 / -1.05 | -1.04 / -1.05 |
 
 The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place. fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
