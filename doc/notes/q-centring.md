@@ -82,6 +82,10 @@ The other benches were run before and after the change with `signoff sim signoff
 | transient, lp_gain_db | fast_cold | | -1.476 |
 | trim, q_low / q_high | tt | 1.034 / 1.082 | 0.999 / 1.006 |
 | trim, q_low / q_high over 10 samples | tt | | 0.993 to 1.040 / 0.999 to 1.048 |
+| trim, q_low / q_high | slow_cold | 1.030 / 1.073 | 0.995 / 0.998 |
+| trim, q_low / q_high | slow_hot | 1.030 / 1.076 | 0.995 / 1.002 |
+| trim, q_low / q_high | fast_cold | 1.038 / 1.088 | 1.003 / 1.011 |
+| thd, thd_lp_dbc | tt | -65.3 | -65.1 |
 | trim, fo_low_error_pct / fo_high_error_pct | tt | -1.06 / -1.05 | -1.04 / -1.05 |
 
-The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place. fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
+The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place, and the before column of the other corners and of thd is the README's table (commit 0cd2c81). fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
