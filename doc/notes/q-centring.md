@@ -88,4 +88,4 @@ The other benches were run before and after the change with `signoff sim signoff
 | thd, thd_lp_dbc | tt | -65.3 | -65.1 |
 | trim, fo_low_error_pct / fo_high_error_pct | tt | -1.06 / -1.05 | -1.04 / -1.05 |
 
-The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place, and the before column of the other corners and of thd is the README's table (commit 0cd2c81). fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
+The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place, and the before column of the other corners and of thd is the recorded sign-off run at commit 0cd2c81. fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
