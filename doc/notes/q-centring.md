@@ -18,8 +18,8 @@ The elements of each node at code 32 in the high range, read at 5 MHz, are liste
 | hp | wire load | 60.0 |
 | hp | S1 x- (the damping feedback, gm 192.7 µS) | -82.9 |
 | hp | total | 67.7 |
-| bp | bank 2.95, buffer 43.8, wire 80, S2 p 19.0, F2 z 4.4 | 3098.9 |
-| lp | bank 2.95, buffer 43.8, wire 80, F1 n 19.0, S2 x+ 4.4 | 3098.9 |
+| bp | bank 2951.7, buffer 43.8, wire 80, S2 p 19.0, F2 z 4.4 | 3098.9 |
+| lp | bank 2951.7, buffer 43.8, wire 80, F1 n 19.0, S2 x+ 4.4 | 3098.9 |
 
 The totals at bp and lp agree within 0.1 fF, and hp carries only 68 fF, because the phase of the S1 feedback cancels more than half of the 150 fF of gates, drains, follower and wire there. Neither a parasitic of 0.4 pF at hp nor unequal totals at bp and lp is present.
 
