@@ -9,9 +9,9 @@
 * capacitance halves in the high range. The trim unit covers the outside
 * parasitic at top and the lift of fo by the transconductors' excess phase,
 * and is set by the range ratio at tt.
-Xfixed  top    vss    cap_cmim w=42.43u l=42.43u  $ 2.71 pF, well under the 5625 um2 MIM.g limit
-Xswmain top    bottom cap_cmim w=42.43u l=42.43u  $ 2.71 pF, same unit as Xfixed for matching
-Xswtrim top    bottom cap_cmim w=14.68u l=14.68u  $ 0.33 pF, set by the range ratio at tt
+Xfixed  top    vss    cap_cmim w=42.10u l=42.10u  $ 2.66 pF, well under the 5625 um2 MIM.g limit
+Xswmain top    bottom cap_cmim w=42.10u l=42.10u  $ 2.66 pF, same unit as Xfixed for matching
+Xswtrim top    bottom cap_cmim w=16.30u l=16.30u  $ 0.40 pF, set by the range ratio at tt with the extracted VDTA
 
 * ---------------------------------------------------------------- range inverter
 Xinvn   gate   range  vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ drives about 40 fF of switch gate

@@ -14,13 +14,14 @@ xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 vdta
 xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 vdta
 
 * integrating capacitors, halved in the high range
-* xcap_q makes C2 0.40 pF larger than C1 in both ranges, to cancel the rise
-* of Q from the transconductors' excess phase, and the bank units are 0.19 pF
-* smaller to hold fo. The phase acts as a fixed capacitance of about gm times
-* the stage delay, so one fixed offset centres Q in both ranges.
+* xcap_q makes C2 0.57 pF larger than C1 in both ranges, to cancel the rise
+* of Q from the transconductors' excess phase and the wiring of the drawn
+* VDTA. The phase acts as a fixed capacitance of about gm times the stage
+* delay, so one fixed offset centres Q in both ranges. Both are set on the
+* extracted VDTA.
 xcap1  vdd     vss bp_core range cap_bank
 xcap2  vdd     vss lp_core range cap_bank
-xcap_q lp_core vss cap_cmim w=16.28u l=16.28u  $ 0.40 pF, centres Q at 1.00 in both ranges
+xcap_q lp_core vss cap_cmim w=19.45u l=19.45u  $ 0.57 pF, centres Q at 1.00 in both ranges
 
 * unused x+ of VDTA1
 * A diode pair near 1.65 V takes this current. It must never go to the vcm

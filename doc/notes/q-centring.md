@@ -89,3 +89,20 @@ The other benches were run before and after the change with `signoff sim signoff
 | trim, fo_low_error_pct / fo_high_error_pct | tt | -1.06 / -1.05 | -1.04 / -1.05 |
 
 The lower overshoot follows the lower Q (16.3 % for an ideal Q of 1). The trim figures come from the proportional law still in place, and the before column of the other corners and of thd is the recorded sign-off run at commit 0cd2c81. fo had to be held closely, because that law sits near a tie between codes 23 and 24 at tt: with fo 0.45 % higher it chose code 23 at -2.3 %.
+
+## 6. Re-centring on the extracted VDTA
+
+With the drawn VDTA in every filter bench, the wiring of the transconductors lowers their poles (see the note on the extracted VDTA), and the split input pair raises gm by 0.5 to 1.6 %. `signoff sim signoff/donquad.toml range --corner tt` then read q_low = 1.0106 and q_high = 1.0329, and the tuning bench read 2.677 MHz at code 0 in the low range and 5.366 MHz in the high range, within 0.9 % and 0.6 % of the span limits of 2.7 and 5.4 MHz.
+
+The offset at lp grew to 0.57 pF (xcap_q 19.45 µm square), the bank units to 2.66 pF (42.10 µm) and the trim unit to 0.40 pF (16.30 µm). The sizes came from the node totals implied by the measured range ratio, with fo lowered by 1.2 % in both ranges so that the span sits midway between its limits. The cap_bank testbench reference plate follows the unit size, and the planted range-inverter patch was regenerated on the new cell.
+
+The range bench with the extracted VDTA gave the figures below (`signoff sim signoff/donquad.toml range --corner CORNER`, code 32).
+
+| Corner | q_low | q_high | ratio | fo low (MHz) |
+|---|---|---|---|---|
+| tt | 0.9956 | 1.0004 | 2.0058 | 5.063 |
+| slow_cold | 0.9908 | 0.9907 | 2.0093 | 5.016 |
+| slow_hot | 0.9896 | 0.9891 | 2.0102 | 3.865 |
+| fast_cold | 1.0027 | 1.0137 | 2.0004 | 6.750 |
+
+The tuning bench at tt gave 2.645 and 7.332 MHz in the low range and 5.309 and 14.701 MHz in the high range at codes 0 and 63, so every span row keeps 1.7 to 2.1 % of margin, with Q from 0.989 to 1.007 at those codes.
