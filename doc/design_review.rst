@@ -153,7 +153,11 @@ ranges of the first schematic. The table below lists its cases.
        phase, bring the high range to 1.14 or 1.15.
      - serious
      - The nominal Q is centred at 1.00 within 0.03 in both ranges at every
-       corner by the capacitor totals, before the VDTA is drawn.
+       corner by the capacitor totals. A probe of the node admittances
+       showed that the excess comes from the transconductors' excess phase,
+       which acts as a fixed capacitance of gm times the stage delay (80 to
+       91 fF), not from the node totals. lp carries 0.57 pF more than bp,
+       set on the extracted VDTA.
      - range at every corner; trim with 10 mismatch samples at tt, fast_cold
        and slow_hot (q_low_mismatch, q_high_mismatch and the project's Q
        rows at the other two corners).
