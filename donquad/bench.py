@@ -12,9 +12,6 @@ from . import measure, trim, wrdata
 from .measure import MeasureError
 from .post import figure
 
-TARGETS = {0: 4.5e6, 1: 9e6}
-RANGE_NAMES = {0: "low", 1: "high"}
-MEASURED_CODE = 32
 SWEEP = "ac dec 200 200k 100meg"
 
 
@@ -30,10 +27,16 @@ class Session:
             self.folder = environ["SIGNOFF_DIR"]
             self.header = open(environ["SIGNOFF_HEADER"]).read()
             self.netlist = environ["SIGNOFF_NETLIST"]
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.supply = float(environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run this from signoff") from None
+        except ValueError as garbled:
+            raise SimulationError(f"SIGNOFF_TEMP or SIGNOFF_VDD is not a number ({garbled})") from None
+        if not environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
         self.root = os.getcwd()
-        pdk = os.path.join(environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        pdk = os.path.join(environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
         models = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
         with open(os.path.join(self.folder, ".spiceinit"), "w") as init:
             init.write("set num_threads=1\nset ng_nomodcheck\n")
@@ -41,12 +44,12 @@ class Session:
                 init.write(f"osdi {os.path.join(pdk, model + '.osdi')}\n")
             init.write(f"setcs sourcepath = ( $sourcepath {self.root} )\n")
 
-    def run(self, name, params, control, temp=None, fixture="fixture_ac"):
+    def run(self, name, params, control, temp=None, supply=None, fixture="fixture_ac"):
         header = self.header
         if temp is not None:
-            header, count = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp}", header)
-            if count != 1:
-                raise SimulationError("the header has no single .temp line")
+            header = replace_line(header, r"\.temp\s+\S+", f".temp {temp}")
+        if supply is not None:
+            header = replace_line(header, r"\.param\s+vdd\s*=\s*\S+", f".param vdd={supply}")
         deck = "\n".join([
             f"* {name}",
             header,
@@ -80,6 +83,13 @@ class Session:
         return wrdata.read(os.path.join(self.folder, name), columns)
 
 
+def replace_line(header, pattern, line):
+    header, count = re.subn(r"(?mi)^" + pattern + r"[ \t]*$", line, header)
+    if count != 1:
+        raise SimulationError(f"the header has no single line matching {line.split()[0]}")
+    return header
+
+
 def ac_block(code, range_bit, table):
     return "\n".join([
         f"alterparam code = {code}",
@@ -91,13 +101,13 @@ def ac_block(code, range_bit, table):
     ])
 
 
-def peaks(session, name, settings, temp=None):
+def peaks(session, name, settings, temp=None, supply=None):
     """fo and Q of the bandpass at each (code, range) setting, in one ngspice run."""
     tables = {setting: f"{name}_code{setting[0]}_range{setting[1]}.txt" for setting in settings}
     control = "\n".join(ac_block(code, range_bit, tables[(code, range_bit)])
                         for code, range_bit in settings)
     first = settings[0]
-    session.run(name, {"code": first[0], "rng": first[1]}, control, temp=temp)
+    session.run(name, {"code": first[0], "rng": first[1]}, control, temp=temp, supply=supply)
     result = {}
     for setting, table in tables.items():
         data = session.table(table, ["frequency", "bp_gain"])
@@ -106,27 +116,30 @@ def peaks(session, name, settings, temp=None):
     return result
 
 
-def trimmed_codes(session, ranges, temp=None):
-    """Own measurement at code 32 and own code for each range."""
-    measured = peaks(session, "trim_measure", [(MEASURED_CODE, r) for r in ranges], temp=temp)
+def trimmed_codes(session, range_names, temp=None):
+    """Peak at the known code and own stored code for each range, with the test temperature."""
+    test_temp = session.temp if temp is None else temp
+    settings = [(trim.KNOWN_CODE, trim.RANGE_BITS[name]) for name in range_names]
+    measured = peaks(session, "trim_measure", settings, temp=temp)
     codes = {}
-    for range_bit in ranges:
-        law = trim.proportional_law(measured[(MEASURED_CODE, range_bit)][0], MEASURED_CODE)
-        codes[range_bit] = trim.choose_code(law, TARGETS[range_bit])
+    for name, setting in zip(range_names, settings):
+        fo_known = measured[setting][0]
+        codes[name] = trim.trim_code(name, trim.KNOWN_CODE, fo_known, test_temp, session.supply)
+        figure(f"fo_{name}_known_mhz", fo_known / 1e6)
     return codes
 
 
 # ---------------------------------------------------------------- benches
 
 def trim_bench(session):
-    codes = trimmed_codes(session, (0, 1))
+    codes = trimmed_codes(session, tuple(trim.TARGETS))
     settings = []
-    for range_bit, code in codes.items():
-        settings += [(c, range_bit) for c in (code - 1, code, code + 1) if c in trim.CODES]
+    for name, code in codes.items():
+        settings += [(c, trim.RANGE_BITS[name]) for c in (code - 1, code, code + 1) if c in trim.CODES]
     results = peaks(session, "trim_check", settings)
-    for range_bit, code in codes.items():
-        name = RANGE_NAMES[range_bit]
-        target = TARGETS[range_bit]
+    for name, code in codes.items():
+        range_bit = trim.RANGE_BITS[name]
+        target = trim.TARGETS[name]
         fo, q = results[(code, range_bit)]
         figure(f"code_{name}", code)
         figure(f"fo_{name}_error_pct", trim.error_pct(fo, target))
@@ -141,7 +154,7 @@ THD_PERIODS = 4
 
 
 def thd_bench(session):
-    code = trimmed_codes(session, (0,))[0]
+    code = trimmed_codes(session, ("low",))["low"]
     control = "\n".join([
         "save v(lp)",
         "tran 2n 8u 0 2n",
@@ -156,7 +169,7 @@ def thd_bench(session):
 
 
 def drift_bench(session):
-    code = trimmed_codes(session, (0,), temp=27)[0]
+    code = trimmed_codes(session, ("low",), temp=27)["low"]
     fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
           for label, temp in (("room", 27), ("cold", -40), ("hot", 85))}
     figure("code", code)

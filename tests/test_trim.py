@@ -1,17 +1,40 @@
 # ----------------------------------------------------------------------
-# test_trim.py  trim code choice with the proportional law
+# test_trim.py  trim law and code choice
 # ----------------------------------------------------------------------
+import math
+
 import pytest
 
 from donquad import trim
 from donquad.measure import MeasureError
 
 
-def test_law_passes_through_the_measured_point():
-    law = trim.proportional_law(5.92e6, 32)
-    assert law(32) == pytest.approx(5.92e6)
-    assert law(0) == pytest.approx(5.92e6 * 42 / 74)
-    assert law(63) == pytest.approx(5.92e6 * 105 / 74)
+# ---------------------------------------------------------------- law
+
+def test_gm_shape_known_answers():
+    assert trim.gm_shape(10.0, 0.01) == pytest.approx(100 / (1 + math.sqrt(5)))
+    # weak inversion: IB^2 / 2
+    assert trim.gm_shape(20.0, 0.0) == pytest.approx(200.0)
+    # strong inversion: IB / (2 sqrt(c))
+    assert trim.gm_shape(1000.0, 1.0) == pytest.approx(500.0, rel=1e-3)
+
+
+def test_ib_follows_the_dac():
+    assert trim.ib_ua(0) == pytest.approx(21.0)
+    assert trim.ib_ua(21) == pytest.approx(31.5)
+    assert trim.ib_ua(63) == pytest.approx(52.5)
+
+
+def test_fo_law_known_answer():
+    # c = 0.0144 per uA^2: g(21 uA) = 71.845, g(31.5 uA) = 115.03, g(52.5 uA) = 197.66
+    assert trim.fo_law(21, 21, 4.5e6, 0.0144) == pytest.approx(4.5e6)
+    assert trim.fo_law(0, 21, 4.5e6, 0.0144) == pytest.approx(2.8105e6, rel=1e-4)
+    assert trim.fo_law(63, 21, 4.5e6, 0.0144) == pytest.approx(7.9051e6, rel=1e-4)
+
+
+def test_fo_law_droops_below_proportional():
+    proportional = 4.5e6 * trim.ib_ua(0) / trim.ib_ua(21)
+    assert trim.fo_law(0, 21, 4.5e6, 0.0144) < 0.95 * proportional
 
 
 def test_choose_code_known_answer():
@@ -21,15 +44,67 @@ def test_choose_code_known_answer():
     assert trim.choose_code(law, 9e6 / 2) == 14
 
 
-def test_choose_code_follows_the_direction_of_the_error():
-    slow = trim.proportional_law(4.0e6, 32)
-    fast = trim.proportional_law(7.0e6, 32)
-    assert trim.choose_code(slow, 4.5e6) > 32 > trim.choose_code(fast, 4.5e6)
+# ---------------------------------------------------------------- fitted constants
+
+@pytest.mark.parametrize("range_name", ["low", "high"])
+def test_inversion_coefficient_is_plausible(range_name):
+    for temp in (-40, 27, 85):
+        coefficient = trim.inversion_constant(range_name, temp) * trim.ib_ua(63) ** 2
+        assert 20 < coefficient < 80
 
 
-def test_choose_code_clamps_at_the_ends():
-    assert trim.choose_code(trim.proportional_law(1e6, 32), 4.5e6) == 63
-    assert trim.choose_code(trim.proportional_law(20e6, 32), 4.5e6) == 0
+@pytest.mark.parametrize("range_name", ["low", "high"])
+def test_inversion_grows_with_temperature(range_name):
+    cold = trim.inversion_constant(range_name, -40)
+    room = trim.inversion_constant(range_name, 27)
+    hot = trim.inversion_constant(range_name, 85)
+    assert cold < room < hot
+
+
+def test_ranges_share_the_shape():
+    for temp in (-40, 27, 85):
+        low = trim.inversion_constant("low", temp)
+        high = trim.inversion_constant("high", temp)
+        assert low == pytest.approx(high, rel=0.05)
+
+
+# ---------------------------------------------------------------- trim code
+
+@pytest.mark.parametrize("range_name", ["low", "high"])
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_peak_on_target_keeps_the_known_code(range_name, temp):
+    target = trim.TARGETS[range_name]
+    assert trim.trim_code(range_name, 21, target, temp) == 21
+    assert trim.trim_code(range_name, 30, target, temp, 3.0) == 30
+
+
+@pytest.mark.parametrize("wanted", [11, 43])
+@pytest.mark.parametrize("range_name", ["low", "high"])
+def test_code_follows_the_law(range_name, wanted):
+    c = trim.inversion_constant(range_name, 27)
+    target = trim.TARGETS[range_name]
+    peak = target * trim.gm_shape(trim.ib_ua(21), c) / trim.gm_shape(trim.ib_ua(wanted), c)
+    assert trim.trim_code(range_name, 21, peak, 27) == wanted
+
+
+def test_direction_of_the_error():
+    assert trim.trim_code("low", 21, 4.0e6, 27) > 21 > trim.trim_code("low", 21, 5.0e6, 27)
+
+
+def test_cold_law_droops_more_below_the_known_code():
+    cold = trim.fo_law(0, 21, 4.5e6, trim.inversion_constant("low", -40))
+    hot = trim.fo_law(0, 21, 4.5e6, trim.inversion_constant("low", 85))
+    assert cold < hot
+
+
+def test_swapped_range_gives_another_code():
+    low = trim.trim_code("low", 21, 6.5e6, 27)
+    high = trim.trim_code("high", 21, 6.5e6, 27)
+    assert low < 21 < high
+    for range_name, code in (("low", low), ("high", high)):
+        c = trim.inversion_constant(range_name, 27)
+        fo = trim.fo_law(code, 21, 6.5e6, c)
+        assert trim.error_pct(fo, trim.TARGETS[range_name]) == pytest.approx(0, abs=1.2)
 
 
 def test_error_pct_sign():
@@ -37,7 +112,22 @@ def test_error_pct_sign():
     assert trim.error_pct(4.41e6, 4.5e6) == pytest.approx(-2.0)
 
 
-@pytest.mark.parametrize("fo, code", [(0.0, 32), (-1e6, 32), (5e6, 64), (5e6, -1)])
-def test_bad_measurement_fails(fo, code):
-    with pytest.raises(MeasureError):
-        trim.proportional_law(fo, code)
+# ---------------------------------------------------------------- bad input
+
+@pytest.mark.parametrize("arguments, message", [
+    (("low", 21, 0.0, 27), "outside 2.25 to 9 MHz"),
+    (("low", 21, float("nan"), 27), "outside"),
+    (("low", 21, 4.5, 27), "outside 2.25 to 9 MHz"),
+    (("high", 21, 4.0e6, 27), "outside 4.5 to 18 MHz"),
+    (("low", 21, 8.5e6, 27), "out of reach"),
+    (("low", 64, 4.5e6, 27), "outside 0 to 63"),
+    (("low", -1, 4.5e6, 27), "outside 0 to 63"),
+    (("mid", 21, 4.5e6, 27), "neither low nor high"),
+    (("low", 21, 4.5e6, -41), "outside -40 to 85 C"),
+    (("low", 21, 4.5e6, 86), "outside -40 to 85 C"),
+    (("low", 21, 4.5e6, float("nan")), "outside -40 to 85 C"),
+    (("low", 21, 4.5e6, 27, 2.9), "outside 3 to 3.6 V"),
+])
+def test_bad_input_fails(arguments, message):
+    with pytest.raises(MeasureError, match=message):
+        trim.trim_code(*arguments)
