@@ -1,0 +1,141 @@
+# Trim law and known code
+
+## 1 Law
+
+Each range is trimmed on its own from one bandpass peak, measured at the known
+code at the test temperature. fo follows the gm of the pairs, which is written
+in the EKV form with the inversion coefficient of the pair proportional to IB²:
+
+    g(IB, c)  = IB² / (1 + √(1 + 4·c·IB²))
+    fo(code)  = fo(known) · g(IB(code), c) / g(IB(known), c)
+    IB(code)  = (42 + code) · 0.5 µA
+
+The code stored is the one whose predicted fo lies nearest the target
+(4.5 MHz in the low range, 9 MHz in the high range). c depends only on what
+the tester knows. ln c is quadratic in the test temperature and linear in the
+supply, with its own coefficients for each range:
+
+    ln c = a0 + a1·(T - 27) + a2·(T - 27)² + a3·(V - 3.3)
+
+The coefficients are fitted on typical process only, at -40, 27 and 85 C with
+3.3 V and at 3.0 and 3.6 V with 27 C, over codes 0 to 51 in steps of 3. Codes
+above 51 are left out because no corner trims there, and at 3.0 V and 85 C fo
+compresses at the top codes in a way that the EKV form does not hold. One
+command refits the law and rewrites donquad/trim_constants.py in about three
+minutes on two cores:
+
+    signoff sim signoff/donquad.toml trim_fit --corner tt --samples 0
+
+The fit of the first schematic gave the values below (c in 1/µA², largest
+residual of ln fo over the fitted codes after the best scale).
+
+| Condition | c, low range | c, high range | Residual (%) |
+|---|---|---|---|
+| -40 C, 3.3 V | 0.01195 | 0.01210 | 0.29 |
+| 27 C, 3.3 V | 0.01345 | 0.01367 | 0.22 |
+| 85 C, 3.3 V | 0.01491 | 0.01523 | 0.52 |
+| 27 C, 3.0 V | 0.01411 | 0.01435 | 0.37 |
+| 27 C, 3.6 V | 0.01334 | 0.01356 | 0.15 |
+
+The inversion coefficient at code 63 is therefore about 33 at -40 C and 41 at
+85 C. c rises with temperature, so the law is closer to proportional when hot
+and droops more below the known code when cold.
+
+## 2 Production command
+
+`python3 -m donquad.trim --range low --known-code 16 --peak-mhz 3.841 --temp 27`
+prints the stored code for that range (25 for this reading, which is the
+typical corner's). `--supply` (3.0 to 3.6 V, default 3.3)
+is optional. The command refuses a missing or garbled argument, a code outside
+0 to 63, a temperature outside -40 to 85 C, a peak more than a factor of 2 from
+the range's target and a target that no code reaches within 2 %, with a
+message on stderr and exit status 2.
+
+## 3 Known code
+
+The trim cancels gm errors only at the known code. What is left at the chosen
+code comes from the pedestal and DAC mismatch between the two codes, and from
+the law's own error there. The law's error at the target code was taken from
+hand-run sweeps of 20 mismatch seeds at tt, fast_cold and slow_hot (codes
+around each corner's target and the candidate known codes, both ranges). The
+table gives its mean and standard deviation in percent.
+
+| Known code | fast_cold (target 11) | slow_hot (target 42) | tt (target 25) |
+|---|---|---|---|
+| 12 | -0.01 / 0.09 | +0.25 / 0.72 | -0.30 / 0.47 |
+| 16 | +0.04 / 0.30 | +0.41 / 0.56 | -0.17 / 0.29 |
+| 18 | +0.08 / 0.37 | +0.47 / 0.50 | -0.11 / 0.22 |
+| 21 | +0.10 / 0.45 | +0.49 / 0.42 | -0.07 / 0.14 |
+| 24 | +0.15 / 0.53 | +0.52 / 0.33 | -0.01 / 0.04 |
+
+Code 21 balances the spread between fast_cold and slow_hot, as the plan
+expected. One code step is 2.2 % of fo at fast_cold but 1.2 % at slow_hot, so
+fast_cold has only about 0.9 % left for the law before a sample falls outside
+±2 %, against about 1.4 % at slow_hot. A lower known code moves the spread to
+slow_hot, where there is room for it. The worst trimmed error over the same
+20 seeds and both ranges is given below for each known code.
+
+| Known code | fast_cold (%) | slow_hot (%) | tt (%) | Worst (%) |
+|---|---|---|---|---|
+| 12 | -1.17 to +1.46 | -2.38 to +1.27 | -1.42 to +1.32 | 2.38 |
+| 16 | -1.46 to +1.46 | -1.45 to +1.13 | -0.77 to +1.32 | 1.46 |
+| 18 | -1.54 to +1.46 | -1.45 to +0.45 | -0.85 to +1.32 | 1.54 |
+| 21 | -1.90 to +1.46 | -1.45 to +0.18 | -0.85 to +1.20 | 1.90 |
+| 24 | -1.90 to +1.46 | -1.45 to +0.18 | -0.77 to +0.89 | 1.90 |
+
+Code 16 has the smallest worst case and is the known code for both ranges.
+Code 18 is a close second by the spread. The +1.46 % at fast_cold comes from
+one seed that needs code 8, where every known code picks code 9. The nominal
+corners choose the same codes from every known code between 12 and 32.
+
+## 4 Attempts
+
+The trimmed fo rows and the own mismatch rows were run with
+`signoff sim signoff/donquad.toml trim --corner CORNER`, which also runs the
+10 mismatch samples of the rows that name that corner. The table gives fo
+errors in percent, low range and then high range.
+
+| Attempt | Law | Known code | tt | slow_cold | slow_hot | fast_cold | Mismatch, worst of 10 |
+|---|---|---|---|---|---|---|---|
+| 0 | proportional to IB | 32 | -1.06, -1.05 | -1.57, -1.38 | +0.28, +0.50 | -5.61, -5.85 | -2.40 at tt |
+| 1 | EKV form | 21 | +0.64, +0.65 | +0.11, +0.29 | -0.95, -0.73 | +1.00, +0.74 | -1.90 at fast_cold |
+| 2 | EKV form | 16 | +0.64, +0.65 | +0.11, +0.29 | -0.95, -0.73 | +1.00, +0.74 | -1.46 at fast_cold |
+
+Attempt 0 missed at fast_cold because a law proportional to IB takes code 8
+where code 11 is nearest. The EKV law of attempt 1 took the nearest code at
+every corner except slow_hot, where it takes code 42 (-0.95 %) next to code 43
+(+0.28 %). The typical fit does not follow the compression of fo at the top
+codes on slow process at 3.0 V and 85 C, and the law reads fo at code 43 about
+0.7 % high there. Attempt 1 met every row, but one fast_cold sample reached
+-1.90 % in the high range.
+
+Attempt 2 moved the known code to 16 (section 3). The nominal codes did not
+change, and the worst mismatch sample fell to -1.46 %. The mismatch figures of
+both attempts are given below (10 samples each, low range and then high
+range).
+
+| Corner | Attempt | fo_low_mismatch (%) | fo_high_mismatch (%) |
+|---|---|---|---|
+| tt | 1 | -0.76 to +0.17 | -0.85 to +1.20 |
+| tt | 2 | -0.76 to +1.32 | -0.58 to +1.20 |
+| fast_cold | 1 | -1.54 to +0.60 | -1.90 to +0.97 |
+| fast_cold | 2 | -1.46 to +1.17 | -1.04 to +0.97 |
+| slow_hot | 1 | -0.93 to +0.15 | -0.95 to +0.05 |
+| slow_hot | 2 | -0.93 to +1.13 | -0.95 to +0.36 |
+
+Q at the trimmed settings is the same in both attempts, within 0.001.
+
+| Corner | q_low | q_high |
+|---|---|---|
+| tt | 1.028 to 1.076 | 1.076 to 1.127 |
+| fast_cold | 1.032 to 1.093 | 1.082 to 1.146 |
+| slow_hot | 1.024 to 1.060 | 1.070 to 1.109 |
+
+With attempt 2, thd_lp at tt is -65.4 dBc at code 25, and the drift bench
+reads +13.1 % at -40 C and -10.9 % at 85 C from a trim at 27 C.
+
+## 5 Open points
+
+Q in the high range reaches 1.146 in one fast_cold sample, against 1.15. Q
+is nearly flat in the code, so the trim does not move it, and it waits for the
+capacitor totals to be centred.
