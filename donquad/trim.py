@@ -9,20 +9,21 @@ from .measure import MeasureError
 
 # ---------------------------------------------------------------- trim DAC, targets, test limits
 
-UNIT_UA    = 0.5
-BASE_UNITS = 42
-CODES      = range(64)
-KNOWN_CODE = 16
+UNIT_UA        = 0.5
+BASE_UNITS     = 42
+CODES          = range(64)
+KNOWN_CODE     = 16
 
-TARGETS     = {"low": 4.5e6, "high": 9e6}
-RANGE_BITS  = {"low": 0, "high": 1}
-TOLERANCE   = 0.02
-TEMP_LIMITS = (-40.0, 85.0)
+TARGETS        = {"low": 4.5e6, "high": 9e6}
+RANGE_BITS     = {"low": 0, "high": 1}
+TOLERANCE      = 0.02
+TEMP_LIMITS    = (-40.0, 85.0)
 SUPPLY_LIMITS  = (3.0, 3.6)
 NOMINAL_SUPPLY = 3.3
 
-# a reading beyond a factor of 2 from the target is no filter of this design
-PEAK_SPAN = 2.0
+# A reading more than a factor of 2 from the target is refused as a wrong
+# range, a wrong unit or a broken part.
+PEAK_SPAN      = 2.0
 
 
 # ---------------------------------------------------------------- law
