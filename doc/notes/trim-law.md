@@ -57,7 +57,9 @@ The trim cancels gm errors only at the known code. What is left at the chosen
 code comes from the pedestal and DAC mismatch between the two codes, and from
 the law's own error there. The law's error at the target code was taken from
 hand-run sweeps of 20 mismatch seeds at tt, fast_cold and slow_hot (codes
-around each corner's target and the candidate known codes, both ranges). The
+around each corner's target and the candidate known codes, both ranges).
+Seeds 1 to 10 are those of the sign-off rows and seeds 11 to 20 a second draw,
+so that the known code is not chosen on the sign-off's own samples alone. The
 table gives its mean and standard deviation in percent.
 
 | Known code | fast_cold (target 11) | slow_hot (target 42) | tt (target 25) |
@@ -133,6 +135,17 @@ Q at the trimmed settings is the same in both attempts, within 0.001.
 
 With attempt 2, thd_lp at tt is -65.4 dBc at code 25, and the drift bench
 reads +13.1 % at -40 C and -10.9 % at 85 C from a trim at 27 C.
+
+The law was also checked by hand-run sweeps of all 64 codes at conditions
+that no corner holds, with the known code 16. It took the nearest code at each
+of them.
+
+| Process | Temperature (C) | Supply (V) | Code | fo error, low and high (%) |
+|---|---|---|---|---|
+| ff | 85 | 3.0 | 24 | +0.70, +0.49 |
+| ss | -40 | 3.6 | 25 | +0.57, +0.76 |
+| tt | 85 | 3.0 | 33 | +0.41, +0.43 |
+| tt | -40 | 3.6 | 17 | -0.87, -0.88 |
 
 ## 5 Open points
 
