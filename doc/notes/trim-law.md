@@ -70,8 +70,9 @@ table gives its mean and standard deviation in percent.
 | 21 | +0.10 / 0.45 | +0.49 / 0.42 | -0.07 / 0.14 |
 | 24 | +0.15 / 0.53 | +0.52 / 0.33 | -0.01 / 0.04 |
 
-Code 21 balances the spread between fast_cold and slow_hot, as the plan
-expected. One code step is 2.2 % of fo at fast_cold but 1.2 % at slow_hot, so
+Code 21 balances the spread between fast_cold and slow_hot, as Donquad
+architecture (section 3) expected. One code step is 2.2 % of fo at fast_cold
+but 1.2 % at slow_hot, so
 fast_cold has only about 0.9 % left for the law before a sample falls outside
 ±2 %, against about 1.4 % at slow_hot. A lower known code moves the spread to
 slow_hot, where there is room for it. The worst trimmed error over the same
