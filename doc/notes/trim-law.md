@@ -72,11 +72,11 @@ table gives its mean and standard deviation in percent.
 
 Code 21 balances the spread between fast_cold and slow_hot, as Donquad
 architecture (section 3) expected. One code step is 2.2 % of fo at fast_cold
-but 1.2 % at slow_hot, so
-fast_cold has only about 0.9 % left for the law before a sample falls outside
-±2 %, against about 1.4 % at slow_hot. A lower known code moves the spread to
-slow_hot, where there is room for it. The worst trimmed error over the same
-20 seeds and both ranges is given below for each known code.
+but 1.2 % at slow_hot, so fast_cold has only about 0.9 % left for the law
+before a sample falls outside ±2 %, against about 1.4 % at slow_hot. A lower
+known code moves the spread to slow_hot, where there is room for it. The worst
+trimmed error over the same 20 seeds and both ranges is given below for each
+known code.
 
 | Known code | fast_cold (%) | slow_hot (%) | tt (%) | Worst (%) |
 |---|---|---|---|---|
