@@ -10,7 +10,8 @@ def environment(tmp_path, **extra):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-               "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice")}
+               "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"),
+               "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
     environ.update(extra)
     return environ
 
