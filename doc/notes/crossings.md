@@ -102,17 +102,21 @@ The untrimmed fo at code 32 lies between 4.22 and 6.05 MHz, inside the span of t
 
 ## 4. Trim
 
-The trim bench is the same command bench as in signoff/donquad.toml, so the crossing configuration will judge the new trim law unchanged. It was run with the law proportional to IB that is still in place.
+The trim bench is the same command bench as in signoff/donquad.toml. It was first run with the law proportional to IB and known code 32, and again with the trim law in the EKV form (known code 16, refitted on the extracted VDTA) after the VDTA was drawn, the capacitor totals were re-centred and the crossing configuration took the extracted VDTA. The second run is `signoff sim signoff/crossings/crossings.toml trim --corner CROSSING`.
 
-| Crossing | Code low / high | fo error low / high (%) | Code above, low / high (%) | q_low / q_high | Result |
+| Crossing | Law | Code low / high | fo error low / high (%) | q_low / q_high | Result |
 |---|---|---|---|---|---|
-| fast_hot_low | 23 / 23 | -0.98 / -1.23 | | 1.004 / 1.015 | pass |
-| slow_cold_bcs | 13 / 13 | -4.30 / -4.57 | -2.28 / -2.56 (code 14) | 1.002 / 1.010 | fo miss |
-| fast_cold_wcs | 19 / 19 | -2.58 / -2.41 | -0.74 / -0.57 (code 20) | 0.996 / 0.999 | fo miss |
-| fast_hot_wcs | 37 / 37 | 0.63 / 0.83 | | 0.997 / 1.004 | pass |
+| fast_hot_low | proportional, schematic | 23 / 23 | -0.98 / -1.23 | 1.004 / 1.015 | pass |
+| slow_cold_bcs | proportional, schematic | 13 / 13 | -4.30 / -4.57 | 1.002 / 1.010 | fo miss |
+| fast_cold_wcs | proportional, schematic | 19 / 19 | -2.58 / -2.41 | 0.996 / 0.999 | fo miss |
+| fast_hot_wcs | proportional, schematic | 37 / 37 | 0.63 / 0.83 | 0.997 / 1.004 | pass |
+| fast_hot_low | EKV form, extracted VDTA | 24 / 24 | 0.12 / 0.21 | 1.001 / 1.010 | pass |
+| slow_cold_bcs | EKV form, extracted VDTA | 14 / 14 | -0.75 / -0.68 | 0.999 / 1.005 | pass |
+| fast_cold_wcs | EKV form, extracted VDTA | 20 / 19 | 0.68 / -0.70 | 0.991 / 0.989 | pass |
+| fast_hot_wcs | EKV form, extracted VDTA | 37 / 37 | -0.23 / 0.25 | 0.991 / 0.993 | pass |
 
-The misses have the same cause as the fo_trimmed miss at fast_cold. The crossings with fast gm/C pick low codes, where fo rises faster than IB, and the proportional law undershoots by one or two codes. The bench must be run again at the four crossings once the trim law of the plan is in place.
+The proportional law missed where fast gm/C calls for low codes, at which fo rises faster than IB. The EKV-form law follows that droop, and every crossing now lands within 0.75 % of its target.
 
 ## 5. Not run
 
-The thd, drift, power, tuning and headroom benches and the mismatch samples were not run at the crossings.
+The thd, drift, power, tuning and headroom benches and the mismatch samples were not run at the crossings. The block testbenches and the filter benches of sections 2 and 3 ran on the schematic VDTA with the first Q-centring sizes, and were not repeated with the extracted VDTA.
