@@ -21,7 +21,8 @@ IB, and a range pin halves both integrating capacitors to double fo.
    lp --> n  |  VDTA1  |  x- --+        vcm --> n  |  VDTA2  |  x- --+--> hp
              +---------+  x+ --> dummy             +---------+  x+ ------> lp
 
-   bp and lp each carry a capacitor bank of 6 pF, halved by range
+   bp and lp each carry a capacitor bank of 5.7 pF, halved by range,
+   and lp 0.57 pF more to centre Q
    lp, bp, hp --> source followers --> output pins, 2 pF each
 ```
 
@@ -80,33 +81,64 @@ The top level (cells/donquad.spice) has the pins below.
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels |
 | range | input | 0 low range (6 pF), 1 high range (3 pF) |
 
-Each range is trimmed on its own. The bandpass peak is measured at code 32
-in that range, a code is chosen for it, and the code stored for each range is
-applied together with the range pin. One code cannot serve both ranges,
-because the range ratio and the trim error add.
 
-## 3 Use
+## 3 Trim procedure
 
-The project needs ngspice, the IHP SG13G2 PDK under $PDK_ROOT and the
-`signoff` command, which is the project's sign-off. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. Python 3.11 with NumPy and pytest runs the measurement
-code.
+Each range is trimmed on its own at the test condition. The code pins are set
+to the known code 16 and the range pin to the range, the bandpass peak
+frequency is measured at bp, and the command below gives the code that is
+stored for that range and applied together with the range pin. One code cannot
+serve both ranges, because the range ratio and the trim error add.
+
+    python3 -m donquad.trim --range low --known-code 16 --peak-mhz 3.852 --temp 27
+    25
+
+The command takes the range, the known code, the measured peak in MHz, the test
+temperature (-40 to 85 C) and, optionally, the supply (3.0 to 3.6 V, default
+3.3 V). It refuses a missing, garbled or out-of-range value with a message and
+a non-zero exit. The law scales the shape of fo against code through the one
+measured peak. That shape follows the pairs' inversion coefficient, which falls
+as IB² toward the low codes:
+
+    fo(code) = fo(16) · g(IB(code)) / g(IB(16)),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
+
+with IB = (42 + code)·0.5 µA and ln c quadratic in the test temperature and
+linear in the supply. Its constants (donquad/trim_constants.py) are fitted on
+the typical process only, by `signoff sim signoff/donquad.toml trim_fit
+--corner tt`, so the slow and fast corners, the crossings and the mismatch
+samples judge the law. The known code 16 gave the smallest worst case over the
+corners and 20 mismatch samples (doc/notes/trim-law.md).
+
+## 4 Use
+
+The project needs ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT and the
+`signoff` command, which is the project's sign-off and a required tool. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, which `make check` prints whole at its
+end. Python 3.11 with NumPy, pytest and the KLayout module runs the
+measurement code, the trim command and the rule script.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
-| `make check` | the Python tests, then `signoff run` on each configuration in signoff/ |
+| `make layout` | the VDTA drawn by layout/vdta.tcl in Magic, written to build/gds |
+| `make layout-plot` | the picture doc/vdta_layout.png of the drawn VDTA |
+| `make check` | the Python tests, the layout, then `signoff run` on each configuration in signoff/, then the pending list |
+| `python3 -m donquad.trim` | the trim code of one range from one measured peak |
+| `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 
-`.ci/run` installs what CI needs and calls `make check`.
+`.ci/run` installs what CI needs and calls `make check`. The crossings of the
+corners are run by hand from signoff/crossings/crossings.toml, outside CI
+(doc/notes/crossings.md).
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Content |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
+| layout | the Magic Tcl script of the VDTA and the script of its picture |
 | benches | ngspice decks of the sign-off benches and their fixtures; blocks/ holds each block's own testbench |
-| donquad | Python measurement code, the trim procedure and the command benches |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| donquad | Python measurement code, the trim procedure, the rule script and the command benches |
+| signoff | the sign-off configurations, the locked limits, the crossing configuration and the pending list |
 | tests | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc | the design review table and notes on design failures |
+| doc | the design review table, the layout picture and notes on design failures |
