@@ -28,44 +28,62 @@ IB, and a range pin halves both integrating capacitors to double fo.
 
 ## 1 Results
 
-The table below is taken from `signoff run signoff/donquad.toml` at commit
-0cd2c81 (2026-12-24, verdict SIGNOFF OPEN). Every figure comes from the
-schematic on transistors, with estimated wire loads. No layout is drawn yet,
-so none comes from an extracted netlist, and the model rows are not measured.
-Junction areas come from the PDK's own calculation (as = ad = 2.38 µm² on a
-7 µm pair device, read back from an operating point at tt).
+The table below is taken from the CI run of commit 78dcbdd (2026-12-25,
+`.ci/run` on a fresh clone, `signoff run signoff/donquad.toml`, verdict
+SIGNOFF OPEN). Every filter bench simulates the VDTA as extracted from its
+layout, with the trim DAC, the capacitor banks and the buffers as schematics.
+The sign-off table labels these figures "on the schematic" because the
+configuration is of kind models, which the extracted VDTA inside it does not
+change. The model rows are not measured yet. Mismatch rows give the range over
+10 samples.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.80 | 6.13 | 4.87 | 6.30 | met |
-| fo_trimmed_low (%) | ±2 | -1.06 | -1.57 | 0.28 | -5.61 | pending |
-| fo_trimmed_high (%) | ±2 | -1.05 | -1.38 | 0.50 | -5.85 | pending |
-| q_low | 0.85 to 1.15 | 1.034 | 1.030 | 1.030 | 1.038 | met |
-| q_high | 0.85 to 1.15 | 1.082 | 1.073 | 1.076 | 1.088 | met |
-| range_ratio | 1.88 to 2.12 | 2.000 | 2.004 | 2.005 | 1.994 | met |
-| thd_lp (dBc) | ≤ -36 | -65.3 | -65.4 | -67.3 | -62.5 | met |
+| gm_linearity (%) | ≤ 10 | 5.24 | 5.51 | 4.43 | 5.69 | met |
+| fo_trimmed_low (%) | ±2 | 0.76 | -0.28 | -0.67 | 0.50 | met |
+| fo_trimmed_high (%) | ±2 | -0.62 | 0.20 | -0.18 | 0.56 | met |
+| q_low | 0.85 to 1.15 | 0.995 | 0.990 | 0.990 | 1.000 | met |
+| q_high | 0.85 to 1.15 | 0.998 | 0.989 | 0.992 | 1.006 | met |
+| range_ratio | 1.88 to 2.12 | 2.006 | 2.009 | 2.010 | 2.000 | met |
+| thd_lp (dBc) | ≤ -36 | -65.2 | -65.2 | -67.3 | -63.1 | met |
 | power (mW) | ≤ 12 | 9.46 | | | | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.629 | | | | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.370 | | | | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.261 | | | | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.74 | | | | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.645 | | | | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.332 | | | | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.309 | | | | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.70 | | | | met |
 | function_tt (dB) | ≥ -4 | -1.56 | | | | met |
-| passband (dB) | ≥ -4 | -1.52 | -1.55 | -1.63 | -1.43 | met |
-| stability, overshoot (%) | ≤ 30 | 17.8 | 18.2 | 17.5 | 18.0 | met |
-| q_low_mismatch, 10 samples | 0.85 to 1.15 | 1.028 to 1.076 | | | | met |
-| q_high_mismatch, 10 samples | 0.85 to 1.15 | 1.075 to 1.127 | | | | met |
-| fo_low_mismatch (%), own row | ±2 | -2.38 to -0.54 | | | | pending |
-| fo_high_mismatch (%), own row | ±2 | -2.40 to -0.50 | | | | pending |
-| fo_untrimmed_low (MHz), reported | | 5.06 | 4.96 | 3.90 | 6.67 | |
-| fo_untrimmed_high (MHz), reported | | 10.13 | 9.93 | 7.81 | 13.29 | |
-| drift_cold (%), reported | | 13.1 | 13.3 | 13.3 | 13.1 | |
-| drift_hot (%), reported | | -10.9 | -11.1 | -11.1 | -10.9 | |
-| model_fo, dynamic_range, q_all_codes | | | | | | model not built |
+| function_corners (dB) | ≥ -4 | -1.56 | -1.57 | -1.64 | -1.48 | met |
+| passband (dB) | ≥ -4 | -1.53 | -1.55 | -1.64 | -1.43 | met |
+| stability, overshoot (%) | ≤ 30 | 14.9 | 15.1 | 14.6 | 15.2 | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.973 to 1.020 | | | | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.974 to 1.024 | | | | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 | | | 0.975 to 1.011 | 0.962 to 1.032 | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 | | | 0.976 to 1.013 | 0.967 to 1.040 | met |
+| fo_low_mismatch (%), own row | ±2 | -0.87 to 1.25 | | -1.57 to 0.30 | -1.10 to 0.60 | met |
+| fo_high_mismatch (%), own row | ±2 | -0.51 to 0.68 | | -1.28 to 0.75 | -0.98 to 0.93 | met |
+| leaker_fast_hot (MΩ), own row | ≥ 2 | | | | 2.11 at 85 C, 3.0 V | met |
+| model_fo (%) | ≤ 3 | | | | | pending, model not built |
+| fo_untrimmed_low (MHz), reported | | 5.06 | 5.02 | 3.87 | 6.75 | |
+| fo_untrimmed_high (MHz), reported | | 10.16 | 10.08 | 7.77 | 13.50 | |
+| drift_cold (%), reported | | 14.5 | 14.7 | 14.7 | 14.5 | |
+| drift_hot (%), reported | | -11.6 | -11.7 | -11.7 | -11.5 | |
+| dynamic_range, q_all_codes, stretch | | | | | | model not built |
 
-The trimmed fo rows miss at fast_cold because the trim still uses a law
-proportional to IB, while fo rises as about IB^1.2 at the low codes that this
-corner needs. The open items, with their reasons, are listed in
-signoff/pending, which `signoff run` prints.
+The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
+SIGNOFF PASS in the same run. It is DRC clean in the PDK's KLayout deck and
+matches its schematic in LVS, with an area of 61,577 µm². Its own rows,
+measured on the extracted netlist at tt, slow_cold and fast_cold, are listed
+below.
+
+| Row | Limit | tt | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|
+| gm_linearity_vdta (%) | ≤ 10 | 5.24 | 5.51 | 5.69 | met |
+| tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
+| wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
+
+The whole CI run took 7 min 30 s of wall time and 51 CPU minutes on 8 cores.
+The open items, with their reasons, are listed in signoff/pending, which
+`make check` prints at its end.
 
 ## 2 Pins
 
