@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout layout-plot check clean
+.PHONY: sim test layout extract layout-plot check clean
 
 # filter at tt, code 32, both ranges
 sim:
@@ -28,13 +28,22 @@ layout:
 	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; \
 	done
 
+# extracted VDTA with its parallel fingers merged, the netlist that every
+# filter bench simulates
+# Emptying merged makes signoff extract write Magic's netlist rather than
+# the merged one that the configurations name.
+extract: layout
+	$(SIGNOFF) extract -D merged= --to build/magic signoff/vdta.toml vdta
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/magic/vdta.spice build/merged/vdta.spice
+
 # picture of the drawn VDTA for the datasheet
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/vdta.gds doc/vdta_layout.png --width 700
 
 # the pending list is printed whole whatever the verdict, because signoff
 # shows only its keys with a colon
-check: test layout
+check: test extract
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
