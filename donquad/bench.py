@@ -46,7 +46,7 @@ class Session:
                 init.write(f"osdi {os.path.join(pdk, model + '.osdi')}\n")
             init.write(f"setcs sourcepath = ( $sourcepath {self.root} )\n")
 
-    def run(self, name, params, control, temp=None, supply=None, fixture="fixture_ac"):
+    def run(self, name, params, control, temp=None, supply=None, fixture="fixture_ac", extra=""):
         header = self.header
         if temp is not None:
             header = replace_line(header, r"\.temp\s+\S+", f".temp {temp}")
@@ -58,6 +58,7 @@ class Session:
             f".include {self.netlist}",
             ".param " + " ".join(f"{key} = {value}" for key, value in params.items()),
             f".include {os.path.join(self.root, 'benches', fixture + '.spice')}",
+            extra,
             ".options method=gear reltol=1e-4",
             ".control",
             "set wr_singlescale",

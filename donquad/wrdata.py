@@ -34,3 +34,38 @@ def read(path, names):
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
     return columns
+
+
+def read_raw(path):
+    """Real vectors of an ASCII rawfile (set filetype=ascii, write): names and a points x vectors array."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such rawfile")
+    with open(path) as raw:
+        lines = raw.read().splitlines()
+    fields = {}
+    for number, line in enumerate(lines):
+        key, sep, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+        if line.startswith("Variables:"):
+            names_at = number + 1
+        if line.startswith("Values:"):
+            values_at = number + 1
+            break
+    else:
+        raise MeasureError(f"{path}: no Values section")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header lacks its variable or point count") from None
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: only real rawfiles are read")
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values where {points * (count + 1)} were expected")
+    try:
+        data = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    return names, data

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_model.py  model equations, gm law fit and block tables
+# ----------------------------------------------------------------------
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from donquad import model, model_bench, wrdata
+from donquad.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GM = 200e-6
+C = 6e-12
+
+
+def ideal(**changes):
+    values = dict(gm_f=GM, gm_s_plus=GM, gm_s_minus=GM, c1=C, c2=C, r_source=1e-3)
+    values.update(changes)
+    return model.Filter(**values)
+
+
+# ---------------------------------------------------------------- hand cases
+
+def test_natural_frequency_is_gm_over_c():
+    assert model.natural_frequency(GM, GM, GM, GM, C, C) == pytest.approx(GM / C)
+    fo, q = model.peak(ideal())
+    assert fo == pytest.approx(GM / C / (2 * math.pi), rel=1e-4)
+
+
+def test_equal_gm_and_c_give_q_of_one_and_unit_gain():
+    assert model.quality(GM, GM, GM, GM, C, C) == pytest.approx(1.0)
+    assert model.passband_gain(GM, GM) == pytest.approx(1.0)
+    _, q = model.peak(ideal())
+    assert q == pytest.approx(1.0, rel=1e-3)
+
+
+def test_twice_c2_gives_q_of_one_over_root_two():
+    assert model.quality(GM, GM, GM, GM, C, 2 * C) == pytest.approx(1 / math.sqrt(2))
+    fo, q = model.peak(ideal(c2=2 * C))
+    assert q == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert fo == pytest.approx(GM / (C * math.sqrt(2)) / (2 * math.pi), rel=1e-3)
+
+
+def test_lowpass_gain_is_one_and_highpass_falls_at_low_frequency():
+    out = model.responses([1e3, 1e9], ideal())
+    assert abs(out["lp"][0]) == pytest.approx(1.0, rel=1e-4)
+    assert abs(out["hp"][0]) < 1e-6
+    assert abs(out["hp"][1]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_one_integrator_makes_kt_over_c():
+    temp = 27.0
+    kt = model.BOLTZMANN * (temp + 273.15)
+    freq = np.logspace(1, 11, 2001)
+    density = model.noise_density(freq, ideal(), {"f2": model.Noise(4 * kt * GM)},
+                                  temp=temp, source_resistance=False)
+    assert model.integrate(freq, density) ** 2 == pytest.approx(kt / C, rel=0.01)
+
+
+def test_dynamic_range_of_100_mvpp():
+    assert model.dynamic_range_db(35.355e-6) == pytest.approx(60.0, abs=1e-3)
+
+
+def test_dac_design_law():
+    assert model.ib_design(0, 21.0, 52.5) == pytest.approx(21.0)
+    assert model.ib_design(32, 21.0, 52.5) == pytest.approx(37.0)
+    assert model.ib_design(63, 21.0, 52.5) == pytest.approx(52.5)
+    with pytest.raises(MeasureError):
+        model.ib_design(64, 21.0, 52.5)
+
+
+# ---------------------------------------------------------------- gm law fit
+
+def test_fit_recovers_a_synthetic_gm_law():
+    ib = np.array([21.0, 25.0, 29.0, 33.0, 37.0, 41.0, 45.0, 49.0, 52.5])
+    gm = model.gm_law(ib, 1.52, 0.0173)
+    scale, c = model.fit_gm_law(ib, gm)
+    assert scale == pytest.approx(1.52, rel=1e-6)
+    assert c == pytest.approx(0.0173, rel=1e-5)
+
+
+def test_fit_refuses_too_few_or_bad_points():
+    with pytest.raises(MeasureError, match="three points"):
+        model.fit_gm_law([21.0, 52.5], [100.0, 290.0])
+    with pytest.raises(MeasureError, match="positive"):
+        model.fit_gm_law([21.0, 30.0, 52.5], [100.0, float("nan"), 290.0])
+
+
+# ---------------------------------------------------------------- bad block tables
+
+def test_missing_block_table_fails_clearly(tmp_path):
+    with pytest.raises(MeasureError, match="model_ib.txt: no such table"):
+        model_bench.read_blocks(str(tmp_path), {})
+
+
+def test_garbled_block_table_fails_clearly(tmp_path):
+    shutil.copy(os.path.join(CASES, "model_ib_garbled.txt"), tmp_path / "model_ib.txt")
+    with pytest.raises(MeasureError, match=r"model_ib.txt:4: not a number"):
+        model_bench.read_blocks(str(tmp_path), {})
+
+
+def test_block_table_with_codes_missing_fails_clearly(tmp_path):
+    shutil.copy(os.path.join(CASES, "model_ib_codes_missing.txt"), tmp_path / "model_ib.txt")
+    with pytest.raises(MeasureError, match="holds codes"):
+        model_bench.read_blocks(str(tmp_path), {})
+
+
+def test_cut_rawfile_fails_clearly():
+    with pytest.raises(MeasureError, match="7 values where 8 were expected"):
+        wrdata.read_raw(os.path.join(CASES, "model_noise_cut.raw"))
+
+
+# ---------------------------------------------------------------- netlists
+
+def test_top_level_loads_are_read_from_the_filter():
+    wires, extra = model_bench.top_level(os.path.join(ROOT, "cells", "donquad.spice"))
+    assert set(wires) == {"in", "hp", "bp", "lp"}
+    assert all(0 < value < 1e-12 for value in wires.values())
+    assert extra.startswith("xextra extra 0 cap_cmim w=")
+
+
+def test_top_level_without_its_capacitor_fails(tmp_path):
+    path = tmp_path / "donquad.spice"
+    text = open(os.path.join(ROOT, "cells", "donquad.spice")).read()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcap_q")))
+    with pytest.raises(MeasureError, match="xcap_q"):
+        model_bench.top_level(str(path))
+
+
+def test_noise_classes_of_vdta_devices():
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    assert model_bench.vdta_class(["xgm_f_loadp", "p", "xgm_f_tail", "vss"], nmos) == "input pairs"
+    assert model_bench.vdta_class(["vss", "isq_f", "xgm_f_tail", "vss"], nmos) == "tail mirrors"
+    assert model_bench.vdta_class(["vss", "xgm_s_mirn", "xp", "vss"], nmos) == "NMOS output mirrors"
+    assert model_bench.vdta_class(["vdd", "xgm_s_loadp", "xp", "vdd"], pmos) == "PMOS loads"
+    assert model_bench.vdta_class(["vdd", "xsquare_f_p", "xsquare_f_q", "vdd"], pmos) == "squarers"
+    assert model_bench.vdta_class(["vss", "vss", "vss", "vss"], nmos) == "dummies"
+
+
+def test_device_totals_leave_out_generators():
+    names = ["frequency", "onoise_spectrum", "onoise_n.xdut.xbuf_lp.xm_ref.nsg13_hv_nmos",
+             "onoise_n.xdut.xbuf_lp.xm_ref.nsg13_hv_nmos_idid", "onoise_rinput"]
+    assert model_bench.device_totals(names) == ["onoise_n.xdut.xbuf_lp.xm_ref.nsg13_hv_nmos",
+                                                "onoise_rinput"]
