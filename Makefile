@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout extract layout-plot check clean
+.PHONY: sim test layout extract layout-plot check crossings-trim clean
 
 # filter at tt, code 32, both ranges
 sim:
@@ -50,6 +50,10 @@ check: test extract
 	echo; echo "signoff/pending (open rows and parts not built yet):"; \
 	cat signoff/pending || status=1; \
 	exit $$status
+
+# trim bench at the four crossings, for the trim plot
+crossings-trim:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml trim --corner fast_hot_low,slow_cold_bcs,fast_cold_wcs,fast_hot_wcs --samples 0 -j 2 --out build/signoff/crossings.trim
 
 clean:
 	rm -rf build spec
