@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout extract layout-plot check crossings-trim clean
+.PHONY: sim test layout extract layout-plot check crossings-trim plots clean
 
 # filter at tt, code 32, both ranges
 sim:
@@ -54,6 +54,12 @@ check: test extract
 # trim bench at the four crossings, for the trim plot
 crossings-trim:
 	$(SIGNOFF) sim signoff/crossings/crossings.toml trim --corner fast_hot_low,slow_cold_bcs,fast_cold_wcs,fast_hot_wcs --samples 0 -j 2 --out build/signoff/crossings.trim
+
+# datasheet plots into doc/plots
+# They are drawn from the folders of the last check and crossings-trim, which
+# must be run first, because plots starts no simulation.
+plots:
+	$(PYTHON) -m donquad.plots
 
 clean:
 	rm -rf build spec
