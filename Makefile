@@ -12,7 +12,7 @@ sim:
 	$(SIGNOFF) sim signoff/donquad.toml response --corner tt
 
 test:
-	$(PYTHON) -m pytest -q tests
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 # VDTA layout into build/gds
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
