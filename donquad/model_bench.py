@@ -445,16 +445,16 @@ def model_bench(session):
     write_table(os.path.join(session.folder, "model_codes.txt"),
                 ["code", "range", "fo_mhz", "q", "fo_model_mhz", "q_model", "fo_error_pct"], rows)
 
-    # noise at the 4.5 MHz setting that the trim procedure picks
-    fo_known = sweep[(trim.KNOWN_CODE, trim.RANGE_BITS["low"])][0]
-    code = trim.trim_code("low", trim.KNOWN_CODE, fo_known, session.temp, session.supply)
+    # noise at the low-range code nearest 4.5 MHz on the transistors
+    low = trim.RANGE_BITS["low"]
+    code = min(trim.CODES, key=lambda c: abs(sweep[(c, low)][0] - trim.TARGETS["low"]))
     freq, total, classes = run_noise(session, code, vdta_devices(session.netlist))
     silent = [name for name in NOISY if not np.any(classes.get(name, np.zeros(1)) > 0)]
     if silent:
         raise MeasureError(f"no noise from {', '.join(silent)}; a device model may be silent")
     own = total - classes.get("source resistance", 0)
     sources, correlation, buffer_noise = blocks.noise_sources(code)
-    density = model.noise_density(freq, blocks.filter(code, trim.RANGE_BITS["low"]), sources,
+    density = model.noise_density(freq, blocks.filter(code, low), sources,
                                   correlation, buffer_noise, session.temp, source_resistance=False)
     noise = model.integrate(freq, density)
     noise_transistors = model.integrate(freq, own)

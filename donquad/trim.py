@@ -12,7 +12,7 @@ from .measure import MeasureError
 UNIT_UA        = 0.5
 BASE_UNITS     = 42
 CODES          = range(64)
-KNOWN_CODE     = 16
+KNOWN_CODE     = 21
 
 TARGETS        = {"low": 4.5e6, "high": 9e6}
 RANGE_BITS     = {"low": 0, "high": 1}

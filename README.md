@@ -103,12 +103,12 @@ The top level (cells/donquad.spice) has the pins below.
 ## 3 Trim procedure
 
 Each range is trimmed on its own at the test condition. The code pins are set
-to the known code 16 and the range pin to the range, the bandpass peak
+to the known code 21 and the range pin to the range, the bandpass peak
 frequency is measured at bp, and the command below gives the code that is
 stored for that range and applied together with the range pin. One code cannot
 serve both ranges, because the range ratio and the trim error add.
 
-    python3 -m donquad.trim --range low --known-code 16 --peak-mhz 3.852 --temp 27
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.231 --temp 27
     25
 
 The command takes the range, the known code, the measured peak in MHz, the test
@@ -118,14 +118,17 @@ a non-zero exit. The law scales the shape of fo against code through the one
 measured peak. That shape follows the pairs' inversion coefficient, which falls
 as IB² toward the low codes:
 
-    fo(code) = fo(16) · g(IB(code)) / g(IB(16)),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
+    fo(code) = fo(21) · g(IB(code)) / g(IB(21)),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
 
 with IB = (42 + code)·0.5 µA and ln c quadratic in the test temperature and
 linear in the supply. Its constants (donquad/trim_constants.py) are fitted on
 the typical process only, by `signoff sim signoff/donquad.toml trim_fit
 --corner tt`, so the slow and fast corners, the crossings and the mismatch
-samples judge the law. The known code 16 gave the smallest worst case over the
-corners and 20 mismatch samples (doc/notes/trim-law.md).
+samples judge the law. The known code 21 lies where the squarers' pedestal
+error weighs about as much against the lowest trimmed codes (fast_cold) as
+against the highest (slow_hot), and it gave fewer misses than code 16 over 60
+mismatch samples at those corners (the notes Trim law and known code, and
+Trimmed fo under mismatch at slow_hot, in doc/notes).
 
 ## 4 Use
 
@@ -134,20 +137,24 @@ The project needs ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT and the
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, which `make check` prints whole at its
 end. Python 3.11 with NumPy, pytest and the KLayout module runs the
-measurement code, the trim command and the rule script.
+measurement code, the model, the trim command and the rule script, and
+Matplotlib draws the datasheet's plots.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
 | `make layout` | the VDTA drawn by layout/vdta.tcl in Magic, written to build/gds |
+| `make extract` | the VDTA extracted by `signoff extract`, with its parallel fingers merged into build/merged, the netlist that every filter bench simulates |
 | `make layout-plot` | the picture doc/vdta_layout.png of the drawn VDTA |
-| `make check` | the Python tests, the layout, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make check` | the Python tests, the layout and its extraction, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make crossings-trim` | the trim bench at the four crossings, outside CI |
+| `make plots` | the datasheet's plots in doc/plots, from the folders of the last `make check` and `make crossings-trim` |
 | `python3 -m donquad.trim` | the trim code of one range from one measured peak |
 | `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 
 `.ci/run` installs what CI needs and calls `make check`. The crossings of the
 corners are run by hand from signoff/crossings/crossings.toml, outside CI
-(doc/notes/crossings.md).
+(the note Crossing runs, in doc/notes).
 
 ## 5 Layout of the repository
 

@@ -125,7 +125,7 @@ Each range is trimmed on its own, once, at the test condition, and its code is
 stored for use with that range.
 
 1. Apply the supply, iref and vcm, set the range pin to the range, and set the
-   code pins to the known code 16.
+   code pins to the known code 21.
 2. Drive in with a small sine (10 to 50 mVpp) and find the frequency of the
    largest amplitude at bp.
 3. Run the trim command with the range, the known code, the peak in MHz, the
@@ -134,7 +134,7 @@ stored for use with that range.
 
 An example for the low range at tt:
 
-    python3 -m donquad.trim --range low --known-code 16 --peak-mhz 3.852 --temp 27 --supply 3.3
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.231 --temp 27 --supply 3.3
     25
 
 The command refuses a missing, garbled or out-of-range value (temperature
@@ -142,7 +142,7 @@ outside -40 to 85 C, supply outside 3.0 to 3.6 V, a peak more than a factor of
 two from the target) with a message and a non-zero exit. The law scales the
 shape of fo against code through the one measured peak:
 
-    fo(code) = fo(16) · g(IB(code), c) / g(IB(16), c),   g(IB, c) = IB² / (1 + √(1 + 4·c·IB²))
+    fo(code) = fo(21) · g(IB(code), c) / g(IB(21), c),   g(IB, c) = IB² / (1 + √(1 + 4·c·IB²))
 
 with IB = (42 + code)·0.5 µA in µA, and ln c quadratic in the test temperature
 and linear in the supply, with one set of constants for each range. The

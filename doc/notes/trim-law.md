@@ -153,3 +153,12 @@ of them.
 Q in the high range reaches 1.146 in one fast_cold sample, against 1.15. Q
 is nearly flat in the code, so the trim does not move it, and it waits for the
 capacitor totals to be centred.
+
+## 6 Known code on the extracted VDTA
+
+The choice of known code 16 in section 4 rested on one draw of 10 samples. On
+the extracted VDTA, with three draws at slow_hot and fast_cold, code 21 gave 3
+values outside ±2 % of 120 and code 16 gave 7, so the known code is now 21.
+The nominal codes are the same with either. The runs are in the note Trimmed
+fo under mismatch at slow_hot.
+
