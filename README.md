@@ -28,46 +28,65 @@ IB, and a range pin halves both integrating capacitors to double fo.
 
 ## 1 Results
 
-The table below is taken from the CI run of commit 78dcbdd (2026-12-25,
-`.ci/run` on a fresh clone, `signoff run signoff/donquad.toml`, verdict
-SIGNOFF OPEN). Every filter bench simulates the VDTA as extracted from its
-layout, with the trim DAC, the capacitor banks and the buffers as schematics.
-The sign-off table labels these figures "on the schematic" because the
-configuration is of kind models, which the extracted VDTA inside it does not
-change. The model rows are not measured yet. Mismatch rows give the range over
+The datasheet, "Donquad tunable biquad, IHP SG13G2" in doc/, describes the
+design, its pins and operating conditions, the trim procedure and the model,
+with its main curves. The table below is taken from the CI run of commit
+07072b5 (2026-12-25, `.ci/run` on a fresh clone, `signoff run
+signoff/donquad.toml`, verdict SIGNOFF OPEN), the same run as the datasheet.
+Every filter bench simulates the VDTA as extracted from its layout, with the
+trim DAC, the capacitor banks and the buffers as schematics. The sign-off
+table labels these figures "on the schematic" because the configuration is of
+kind models, which the extracted VDTA inside it does not change. Model figures
+come from the model bench of the same run. Mismatch rows give the range over
 10 samples.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.24 | 5.51 | 4.43 | 5.69 | met |
-| fo_trimmed_low (%) | ±2 | 0.76 | -0.28 | -0.67 | 0.50 | met |
-| fo_trimmed_high (%) | ±2 | -0.62 | 0.20 | -0.18 | 0.56 | met |
-| q_low | 0.85 to 1.15 | 0.995 | 0.990 | 0.990 | 1.000 | met |
-| q_high | 0.85 to 1.15 | 0.998 | 0.989 | 0.992 | 1.006 | met |
-| range_ratio | 1.88 to 2.12 | 2.006 | 2.009 | 2.010 | 2.000 | met |
-| thd_lp (dBc) | ≤ -36 | -65.2 | -65.2 | -67.3 | -63.1 | met |
-| power (mW) | ≤ 12 | 9.46 | | | | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.645 | | | | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.332 | | | | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.309 | | | | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.70 | | | | met |
-| function_tt (dB) | ≥ -4 | -1.56 | | | | met |
-| function_corners (dB) | ≥ -4 | -1.56 | -1.57 | -1.64 | -1.48 | met |
-| passband (dB) | ≥ -4 | -1.53 | -1.55 | -1.64 | -1.43 | met |
-| stability, overshoot (%) | ≤ 30 | 14.9 | 15.1 | 14.6 | 15.2 | met |
-| q_low_mismatch | 0.85 to 1.15 | 0.973 to 1.020 | | | | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.974 to 1.024 | | | | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 | | | 0.975 to 1.011 | 0.962 to 1.032 | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 | | | 0.976 to 1.013 | 0.967 to 1.040 | met |
-| fo_low_mismatch (%), own row | ±2 | -0.87 to 1.25 | | -1.57 to 0.30 | -1.10 to 0.60 | met |
-| fo_high_mismatch (%), own row | ±2 | -0.51 to 0.68 | | -1.28 to 0.75 | -0.98 to 0.93 | met |
-| leaker_fast_hot (MΩ), own row | ≥ 2 | | | | 2.11 at 85 C, 3.0 V | met |
-| model_fo (%) | ≤ 3 | | | | | pending, model not built |
-| fo_untrimmed_low (MHz), reported | | 5.06 | 5.02 | 3.87 | 6.75 | |
-| fo_untrimmed_high (MHz), reported | | 10.16 | 10.08 | 7.77 | 13.50 | |
-| drift_cold (%), reported | | 14.5 | 14.7 | 14.7 | 14.5 | |
-| drift_hot (%), reported | | -11.6 | -11.7 | -11.7 | -11.5 | |
-| dynamic_range, q_all_codes, stretch | | | | | | model not built |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
+|---|---|---|---|---|---|---|---|
+| gm_linearity (%) | ≤ 10 | 5.24 | 5.51 | 4.43 | 5.69 | extracted VDTA | met |
+| fo_trimmed_low (%) | ±2 | 0.761 | -0.277 | -0.665 | 0.501 | extracted VDTA | met |
+| fo_trimmed_high (%) | ±2 | -0.618 | 0.195 | -0.181 | 0.564 | extracted VDTA | met |
+| q_low | 0.85 to 1.15 | 0.995 | 0.990 | 0.990 | 1.000 | extracted VDTA | met |
+| q_high | 0.85 to 1.15 | 0.998 | 0.989 | 0.992 | 1.01 | extracted VDTA | met |
+| range_ratio | 1.88 to 2.12 | 2.01 | 2.01 | 2.01 | 2.00 | extracted VDTA | met |
+| thd_lp (dBc) | ≤ -36 | -65.2 | -65.2 | -67.3 | -63.1 | extracted VDTA | met |
+| power (mW) | ≤ 12 | 9.46 |  |  |  | extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.628 | 0.479 | 1.55 | 0.453 | model against extracted VDTA | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.65 |  |  |  | extracted VDTA | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.33 |  |  |  | extracted VDTA | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.31 |  |  |  | extracted VDTA | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.7 |  |  |  | extracted VDTA | met |
+| function_tt (dB) | ≥ -4 | -1.56 |  |  |  | extracted VDTA | met |
+| function_corners (dB) | ≥ -4 | -1.56 | -1.57 | -1.64 | -1.48 | extracted VDTA | met |
+| passband (dB) | ≥ -4 | -1.52 | -1.55 | -1.64 | -1.43 | extracted VDTA | met |
+| stability (%) | ≤ 30 | 14.9 | 15.2 | 14.6 | 15.2 | extracted VDTA | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.954 to 0.990 |  |  |  | extracted VDTA | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.952 to 0.994 |  |  |  | extracted VDTA | met |
+| fo_untrimmed_low (MHz) | reported | 5.06 | 5.02 | 3.87 | 6.75 | extracted VDTA | reported |
+| fo_untrimmed_high (MHz) | reported | 10.2 | 10.1 | 7.77 | 13.5 | extracted VDTA | reported |
+| drift_cold (%) | reported | 14.5 | 14.7 | 14.7 | 14.5 | extracted VDTA | reported |
+| drift_hot (%) | reported | -11.6 | -11.7 | -11.7 | -11.5 | extracted VDTA | reported |
+| dynamic_range (dB) | ≥ 55 | 48.0 | 49.3 | 47.0 | 49.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.13 | 1.92 | 2.16 | 2.02 | extracted VDTA | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.861 to 0.587 |  | -1.85 to 0.157 | -1.17 to 1.67 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.786 to 0.403 |  | -2.43 to -0.062 | -1.10 to 2.14 | extracted VDTA | unmet, pending |
+| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.11 | schematic (capacitor bank) | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.957 to 0.995 | 0.941 to 0.996 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.955 to 0.998 | 0.943 to 1.00 | extracted VDTA | met |
+
+All 19 binding rows of the specification are met. Two other rows are not:
+- dynamic_range, a stretch row, reads 47.0 to 49.3 dB against 55 dB, because
+  the mirrors of the transconductors and the lp buffer's bias add more noise
+  than the plan allowed (the note Noise: dynamic range short of the stretch
+  row, in doc/notes). It is printed unmet.
+- fo_high_mismatch, the project's own row, misses by up to 0.43 % in 2 of 30
+  samples, because the squarers' pedestal mismatch is not cancelled between
+  the known code and the chosen code (the note Trimmed fo under mismatch at
+  slow_hot). It stands in signoff/pending, and fo_low_mismatch, met here, misses
+  in another draw of samples.
+
+The planted faults were caught in the same run: with bits 4 and 5 of the trim
+DAC exchanged, model_fo reads 30.0 to 32.0 %, and with the range inverter left
+out, range_ratio reads 0.50.
 
 The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
 SIGNOFF PASS in the same run. It is DRC clean in the PDK's KLayout deck and
@@ -81,7 +100,14 @@ below.
 | tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
-The whole CI run took 7 min 30 s of wall time and 51 CPU minutes on 8 cores.
+The whole CI run took 12 min 13 s of wall time and 50 CPU minutes on 8 cores.
+The model bench, the longest job, took the times below on one core in that
+run, and the DAC fault runs it again at every corner.
+
+| Corner | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| model bench (s) | 159 | 339 | 148 | 301 |
+
 The open items, with their reasons, are listed in signoff/pending, which
 `make check` prints at its end.
 
@@ -161,9 +187,9 @@ corners are run by hand from signoff/crossings/crossings.toml, outside CI
 | Folder | Content |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
-| layout | the Magic Tcl script of the VDTA and the script of its picture |
+| layout | the Magic Tcl script of the VDTA, the script that merges the parallel fingers of its extracted netlist, and the script of its picture |
 | benches | ngspice decks of the sign-off benches and their fixtures; blocks/ holds each block's own testbench |
-| donquad | Python measurement code, the trim procedure, the rule script and the command benches |
+| donquad | Python measurement code, the model, the trim procedure, the rule script, the plot script and the command benches |
 | signoff | the sign-off configurations, the locked limits, the crossing configuration and the pending list |
 | tests | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc | the design review table, the layout picture and notes on design failures |
+| doc | the datasheet and its plots, the design review table, the layout picture and notes on design failures |

@@ -6,8 +6,8 @@ The model bench puts the lowpass noise of the filter, trimmed to 4.5 MHz and
 integrated from 10 kHz to 20 MHz, at 120 to 158 µV rms over the four corners.
 Against 100 mVpp (35.4 mV rms) that is a dynamic range of 47.0 to 49.3 dB, short
 of the 55 dB stretch row and of the 51 dB (about 100 µV) that the plan
-expected. The figures below come from `signoff sim signoff/donquad.toml model
---corner CORNER`, one corner at a time, on commit d111fe5. The 1 kΩ source
+expected. The figures below come from the model bench of the CI run of commit
+07072b5, at the low-range code nearest 4.5 MHz on the transistors. The 1 kΩ source
 resistance is left out of the noise because it belongs to the driver; it adds
 8 to 10 µV in quadrature.
 
@@ -15,7 +15,7 @@ resistance is left out of the noise because it belongs to the driver; it adds
 |---|---|---|---|---|---|
 | tt | 25 | 141.4 | 143.5 | -0.13 | 48.0 |
 | slow_cold | 25 | 120.6 | 122.6 | -0.15 | 49.3 |
-| slow_hot | 43 | 158.1 | 161.2 | -0.17 | 47.0 |
+| slow_hot | 44 | 158.3 | 161.4 | -0.17 | 47.0 |
 | fast_cold | 10 | 124.3 | 127.1 | -0.19 | 49.1 |
 
 ## 2 Cause
