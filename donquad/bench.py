@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# bench.py  command benches: trim, THD and temperature drift
+# bench.py  command benches: trim, THD, drift, headroom and model
 # ----------------------------------------------------------------------
 import os
 import re
@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import measure, trim, wrdata
+from . import measure, model_bench, trim, wrdata
 from .measure import MeasureError
 from .post import figure
 
@@ -226,7 +226,8 @@ def headroom_bench(session):
     figure("margin_min_mv", min(worst))
 
 
-BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench}
+BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
+           "model": model_bench.model_bench}
 
 
 def main(argv):

@@ -4,13 +4,10 @@
 import math
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 
 from . import measure, model, trim, wrdata
-from .bench import Session, SimulationError
 from .measure import MeasureError
 from .post import figure
 
@@ -485,18 +482,3 @@ def model_bench(session):
     figure("dynamic_range_db", model.dynamic_range_db(noise))
     figure("dynamic_range_transistors_db", model.dynamic_range_db(noise_transistors))
 
-
-def main(argv):
-    if argv:
-        print("usage: python3 -m donquad.model_bench", file=sys.stderr)
-        return 2
-    try:
-        model_bench(Session())
-    except (MeasureError, SimulationError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

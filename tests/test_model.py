@@ -111,7 +111,7 @@ def test_block_table_with_codes_missing_fails_clearly(tmp_path):
 
 def test_cut_rawfile_fails_clearly():
     with pytest.raises(MeasureError, match="7 values where 8 were expected"):
-        wrdata.read_raw(os.path.join(CASES, "model_noise_cut.raw"))
+        wrdata.read_raw(os.path.join(CASES, "model_noise_cut_raw.txt"))
 
 
 # ---------------------------------------------------------------- netlists
