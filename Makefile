@@ -35,7 +35,7 @@ layout:
 extract: layout
 	$(SIGNOFF) extract -D merged= --to build/magic signoff/vdta.toml vdta
 	mkdir -p build/merged
-	$(PYTHON) layout/merge_fingers.py build/magic/vdta.spice build/merged/vdta.spice
+	$(PYTHON) -m donquad.merge_fingers build/magic/vdta.spice build/merged/vdta.spice
 
 # picture of the drawn VDTA for the datasheet
 layout-plot: layout

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import measure, model, trim, wrdata
 from .measure import MeasureError
+from .merge_fingers import NetlistError, spice_value
 from .post import figure
 
 FIT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -40,16 +41,6 @@ NOISE_SWEEP = "dec 20 10k 20meg"  # with one point per summary, so that each dev
 
 # ---------------------------------------------------------------- top level
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
-
-
-def spice_value(text):
-    match = re.match(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)$", text, re.I)
-    if not match:
-        raise MeasureError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
 def top_level(path=TOP_LEVEL):
     """Wire loads of in, hp, bp and lp, and the instance line of lp's own capacitor."""
     if not os.path.isfile(path):
@@ -60,7 +51,10 @@ def top_level(path=TOP_LEVEL):
         match = re.search(rf"(?mi)^cwire_{node}\s+\S+\s+\S+\s+(\S+)", text)
         if not match:
             raise MeasureError(f"{path} has no wire load cwire_{node}")
-        wires[node] = spice_value(match.group(1))
+        try:
+            wires[node] = spice_value(match.group(1))
+        except NetlistError as error:
+            raise MeasureError(f"{path}: cwire_{node}: {error}") from None
     match = re.search(r"(?mi)^xcap_q\s+lp_core\s+vss\s+(cap_cmim\s[^$\n]*)", text)
     if not match:
         raise MeasureError(f"{path} has no capacitor xcap_q from lp_core to vss")

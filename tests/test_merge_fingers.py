@@ -7,11 +7,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SCRIPT = os.path.join(ROOT, "layout", "merge_fingers.py")
 
 
 def merge(source, target):
-    return subprocess.run([sys.executable, SCRIPT, source, target], capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "donquad.merge_fingers", source, target],
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 def test_fingers_on_the_same_nets_become_one_device(tmp_path):

@@ -190,9 +190,9 @@ corners are run by hand from signoff/crossings/crossings.toml, outside CI
 | Folder | Content |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
-| layout | the Magic Tcl script of the VDTA, the script that merges the parallel fingers of its extracted netlist, and the script of its picture |
+| layout | the Magic Tcl script of the VDTA and the script of its picture |
 | benches | ngspice decks of the sign-off benches and their fixtures; blocks/ holds each block's own testbench |
-| donquad | Python measurement code, the model, the trim procedure, the rule script, the plot script and the command benches |
+| donquad | Python measurement code, the model, the trim procedure, the rule script, the plot script, the finger merge of the extracted VDTA and the command benches |
 | signoff | the sign-off configurations, the locked limits, the crossing configuration and the pending list |
 | tests | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | doc | the datasheet and its plots, the design review table, the layout picture and notes on design failures |
