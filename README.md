@@ -101,9 +101,10 @@ below.
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
 The whole CI run took 12 min 13 s of wall time and 50 CPU minutes on 8 cores.
-A later CI run of commit 727bc00, which only moved the model bench under
-`python3 -m donquad.bench model` and renamed one test input, gave the same
-table and the same fault figures in 12 min 16 s.
+Later CI runs of commit 727bc00, which only moved the model bench under
+`python3 -m donquad.bench model` and renamed one test input, and of commit
+d4b4e2f, which moved the finger merge into the package, gave the same table
+and the same fault figures in 12 min 16 s and 11 min 45 s.
 The model bench, the longest job, took the times below on one core in that
 run, and the DAC fault runs it again at every corner.
 
