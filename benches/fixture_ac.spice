@@ -18,8 +18,12 @@ rinput in_source in 1k
 vrange range_source 0 dc {vdd*rng}
 rrange range_source range 1k
 
+* power-down pin low
+vpd    pd_source    0 dc 0
+rpd    pd_source    pd    1k
+
 * filter and its loads
-xdut vdd 0 iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range donquad
+xdut vdd 0 iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range pd donquad
 cload_lp lp 0 2p
 cload_bp bp 0 2p
 cload_hp hp 0 2p

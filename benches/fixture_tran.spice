@@ -4,7 +4,7 @@
 .include cells/vdta.spice
 .include cells/donquad.spice
 
-* The deck sets code and drives in_source and range_source itself.
+* The deck sets code and drives in_source, range_source and pd_source itself.
 .param ramp = 1u
 .include benches/fixture_bits.spice
 
@@ -30,9 +30,10 @@ rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
 rrange range_source range 1k
+rpd    pd_source    pd    1k
 
 * filter and its loads
-xdut vdd 0 iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range donquad
+xdut vdd 0 iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range pd donquad
 cload_lp lp 0 2p
 cload_bp bp 0 2p
 cload_hp hp 0 2p

@@ -5,6 +5,7 @@ power: supply current at code 63 after power-up
 
 vinput in_source 0 pwl(0 0 {ramp} 1.65)
 vrange range_source 0 dc 0
+vpd    pd_source    0 dc 0
 
 .control
 set wr_singlescale

@@ -6,6 +6,7 @@ step: lowpass step response at code 63, high range, from a supply ramp
 * 50 mV step at 4 us with a 1 ns edge
 vinput in_source 0 pwl(0 0 {ramp} 1.65 4u 1.65 4.001u 1.70)
 vrange range_source 0 pwl(0 0 {ramp} {vdd})
+vpd    pd_source    0 dc 0
 
 .control
 set wr_singlescale

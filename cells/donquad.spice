@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * donquad.spice  Donquad tunable biquad, top level
 * ----------------------------------------------------------------------
-.subckt donquad vdd vss iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range
+.subckt donquad vdd vss iref vcm in lp bp hp code0 code1 code2 code3 code4 code5 range pd
 
 * ---------------------------------------------------------------- bias
 xdac vdd vss iref code0 code1 code2 code3 code4 code5
@@ -26,8 +26,9 @@ xcap_q lp_core vss cap_cmim w=19.45u l=19.45u  $ 0.57 pF, centres Q at 1.00 in b
 * unused x+ of VDTA1
 * A diode pair near 1.65 V takes this current. It must never go to the vcm
 * pin, which is a gate-only input.
-xdummy_n x1p x1p vss vss sg13_hv_nmos w=2u l=4u ng=1 * same stack as the F-stage termination
-xdummy_p x1p x1p vdd vdd sg13_hv_pmos w=6u l=4u ng=1 * 3x the NMOS width for a middle near 1.65 V
+xdummy_n  x1p   x1p vss   vss sg13_hv_nmos w=2u l=4u    ng=1  $ same stack as the F-stage termination
+xdummy_p  x1p   x1p dummy vdd sg13_hv_pmos w=6u l=4u    ng=1  $ 3x the NMOS width for a middle near 1.65 V
+xdummy_pd dummy pd  vdd   vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ opens the stack in power-down, 0.1 V drop at 10 uA
 
 * ---------------------------------------------------------------- outputs
 xbuf_lp vdd vss lp_core lp ibuf1 sf_buffer
@@ -42,6 +43,7 @@ cwire_lp    lp_core vss 80f
 cwire_in    in      vss 30f
 cwire_vcm   vcm     vss 60f
 cwire_x1p   x1p     vss 10f
+cwire_pd    pd      vss 60f
 cwire_ib_f1 ib_f1   vss 20f
 cwire_ib_s1 ib_s1   vss 20f
 cwire_ib_f2 ib_f2   vss 20f

@@ -226,8 +226,27 @@ def headroom_bench(session):
     figure("margin_min_mv", min(worst))
 
 
+def noise_bench(session):
+    """Lowpass noise at the 4.5 MHz trimmed code on the transistors, split by device class."""
+    code = trimmed_codes(session, ("low",))["low"]
+    freq, total, classes = model_bench.run_noise(session, code, model_bench.vdta_devices(session.netlist))
+    own = total - classes.get("source resistance", 0)
+    noise = model_bench.model.integrate(freq, own)
+    ranked = sorted(classes.items(), key=lambda item: -model_bench.model.integrate(freq, item[1]))
+    with open(os.path.join(session.folder, "noise_classes.md"), "w") as table:
+        table.write("| devices | noise at lp, 10 kHz to 20 MHz (uV rms) |\n|---|---|\n")
+        for name, density in ranked:
+            table.write(f"| {name} | {1e6 * model_bench.model.integrate(freq, density):.2f} |\n")
+    figure("code", code)
+    figure("noise_uv", 1e6 * noise)
+    figure("dynamic_range_db", model_bench.model.dynamic_range_db(noise))
+    for name, density in ranked:
+        figure("noise_" + re.sub(r"\W+", "_", name.lower()).strip("_") + "_uv",
+               1e6 * model_bench.model.integrate(freq, density))
+
+
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
-           "model": model_bench.model_bench}
+           "model": model_bench.model_bench, "noise": noise_bench}
 
 
 def main(argv):
