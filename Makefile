@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test layout extract layout-plot check crossings-trim plots clean
 
-# filter at tt, code 32, both ranges
-sim:
+# filter at tt, code 32, both ranges, on the extracted VDTA
+sim: extract
 	$(SIGNOFF) sim signoff/donquad.toml response --corner tt
 
 test:

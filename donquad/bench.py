@@ -153,6 +153,7 @@ def trim_bench(session):
                        trim.error_pct(results[(neighbour, range_bit)][0], target))
 
 
+THD_TONE_HZ = 1e6
 THD_PERIODS = 4
 
 
@@ -168,7 +169,7 @@ def thd_bench(session):
     session.run("thd", fixture_params, control + "\n", fixture="fixture_thd")
     data = session.table("thd.txt", ["time", "v(lp)"])
     figure("code", code)
-    figure("thd_lp_dbc", measure.thd_dbc(data["time"], data["v(lp)"], 1e6, THD_PERIODS))
+    figure("thd_lp_dbc", measure.thd_dbc(data["time"], data["v(lp)"], THD_TONE_HZ, THD_PERIODS))
 
 
 def drift_bench(session):

@@ -98,7 +98,10 @@ def sine_fit(time, value, frequency, start, stop, points=4096):
     return float(np.hypot(s, c)), float(np.arctan2(c, s))
 
 
-def thd_dbc(time, value, frequency, periods, harmonics=5, points_per_period=256):
+THD_POINTS_PER_PERIOD = 256
+
+
+def thd_dbc(time, value, frequency, periods, harmonics=5, points_per_period=THD_POINTS_PER_PERIOD):
     """THD over the last whole periods of the waveform, from a rectangular-window FFT."""
     time, value = _check(time, value, 2)
     if periods < 1 or harmonics < 2:

@@ -14,8 +14,9 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from . import measure, model, trim, wrdata
-from .bench import THD_PERIODS
-from .measure import MeasureError
+from .bench import THD_PERIODS, THD_TONE_HZ as TONE_HZ
+from .measure import THD_POINTS_PER_PERIOD as TONE_POINTS, MeasureError
+from .post import STEP_AT, STEP_SETTLED_FROM as SETTLED_FROM
 
 CORNERS   = ("tt", "slow_cold", "slow_hot", "fast_cold")
 CROSSINGS = ("fast_hot_low", "slow_cold_bcs", "fast_cold_wcs", "fast_hot_wcs")
@@ -31,24 +32,16 @@ SIZE_IN      = (6.4, 4.0)
 DPI          = 100
 FOOTER_SIZE  = 6.5
 FOOTER_WIDTH = 130      # characters
-TONE_HZ      = 1e6
-TONE_POINTS  = 256      # per period, as in measure.thd_dbc
 SPECTRUM_TOP = 10e6
 SPECTRUM_FLOOR_DBC = -200
-STEP_AT      = 4e-6
 STEP_WINDOW  = (3.5e-6, 6e-6)
-SETTLED_FROM = 5.5e-6   # as the step bench's overshoot figure
 FIGURE_LINE  = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
 # ---------------------------------------------------------------- reading
 
 def table(path, columns):
-    data = wrdata.read(path, columns)
-    for name in columns:
-        if not np.all(np.isfinite(data[name])):
-            raise MeasureError(f"{path}: column {name} holds nan or inf")
-    return data
+    return wrdata.read(path, columns)
 
 
 def figures(path, names):

@@ -93,9 +93,13 @@ def gm_law_bench():
 
 # ---------------------------------------------------------------- transient benches
 
+STEP_AT = 4e-6
+STEP_SETTLED_FROM = 5.5e-6
+
+
 def step_bench():
     data = table("step.txt", ["time", "v(lp)"])
-    figure("overshoot_pct", measure.overshoot_pct(data["time"], data["v(lp)"], 4e-6, 5.5e-6))
+    figure("overshoot_pct", measure.overshoot_pct(data["time"], data["v(lp)"], STEP_AT, STEP_SETTLED_FROM))
 
 
 TRANSIENT_WINDOWS = {"high_powerup": (6e-6, 10e-6), "low": (16e-6, 20e-6), "high_again": (26e-6, 30e-6)}

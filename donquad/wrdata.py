@@ -25,9 +25,12 @@ def read(path, names):
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
         try:
-            rows.append([float(field) for field in fields])
+            values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: nan or inf in {' '.join(fields)}")
+        rows.append(values)
     data = np.array(rows)
     columns = {name: data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in columns]

@@ -125,7 +125,7 @@ def test_missing_column_and_garbled_number_name_the_table(run):
 
     path = run / "run" / "spec" / "response" / "tt" / "response_high.txt"
     path.write_text("frequency lp_gain bp_gain hp_gain\n1e5 1 0.1 0.01\n1e6 nan 1 0.1\n")
-    with pytest.raises(MeasureError, match=re.escape(f"{path}: column lp_gain")):
+    with pytest.raises(MeasureError, match=re.escape(f"{path}:3: nan or inf")):
         plots.responses(str(run / "run"), str(run), LABEL)
 
 

@@ -44,6 +44,12 @@ def test_garbled_tables_fail(name):
         wrdata.read(os.path.join(CASES, name), ["frequency", "bp_gain"])
 
 
+@pytest.mark.parametrize("name", ["nan_field.txt", "inf_field.txt"])
+def test_nan_and_inf_fail(name):
+    with pytest.raises(MeasureError, match="nan or inf"):
+        wrdata.read(os.path.join(CASES, name), ["frequency", "bp_gain"])
+
+
 def test_missing_column_and_file_fail(range_tables):
     with pytest.raises(MeasureError):
         wrdata.read(str(range_tables / "range_low.txt"), ["frequency", "lp_gain"])
