@@ -11,7 +11,7 @@ vpd    pd_source    0 dc 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsupply)
-tran 5n 5u 0 5n
+tran 5n 8u 0 5n
 linearize v(vdd) i(vsupply)
 wrdata power.txt v(vdd) i(vsupply)
 .endc

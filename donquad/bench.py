@@ -155,13 +155,14 @@ def trim_bench(session):
 
 THD_TONE_HZ = 1e6
 THD_PERIODS = 4
+THD_STOP = 10e-6
 
 
 def thd_bench(session):
     code = trimmed_codes(session, ("low",))["low"]
     control = "\n".join([
         "save v(lp)",
-        "tran 2n 8u 0 2n",
+        f"tran 2n {THD_STOP:g} 0 2n",
         "linearize v(lp)",
         "wrdata thd.txt v(lp)",
     ])
@@ -169,7 +170,16 @@ def thd_bench(session):
     session.run("thd", fixture_params, control + "\n", fixture="fixture_thd")
     data = session.table("thd.txt", ["time", "v(lp)"])
     figure("code", code)
-    figure("thd_lp_dbc", measure.thd_dbc(data["time"], data["v(lp)"], THD_TONE_HZ, THD_PERIODS))
+    time, lp = data["time"], data["v(lp)"]
+    figure("thd_lp_dbc", measure.thd_dbc(time, lp, THD_TONE_HZ, THD_PERIODS))
+
+    # settled: the two halves of the analysed window agree
+    half = THD_PERIODS / 2 / THD_TONE_HZ
+    windows = [(THD_STOP - 2 * half, THD_STOP - half), (THD_STOP - half, THD_STOP)]
+    means = [measure.window_mean(time, lp, start, stop) for start, stop in windows]
+    amplitudes = [measure.sine_fit(time, lp, THD_TONE_HZ, start, stop)[0] for start, stop in windows]
+    figure("lp_drift_mv", 1e3 * (means[1] - means[0]))
+    figure("lp_amplitude_change_pct", 100 * (amplitudes[1] - amplitudes[0]) / amplitudes[1])
 
 
 def drift_bench(session):

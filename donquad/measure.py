@@ -98,15 +98,21 @@ def sine_fit(time, value, frequency, start, stop, points=4096):
     return float(np.hypot(s, c)), float(np.arctan2(c, s))
 
 
+def window_mean(time, value, start, stop, points=4096):
+    """Mean of the waveform over a window, on an even grid."""
+    _, samples = resample(time, value, start, stop, points)
+    return float(samples.mean())
+
+
 THD_POINTS_PER_PERIOD = 256
 
 
-def thd_dbc(time, value, frequency, periods, harmonics=5, points_per_period=THD_POINTS_PER_PERIOD):
-    """THD over the last whole periods of the waveform, from a rectangular-window FFT."""
+def thd_dbc(time, value, frequency, periods, harmonics=5, points_per_period=THD_POINTS_PER_PERIOD, stop=None):
+    """THD over whole periods ending at stop (the end of the waveform by default), from a rectangular-window FFT."""
     time, value = _check(time, value, 2)
     if periods < 1 or harmonics < 2:
         raise MeasureError("need one period and two harmonics at least")
-    stop = time[-1]
+    stop = time[-1] if stop is None else stop
     start = stop - periods / frequency
     points = periods * points_per_period
     _, samples = resample(time, value, start, stop, points)

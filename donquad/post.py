@@ -127,15 +127,22 @@ def transient_bench():
     figure("vcm_current_max_na", 1e9 * float(np.max(np.abs(data["i(vcommon)"][settled]))))
 
 
+POWER_WINDOW = 1e-6
+
+
 def power_bench():
     data = table("power.txt", ["time", "v(vdd)", "i(vsupply)"])
     time = data["time"]
-    window = time >= time[-1] - 1e-6
-    if np.count_nonzero(window) < 10:
-        raise MeasureError("power.txt is too short for a 1 us average")
-    power = -data["v(vdd)"][window] * data["i(vsupply)"][window]
-    figure("power_mw", 1e3 * float(np.mean(power)))
-    figure("supply_current_ma", -1e3 * float(np.mean(data["i(vsupply)"][window])))
+    stop = time[-1]
+    if stop - time[0] < 3 * POWER_WINDOW:
+        raise MeasureError("power.txt is too short for two 1 us windows after the ramp")
+    power = -data["v(vdd)"] * data["i(vsupply)"]
+    late = measure.window_mean(time, power, stop - POWER_WINDOW, stop)
+    early = measure.window_mean(time, power, stop - 2 * POWER_WINDOW, stop - POWER_WINDOW)
+    figure("power_mw", 1e3 * late)
+    figure("supply_current_ma", -1e3 * measure.window_mean(time, data["i(vsupply)"], stop - POWER_WINDOW, stop))
+    # settled: the last two windows agree
+    figure("power_change_pct", 100 * (late - early) / late)
 
 
 BENCHES = {
