@@ -182,3 +182,20 @@ def test_first_reach_takes_the_first_of_two_crossings():
 def test_first_reach_refuses_never_or_already(value):
     with pytest.raises(MeasureError):
         measure.first_reach(np.arange(3.0), np.array(value), 0.5)
+
+
+def test_thd_window_ending_early_sees_only_its_periods():
+    # distortion only in the last 4 us: the window ending at 4 us is clean
+    tone = 0.05 * np.sin(2 * np.pi * 1e6 * TIME)
+    late = np.where(TIME > 4e-6, 0.0005 * np.sin(2 * np.pi * 2e6 * TIME), 0.0)
+    assert measure.thd_dbc(TIME, tone + late, 1e6, 4, stop=4e-6) < -80
+    assert measure.thd_dbc(TIME, tone + late, 1e6, 4) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_window_mean_of_a_ramp_and_outside_fails():
+    ramp = 1.0 + 1e3 * TIME
+    assert measure.window_mean(TIME, ramp, 2e-6, 4e-6) == pytest.approx(1.003, abs=1e-6)
+    assert measure.window_mean(TIME, ramp, 4e-6, 6e-6) - measure.window_mean(TIME, ramp, 2e-6, 4e-6) \
+        == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.window_mean(TIME, ramp, 4e-6, 1.0)
