@@ -237,6 +237,44 @@ def headroom_bench(session):
     figure("margin_min_mv", min(worst))
 
 
+PSRR_SWEEP = "ac dec 40 10k 100meg"
+PSRR_FREQUENCIES = (("10khz", 1e4), ("1mhz", 1e6), ("4p5mhz", 4.5e6))
+OUTPUTS = ("lp", "bp", "hp")
+
+
+def psrr_bench(session):
+    """Gain from vdd to each output at the 4.5 MHz trimmed code, against the output's largest signal gain."""
+    code = trimmed_codes(session, ("low",))["low"]
+    gains = " ".join(f"{output}_gain" for output in OUTPUTS)
+    control = "\n".join([
+        PSRR_SWEEP,
+        *(f"let {output}_gain = mag(v({output})/v(in))" for output in OUTPUTS),
+        f"wrdata psrr_signal.txt {gains}",
+        "alter @vinput[acmag] = 0",
+        "alter @vsupply[acmag] = 1",
+        PSRR_SWEEP,
+        *(f"let {output}_gain = mag(v({output})/v(vdd))" for output in OUTPUTS),
+        f"wrdata psrr_supply.txt {gains}",
+    ])
+    session.run("psrr", {"code": code, "rng": trim.RANGE_BITS["low"]}, control)
+    columns = ["frequency"] + [f"{output}_gain" for output in OUTPUTS]
+    signal = session.table("psrr_signal.txt", columns)
+    supply = session.table("psrr_supply.txt", columns)
+    figure("code", code)
+    worst = {}
+    for output in OUTPUTS:
+        largest = float(np.max(signal[f"{output}_gain"]))
+        figure(f"{output}_signal_gain_max_db", 20 * np.log10(largest))
+        for label, frequency in PSRR_FREQUENCIES:
+            gain = 10 ** (measure.gain_at(supply["frequency"], supply[f"{output}_gain"], frequency) / 20)
+            figure(f"{output}_supply_gain_{label}_mv_per_v", 1e3 * gain)
+            rejection = 20 * np.log10(largest / gain)
+            figure(f"{output}_rejection_{label}_db", rejection)
+            if label == "1mhz":
+                worst[output] = rejection
+    figure("rejection_1mhz_db", measure.lowest(worst)[1])
+
+
 def noise_bench(session):
     """Lowpass noise at the 4.5 MHz trimmed code on the transistors, split by device class."""
     code = trimmed_codes(session, ("low",))["low"]
@@ -257,7 +295,8 @@ def noise_bench(session):
 
 
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
-           "model": model_bench.model_bench, "noise": noise_bench}
+           "model": model_bench.model_bench, "noise": noise_bench,
+           "psrr": psrr_bench}
 
 
 def main(argv):
