@@ -182,6 +182,58 @@ def thd_bench(session):
     figure("lp_amplitude_change_pct", 100 * (amplitudes[1] - amplitudes[0]) / amplitudes[1])
 
 
+LARGE_AMPLITUDES_MVPP = (100, 200, 300, 400, 600, 800, 1000, 1200, 1400, 1600)
+LARGE_START = 4e-6
+LARGE_SEGMENT = 3e-6
+LARGE_EDGE = 0.1e-6
+LARGE_PERIODS = 2
+LARGE_LIMIT_DBC = -40
+
+
+def large_signal_source(amplitudes):
+    """Tone on the common mode whose amplitude steps once a segment, as a pwl in time."""
+    points = [(0.0, amplitudes[0])]
+    for index, amplitude in enumerate(amplitudes[1:], start=1):
+        start = LARGE_START + index * LARGE_SEGMENT
+        points += [(start, amplitudes[index - 1]), (start + LARGE_EDGE, amplitude)]
+    points.append((1.0, amplitudes[-1]))
+    table = ", ".join(f"{time:g}, {amplitude / 2e3:g}" for time, amplitude in points)
+    return (f"binput in_source 0 V = 1.65 + pwl(time, {table}) * sin({2 * np.pi * THD_TONE_HZ:.10g} * time)\n"
+            "vrange range_source 0 dc 0\n"
+            "vpd    pd_source    0 dc 0\n")
+
+
+def minus40_input(amplitudes, thd):
+    """Input where the THD first rises through the limit, interpolated in dB against log amplitude."""
+    for index in range(1, len(amplitudes)):
+        low, high = thd[index - 1], thd[index]
+        if low < LARGE_LIMIT_DBC <= high:
+            fraction = (LARGE_LIMIT_DBC - low) / (high - low)
+            return float(np.exp(np.log(amplitudes[index - 1])
+                                + fraction * np.log(amplitudes[index] / amplitudes[index - 1])))
+    if thd[0] >= LARGE_LIMIT_DBC:
+        raise MeasureError(f"THD is {thd[0]:.1f} dBc already at {amplitudes[0]} mVpp")
+    raise MeasureError(f"THD stays below {LARGE_LIMIT_DBC} dBc up to {amplitudes[-1]} mVpp")
+
+
+def large_signal_bench(session):
+    """Lowpass THD at 1 MHz against input amplitude at the 4.5 MHz trimmed code."""
+    code = trimmed_codes(session, ("low",))["low"]
+    stop = LARGE_START + len(LARGE_AMPLITUDES_MVPP) * LARGE_SEGMENT
+    control = "\n".join(["save v(lp)", f"tran 2n {stop:g} 0 2n", "linearize v(lp)",
+                         "wrdata large_signal.txt v(lp)"])
+    session.run("large_signal", {"code": code}, control, fixture="fixture_tran",
+                extra=large_signal_source(LARGE_AMPLITUDES_MVPP))
+    data = session.table("large_signal.txt", ["time", "v(lp)"])
+    figure("code", code)
+    thd = []
+    for index, amplitude in enumerate(LARGE_AMPLITUDES_MVPP):
+        end = LARGE_START + (index + 1) * LARGE_SEGMENT
+        thd.append(measure.thd_dbc(data["time"], data["v(lp)"], THD_TONE_HZ, LARGE_PERIODS, stop=end))
+        figure(f"thd_{amplitude}mvpp_dbc", thd[-1])
+    figure("input_minus40_mvpp", minus40_input(LARGE_AMPLITUDES_MVPP, thd))
+
+
 def drift_bench(session):
     code = trimmed_codes(session, ("low",), temp=27)["low"]
     fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
@@ -296,7 +348,7 @@ def noise_bench(session):
 
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
            "model": model_bench.model_bench, "noise": noise_bench,
-           "psrr": psrr_bench}
+           "psrr": psrr_bench, "large_signal": large_signal_bench}
 
 
 def main(argv):
