@@ -234,6 +234,44 @@ def large_signal_bench(session):
     figure("input_minus40_mvpp", minus40_input(LARGE_AMPLITUDES_MVPP, thd))
 
 
+SETTLING_STEP_AT = 4e-6
+SETTLING_STOP = 40e-6
+SETTLING_TAU_WINDOW = (10e-6, 30e-6)
+
+
+def settling_bench(session):
+    """Lowpass step at code 63 in the high range, against the same run without the step."""
+    runs = {}
+    for name, source in (("with_step", f"pwl(0 0 {{ramp}} 1.65 {SETTLING_STEP_AT:g} 1.65 "
+                                        f"{SETTLING_STEP_AT + 1e-9:g} 1.70)"),
+                         ("without_step", "pwl(0 0 {ramp} 1.65)")):
+        extra = (f"vinput in_source 0 {source}\n"
+                 "vrange range_source 0 pwl(0 0 {ramp} {vdd})\n"
+                 "vpd    pd_source    0 dc 0\n")
+        control = "\n".join(["save v(lp) v(xdut.xcap2.bottom)", f"tran 1n {SETTLING_STOP:g} 0 1n",
+                             "linearize v(lp) v(xdut.xcap2.bottom)",
+                             f"wrdata settling_{name}.txt v(lp) v(xdut.xcap2.bottom)"])
+        session.run(f"settling_{name}", {"code": 63}, control, fixture="fixture_tran", extra=extra)
+        runs[name] = session.table(f"settling_{name}.txt", ["time", "v(lp)", "v(xdut.xcap2.bottom)"])
+    time = runs["with_step"]["time"]
+    if len(time) != len(runs["without_step"]["time"]) or np.any(time != runs["without_step"]["time"]):
+        raise MeasureError("the runs with and without the step are not on one time grid")
+
+    step = runs["with_step"]["v(lp)"] - runs["without_step"]["v(lp)"]
+    for label, tolerance in (("1pct", 1e-2), ("0p1pct", 1e-3)):
+        figure(f"settling_{label}_us", 1e6 * measure.settling_time(time, step, SETTLING_STEP_AT, tolerance))
+
+    # power-up tail of the switched bottom plates through their leakers
+    quiet = runs["without_step"]
+    lp_at = [measure.window_mean(time, quiet["v(lp)"], at - 0.1e-6, at) for at in (SETTLING_STEP_AT, SETTLING_STOP)]
+    figure("lp_powerup_drift_mv", 1e3 * (lp_at[1] - lp_at[0]))
+    start, stop = SETTLING_TAU_WINDOW
+    bottom = [float(np.interp(at, time, quiet["v(xdut.xcap2.bottom)"])) for at in (start, stop)]
+    if not 0 < bottom[1] < bottom[0]:
+        raise MeasureError(f"the bottom plate does not decay between {start:g} and {stop:g} s")
+    figure("bottom_plate_tau_us", 1e6 * (stop - start) / np.log(bottom[0] / bottom[1]))
+
+
 def drift_bench(session):
     code = trimmed_codes(session, ("low",), temp=27)["low"]
     fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
@@ -348,7 +386,8 @@ def noise_bench(session):
 
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
            "model": model_bench.model_bench, "noise": noise_bench,
-           "psrr": psrr_bench, "large_signal": large_signal_bench}
+           "psrr": psrr_bench, "large_signal": large_signal_bench,
+           "settling": settling_bench}
 
 
 def main(argv):

@@ -98,6 +98,26 @@ def sine_fit(time, value, frequency, start, stop, points=4096):
     return float(np.hypot(s, c)), float(np.arctan2(c, s))
 
 
+def settling_time(time, value, start, tolerance):
+    """Time after start until the waveform stays within tolerance of its last value, relative to the swing."""
+    time, value = _check(time, value, 3)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the waveform")
+    final = value[-1]
+    initial = np.interp(start, time, value)
+    swing = final - initial
+    if abs(swing) < 1e-9:
+        raise MeasureError("no step in the waveform")
+    outside = np.nonzero((time > start) & (np.abs(value - final) > tolerance * abs(swing)))[0]
+    if outside.size == 0:
+        return 0.0
+    settled = float(time[outside[-1] + 1] - start)
+    # a settled stretch shorter than a tenth of the record proves nothing
+    if settled > 0.9 * (time[-1] - start):
+        raise MeasureError("the waveform has not settled by its end")
+    return settled
+
+
 def window_mean(time, value, start, stop, points=4096):
     """Mean of the waveform over a window, on an even grid."""
     _, samples = resample(time, value, start, stop, points)

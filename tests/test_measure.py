@@ -199,3 +199,21 @@ def test_window_mean_of_a_ramp_and_outside_fails():
         == pytest.approx(2e-3, rel=1e-3)
     with pytest.raises(MeasureError):
         measure.window_mean(TIME, ramp, 4e-6, 1.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_known_answer_both_edges(sign):
+    # first-order step with tau = 100 ns settles to 1 % in 460.5 ns and to 0.1 % in 690.8 ns
+    time = np.linspace(0, 4e-6, 40001)
+    wave = 1.65 + sign * 0.05 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 100e-9), 0.0)
+    assert measure.settling_time(time, wave, 1e-6, 1e-2) == pytest.approx(460.5e-9, abs=0.2e-9)
+    assert measure.settling_time(time, wave, 1e-6, 1e-3) == pytest.approx(690.8e-9, abs=0.2e-9)
+
+
+def test_settling_time_without_step_or_unsettled_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.settling_time(time, np.full_like(time, 1.65), 1e-6, 1e-3)
+    ringing = 1.65 + 0.05 * (time > 1e-6) * (1 + 0.1 * np.sin(2 * np.pi * 3e6 * time))
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling_time(time, ringing, 1e-6, 1e-3)
