@@ -22,18 +22,20 @@ Xpairp  loadp inp   tail vss sg13_hv_nmos w=7u  l=1u    ng=2  $ 290 uS at 61 uA,
 Xpairn  loadn inn   tail vss sg13_hv_nmos w=7u  l=1u    ng=2  $ matched to Xpairp
 
 * ---------------------------------------------------------------- PMOS loads and copies
-* Short L keeps the load node pole near 700 MHz, at the cost of ro.
-Xloadp  loadp loadp vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ diode load
-Xloadn  loadn loadn vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ diode load
-Xsrcp   outp  loadp vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ source for outp, ro about 0.8 MOhm
-Xsrcn   outn  loadn vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ source for outn, ro about 0.8 MOhm
-Xcopyp  mirp  loadp vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ feeds the outn sink mirror
-Xcopyn  mirn  loadn vdd vdd sg13_hv_pmos w=4u  l=0.55u ng=1  $ feeds the outp sink mirror
+* Flicker current of a mirror falls as 1/L^2 at a given current, and it was
+* the largest noise term at L = 0.55 um. L = 1.1 um quarters it and keeps the
+* load node pole near 300 MHz; Vdsat 0.71 V at slow_hot, code 63.
+Xloadp  loadp loadp vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ diode load
+Xloadn  loadn loadn vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ diode load
+Xsrcp   outp  loadp vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ source for outp, Vsd 1.3 V at slow_hot with outp at 1.7 V
+Xsrcn   outn  loadn vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ source for outn
+Xcopyp  mirp  loadp vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ feeds the outn sink mirror, Vdsat + Vgs(mirror) 2.48 V at slow_hot
+Xcopyn  mirn  loadn vdd vdd sg13_hv_pmos w=4u  l=1.1u  ng=1  $ feeds the outp sink mirror
 
 * ---------------------------------------------------------------- NMOS sinks
-Xmirp   mirp  mirp  vss vss sg13_hv_nmos w=2u  l=1.5u  ng=1  $ Vov 0.9 V puts the mirror pole near 0.9 GHz
-Xsinkn  outn  mirp  vss vss sg13_hv_nmos w=2u  l=1.5u  ng=1  $ sink for outn, ro about 0.8 MOhm
-Xmirn   mirn  mirn  vss vss sg13_hv_nmos w=2u  l=1.5u  ng=1  $ matched to Xmirp
-Xsinkp  outp  mirn  vss vss sg13_hv_nmos w=2u  l=1.5u  ng=1  $ sink for outp, ro about 0.8 MOhm
+Xmirp   mirp  mirp  vss vss sg13_hv_nmos w=3u  l=3u    ng=1  $ L = 3 um for flicker; Vgs 1.77 V at slow_hot, code 63
+Xsinkn  outn  mirp  vss vss sg13_hv_nmos w=3u  l=3u    ng=1  $ sink for outn
+Xmirn   mirn  mirn  vss vss sg13_hv_nmos w=3u  l=3u    ng=1  $ matched to Xmirp
+Xsinkp  outp  mirn  vss vss sg13_hv_nmos w=3u  l=3u    ng=1  $ sink for outp
 
 .ends gm_cell

@@ -323,7 +323,7 @@ NOISE_CLASSES = (
     ("MIM series resistance",   r"\.xcap(_q|[12]\.x(fixed|swmain|swtrim))\."),
     ("x+ dummy",                r"\.xdummy_"),
     ("source resistance",       r"^rinput$"),
-    ("code and range pins",     r"^r(code\d|range)$"),
+    ("digital pins",            r"^r(code\d|range|pd)$"),
 )
 # classes that must make noise in the low range
 NOISY = ("input pairs", "PMOS loads", "NMOS output mirrors", "tail mirrors", "squarers",
@@ -359,10 +359,25 @@ def vdta_class(nets, device_model):
     return "squarers"
 
 
+# devices of the VDTA schematic, by their place in its hierarchy
+SCHEMATIC_CLASSES = (
+    ("tail mirrors",        r"\.xgm_[fs]\.xtail"),
+    ("input pairs",         r"\.xgm_[fs]\.xpair"),
+    ("PMOS loads",          r"\.xgm_[fs]\.x(load|src|copy)"),
+    ("NMOS output mirrors", r"\.xgm_[fs]\.x(mir|sink)"),
+    ("squarers",            r"\.xsquare_[fs]\."),
+)
+
+
 def noise_class(vector, devices):
     element = vector[len("onoise_"):]
     path = element.split(".", 1)[1] if "." in element else element
     match = re.search(r"\.xvdta\d\.(x[^.]+)\.", "." + path)
+    if match and match.group(1) in ("xgm_f", "xgm_s", "xsquare_f", "xsquare_s") and match.group(1) not in devices:
+        for name, pattern in SCHEMATIC_CLASSES:
+            if re.search(pattern, "." + path):
+                return name
+        raise MeasureError(f"{vector} is no known device of the VDTA schematic")
     if match:
         if match.group(1) not in devices:
             raise MeasureError(f"{vector} is no device of the vdta subcircuit")

@@ -563,16 +563,16 @@ proc gm_cell_cell {} {
             {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp/down {loadp/up tail}} {xpairn_a 1 inn/down {loadn/up tail}}
             {xpairn_b 1 inn/down {tail loadn/up}} {xpairp_b 1 inp/down {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
         } vss] \
-        [list sg13_hv_pmos 4 0.55 {
+        [list sg13_hv_pmos 4 1.1 {
             {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp/gapdown {outp/up tie}}
             {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
             {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
             {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
         } vdd] \
-        [list sg13_hv_nmos 2 1.5 {
+        [list sg13_hv_nmos 3 3 {
             {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
             {xmirn 1 mirn/down {mirn tie}} {xsinkp 1 mirn/down {outp tie}} {xdum_s2 1 tie {tie tie}}
-        } vss 0.4] \
+        } vss 1.0] \
     ]
     set top [row_stack $rows 1.0 0.0]
     set xend 0
