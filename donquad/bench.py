@@ -272,6 +272,85 @@ def settling_bench(session):
     figure("bottom_plate_tau_us", 1e6 * (stop - start) / np.log(bottom[0] / bottom[1]))
 
 
+PD_RISE = 6e-6
+PD_FALL = 16e-6
+PD_STOP = 24e-6
+PD_TONE_MVPP = 20
+PD_REFERENCE = (4.5e-6, 6e-6)
+PD_HELD = 2e-6
+PD_PERIODS = 2
+PD_HOP = 0.05e-6
+PD_PHASE_DEG = 1.0
+
+
+def power_down_source(fo, range_bit):
+    """Tone at the trimmed fo on the common mode, range held, pd high from PD_RISE to PD_FALL."""
+    edge = 1e-9
+    return (f"vinput in_source 0 sin(1.65 {PD_TONE_MVPP / 2e3:g} {fo:.6g} 0 0 0)\n"
+            f"vrange range_source 0 pwl(0 0 {{ramp}} {{vdd*{range_bit}}})\n"
+            f"vpd    pd_source    0 pwl(0 0 {PD_RISE:g} 0 {PD_RISE + edge:g} {{vdd}} "
+            f"{PD_FALL:g} {{vdd}} {PD_FALL + edge:g} 0)\n")
+
+
+def phase_deg(time, output, source, frequency, start, stop):
+    """Phase of output against source at frequency over a window, in degrees within +-180."""
+    _, out_phase = measure.sine_fit(time, output, frequency, start, stop)
+    _, in_phase = measure.sine_fit(time, source, frequency, start, stop)
+    return float((np.degrees(out_phase - in_phase) + 180) % 360 - 180)
+
+
+def wake_time(time, bp, source, frequency, reference):
+    """Time after pd falls from which every later window's bp phase stays within PD_PHASE_DEG of reference."""
+    span = PD_PERIODS / frequency
+    starts = np.arange(PD_FALL, time[-1] - span, PD_HOP)
+    if starts.size < 10:
+        raise MeasureError("the run is too short after pd falls to judge the wake-up")
+    errors = [abs((phase_deg(time, bp, source, frequency, start, start + span) - reference + 180) % 360 - 180)
+              for start in starts]
+    outside = [index for index, error in enumerate(errors) if error > PD_PHASE_DEG]
+    if not outside:
+        return 0.0
+    if outside[-1] >= len(starts) - 10:
+        raise MeasureError(f"bp phase is still {errors[-1]:.2f} degrees off at the end of the run")
+    # the window that first stays inside ends here
+    return float(starts[outside[-1] + 1] + span - PD_FALL)
+
+
+def power_down_bench(session):
+    """Supply current, pin levels and reference pin in power-down, and the wake-up by bp phase, both ranges."""
+    codes = trimmed_codes(session, tuple(trim.TARGETS))
+    saved = "v(vdd) i(vsupply) @ireference[current] v(iref) v(lp) v(bp) v(hp) v(in)"
+    columns = ["time", "v(vdd)", "i(vsupply)", "@ireference[current]", "v(iref)",
+               "v(lp)", "v(bp)", "v(hp)", "v(in)"]
+    held = {}
+    wake = {}
+    for name, code in codes.items():
+        range_bit = trim.RANGE_BITS[name]
+        fo = trim.TARGETS[name]
+        control = "\n".join([f"save {saved}", f"tran 2n {PD_STOP:g} 0 2n", f"linearize {saved}",
+                             f"wrdata power_down_{name}.txt {saved}"])
+        session.run(f"power_down_{name}", {"code": code}, control, fixture="fixture_tran",
+                    extra=power_down_source(fo, range_bit))
+        data = session.table(f"power_down_{name}.txt", columns)
+        time = data["time"]
+        start, stop = PD_FALL - PD_HELD, PD_FALL
+        ip_current = -data["i(vsupply)"] - data["@ireference[current]"]
+        held[name] = {"idd_pd_ua": 1e6 * measure.window_mean(time, ip_current, start, stop),
+                      "iref_pd_v": measure.window_mean(time, data["v(iref)"], start, stop)}
+        for output in OUTPUTS:
+            held[name][f"{output}_pd_v"] = measure.window_mean(time, data[f"v({output})"], start, stop)
+        reference = phase_deg(time, data["v(bp)"], data["v(in)"], fo, *PD_REFERENCE)
+        wake[name] = 1e6 * wake_time(time, data["v(bp)"], data["v(in)"], fo, reference)
+        figure(f"code_{name}", code)
+        figure(f"bp_phase_{name}_deg", reference)
+        figure(f"wake_{name}_us", wake[name])
+        for key, value in held[name].items():
+            figure(f"{key.replace('_pd', '_pd_' + name)}", value)
+    figure("idd_pd_ua", max(values["idd_pd_ua"] for values in held.values()))
+    figure("iref_pd_v", max(values["iref_pd_v"] for values in held.values()))
+    figure("wake_us", max(wake.values()))
+
+
 def drift_bench(session):
     code = trimmed_codes(session, ("low",), temp=27)["low"]
     fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
@@ -387,7 +466,7 @@ def noise_bench(session):
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
            "model": model_bench.model_bench, "noise": noise_bench,
            "psrr": psrr_bench, "large_signal": large_signal_bench,
-           "settling": settling_bench}
+           "settling": settling_bench, "power_down": power_down_bench}
 
 
 def main(argv):
