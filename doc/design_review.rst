@@ -181,3 +181,79 @@ ranges of the first schematic. The table below lists its cases.
        is timed before the model bench is written, and each peak is found by
        a coarse and then a fine sweep.
      - the layout timing note; the time of the CI run in the README.
+
+4. Cases of the fourth review
+-----------------------------
+
+A fourth reading covered the second cut (noise, pedestal, supply rejection,
+power-down and large signals) against the netlists, benches and notes of the
+drawn VDTA, by reading and hand calculation. The table below lists its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Loads and mirrors at lower gm/ID sized at slow_cold fail at slow_hot.
+       Vdsat grows about 1.4 times from -40 C to 85 C while Vtn falls only
+       about 0.15 V, so overdrives that keep 160 mV at slow_cold put the
+       PMOS copy feeding the NMOS mirror diode about 0.45 V into triode at
+       slow_hot, 3.0 V, codes 43 to 63, outputs near 1.70 V.
+     - serious
+     - The budget is Vdsat(copy) + Vgs(mirror) of 2.9 V or less and a
+       source copy's Vdsat of 1.2 V or less at slow_hot, code 63, outputs at
+       1.60 and 1.70 V. The loads run at L = 1.1 um and the sinks at
+       L = 3 um, which gives 2.48 V and 0.71 V.
+     - headroom at slow_cold and slow_hot; trim and the Q rows at slow_hot.
+   * - U2
+     - Bias filters push settling into the benches' fixed windows. A filter
+       capacitor charged by a 10 uA reference slews and then needs about
+       5 tau, while the THD bench analysed 4 to 8 us, where a 15 mV drift
+       alone reads -36 dBc, and the power bench averaged 4 to 5 us. A 1 MHz
+       amplitude within 1 dB passes a filter that is still 30 to 60 %
+       detuned.
+     - serious
+     - Every bias settles within 0.5 % 3 us after the supply ramp and after
+       pd falls at slow_cold with wcs passives, and PMOS gate capacitors go
+       to vdd. The THD and power benches compare two windows, and the
+       wake-up from power-down is judged by the bandpass phase at the
+       trimmed fo.
+     - thd_settled and power_settled; the wake-up row of power_down at
+       every corner; the DAC and buffer testbenches at slow_cold.
+   * - U3
+     - Power-down leaves the termination stacks of each VDTA and the x+
+       dummy, diode stacks of about 10 uA each, and a follower conducts
+       milliamperes into a pin held low while its core node keeps its
+       charge.
+     - serious
+     - The VDTA gets a pd port and each stack a series switch. The
+       followers are turned off with their core nodes in power-down.
+     - power_down in both ranges at every corner, with the current printed
+       at ff 85 C as well; the planted fault that leaves one buffer's sink
+       on.
+   * - U4
+     - Four times the area on the loop and replica devices alone cuts the
+       pedestal residual between the known code 21 and code 43 from about
+       0.55 % to 0.39 %, because the sum mirror MPP and MPQ and the DAC bits
+       that differ between the codes stay as they are.
+     - serious
+     - MPP and MPQ scale with the loop, and the IB units of the DAC get four
+       times their area, for about 0.28 %.
+     - fo_low_mismatch and fo_high_mismatch at tt, fast_cold and slow_hot,
+       seed 1 in CI and seeds 2 and 3 in the mismatch note.
+   * - U5
+     - Once the DAC and the banks are simulated extracted, the patches that
+       drop the range inverter and exchange bits 4 and 5 reach only LVS and
+       the block testbenches, so range_ratio and model_fo pass in the fault
+       copies.
+     - serious
+     - Both faults patch the layout script and the schematic together, with
+       a build step that draws and extracts again, when those blocks are
+       drawn.
+     - the faults of the filter configuration after the DAC and the banks
+       are drawn.
