@@ -41,9 +41,9 @@ xload_ia2 ia_spare2 ia_spare2 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
 * ---------------------------------------------------------------- output buffer into its load
 vbuffer buffer_in 0 dc 1.65 ac 0
-xbuf1 vdd 0 buffer_in buffer_out ibuf1 sf_buffer
-xbuf2 vdd 0 vcm buf2 ibuf2 sf_buffer
-xbuf3 vdd 0 vcm buf3 ibuf3 sf_buffer
+xbuf1 vdd 0 buffer_in buffer_out ibuf1 0 sf_buffer
+xbuf2 vdd 0 vcm buf2 ibuf2 0 sf_buffer
+xbuf3 vdd 0 vcm buf3 ibuf3 0 sf_buffer
 cbuf1 buffer_out 0 2p
 cbuf2 buf2       0 2p
 cbuf3 buf3       0 2p

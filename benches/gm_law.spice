@@ -36,9 +36,9 @@ vout_n out_n 0 dc 1.65
 * spare outputs and buffer biases into their usual loads
 xload_ib  ib_spare ib_spare 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xload_ia  ia_spare ia_spare 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xbuf1 vdd 0 vcm buf1 ibuf1 sf_buffer
-xbuf2 vdd 0 vcm buf2 ibuf2 sf_buffer
-xbuf3 vdd 0 vcm buf3 ibuf3 sf_buffer
+xbuf1 vdd 0 vcm buf1 ibuf1 0 sf_buffer
+xbuf2 vdd 0 vcm buf2 ibuf2 0 sf_buffer
+xbuf3 vdd 0 vcm buf3 ibuf3 0 sf_buffer
 cbuf1 buf1 0 2p
 cbuf2 buf2 0 2p
 cbuf3 buf3 0 2p

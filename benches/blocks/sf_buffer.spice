@@ -1,4 +1,4 @@
-* sf_buffer bench: bias point, AC response, input capacitance, distortion
+* sf_buffer bench: bias point, AC response, supply rejection, noise, settling, power-down, distortion
 * ------------------------------------------------------------------
 * sf_buffer.spice  source follower testbench at one corner
 * ------------------------------------------------------------------
@@ -7,16 +7,46 @@
 .param vin_dc=1.65
 
 * ------------------------------------------------------------------ supply, bias and input
-vvdd  vdd  0     {vdd}
+vvdd  vdd  0     dc {vdd} ac 0
 ibias vdd  ibias 10u
 vin   in   0     dc {vin_dc} ac 1 sin({vin_dc} 0.05 1meg)
+vpd   pd   0     0
 
 * ------------------------------------------------------------------ device under test
-xbuf vdd 0 in out ibias sf_buffer
+xbuf vdd 0 in out ibias pd sf_buffer
 cload out 0 2p
 
-.control
+* ------------------------------------------------------------------ start-up and wake-up
+* The DAC's buffer bias rises with the supply and stops while pd is high.
+vstart     vdds   0      pwl(0 0 1u {vdd})
+istart     vdds   ibs    pwl(0 0 1u 10u 10u 10u 10.01u 0 20u 0 20.01u 10u)
+vpd_start  pds_in 0      pwl(0 0 10u 0 10.01u {vdd} 20u {vdd} 20.01u 0)
+rpd_start  pds_in pds    1k
+vins       ins    0      1.65
+xstart vdds 0 ins outs ibs pds sf_buffer
+cstart outs 0 2p
 
+* ------------------------------------------------------------------ power-down with the pin held
+* The core node keeps its charge near 1.65 V, modelled as 1.65 V behind 100 kOhm.
+voff_low   vddl   0      pwl(0 0 1u {vdd})
+vpd_low    pdl_in 0      pwl(0 0 1u {vdd})
+rpd_low    pdl_in pdl    1k
+vcore_low  corel  0      1.65
+rcore_low  corel  inl    100k
+vhold_low  outl   0      0
+xoff_low vddl 0 inl outl ibl pdl sf_buffer
+cbias_low  ibl    0      10f
+
+voff_mid   vddm   0      pwl(0 0 1u {vdd})
+vpd_mid    pdm_in 0      pwl(0 0 1u {vdd})
+rpd_mid    pdm_in pdm    1k
+vcore_mid  corem  0      1.65
+rcore_mid  corem  inm    100k
+vhold_mid  outm   0      1.65
+xoff_mid vddm 0 inm outm ibm pdm sf_buffer
+cbias_mid  ibm    0      10f
+
+.control
 * ------------------------------------------------------------------ bias point
 op
 let x = v(out)
@@ -29,8 +59,16 @@ let x = @n.xbuf.xm_sink.nsg13_hv_nmos[ids]*1e6
 echo "sink_ua = $&x"
 let x = @n.xbuf.xm_sink.nsg13_hv_nmos[vdss]*1000
 echo "sink_vdsat_mv = $&x"
+let x = v(xbuf.drain)
+echo "follower_drain_v = $&x"
+let x = (v(xbuf.drain) - v(out) - @n.xbuf.xm_sf.nsg13_hv_nmos[vdss])*1000
+echo "follower_headroom_mv = $&x"
+let x = (@n.xbuf.xm_cas.nsg13_hv_nmos[vds] - @n.xbuf.xm_cas.nsg13_hv_nmos[vdss])*1000
+echo "cascode_headroom_mv = $&x"
+let x = (@n.xbuf.xm_pcopy.nsg13_hv_pmos[vds] - @n.xbuf.xm_pcopy.nsg13_hv_pmos[vdss])*1000
+echo "copy_headroom_mv = $&x"
 
-* ------------------------------------------------------------------ sink headroom with in at 1.45 V
+* ------------------------------------------------------------------ headroom with in at 1.45 V and 1.85 V
 alterparam vin_dc=1.45
 reset
 op
@@ -38,6 +76,11 @@ let x = v(out)
 echo "vout_low_v = $&x"
 let x = (@n.xbuf.xm_sink.nsg13_hv_nmos[vds] - @n.xbuf.xm_sink.nsg13_hv_nmos[vdss])*1000
 echo "sink_headroom_mv = $&x"
+alterparam vin_dc=1.85
+reset
+op
+let x = (v(xbuf.drain) - v(out) - @n.xbuf.xm_sf.nsg13_hv_nmos[vdss])*1000
+echo "follower_headroom_high_mv = $&x"
 alterparam vin_dc=1.65
 reset
 
@@ -56,6 +99,45 @@ echo "pole_mhz = $&x"
 ac lin 1 1meg 1meg
 let x = -imag(i(vin))/(2*pi*1e6)*1e15
 echo "cin_ff = $&x"
+
+* ------------------------------------------------------------------ noise at out, 10 kHz to 20 MHz
+noise v(out) vin dec 20 10k 20meg
+let x = onoise_total*1e6
+echo "noise_uv = $&x"
+
+* ------------------------------------------------------------------ gain from vdd to out
+alter @vin[acmag] = 0
+alter @vvdd[acmag] = 1
+ac lin 1 10k 10k
+let x = abs(v(out))*1000
+echo "vdd_gain_10k_mv_per_v = $&x"
+ac lin 1 1meg 1meg
+let x = abs(v(out))*1000
+echo "vdd_gain_1meg_mv_per_v = $&x"
+ac lin 1 4.5meg 4.5meg
+let x = abs(v(out))*1000
+echo "vdd_gain_4meg5_mv_per_v = $&x"
+alter @vvdd[acmag] = 0
+alter @vin[acmag] = 1
+
+* ------------------------------------------------------------------ settling and power-down current
+* The sink current is read as the voltage on its source resistor.
+tran 10n 40u
+meas tran sink_final find v(xstart.ssink) at=39.9u
+meas tran sink_ramp  find v(xstart.ssink) at=4u
+meas tran sink_wake  find v(xstart.ssink) at=23u
+let x = 100*(sink_ramp - sink_final)/sink_final
+echo "startup_error_pct = $&x"
+let x = 100*(sink_wake - sink_final)/sink_final
+echo "wake_error_pct = $&x"
+meas tran off_low avg i(voff_low) from=30u to=40u
+meas tran off_mid avg i(voff_mid) from=30u to=40u
+let x = -off_low*1e6
+echo "pd_supply_pin_0v_ua = $&x"
+let x = -off_mid*1e6
+echo "pd_supply_pin_1v65_ua = $&x"
+meas tran core_low find v(inl) at=39.9u
+echo "pd_core_v = $&core_low"
 
 * ------------------------------------------------------------------ distortion, 100 mVpp at 1 MHz
 tran 0.5n 4u 0 0.5n
