@@ -12,8 +12,8 @@ xm_cas   vdd   vcas  drain  vss sg13_hv_nmos w=80u  l=0.45u ng=8  $ holds the fo
 * ------------------------------------------------------------------ sink mirror
 xm_ref   ibias ibias sref   vss sg13_hv_nmos w=10u  l=1u    ng=2  $ 5u/1u fingers, Vdsat 0.14 V at slow_cold
 xr_ref   sref  vss   vss        rppd         w=2u   l=154u        $ 20 kOhm, 0.2 V
-xr_gate  ibias gate  vss        rhigh        w=0.5u l=18.4u       $ 50 kOhm, with the reference 76 kOhm to xc_gate
-xc_gate  gate  vss              cap_cmim     w=45u  l=45u         $ 3 pF, a 700 kHz corner
+xr_gate  ibias gate  vss        rhigh        w=0.5u l=12.9u       $ 35 kOhm, with the reference 25 kOhm tau = 0.18 us on xc_gate
+xc_gate  gate  vss              cap_cmim     w=45u  l=45u         $ 3 pF, a 0.9 MHz corner
 xm_sink  out   gate  ssink  vss sg13_hv_nmos w=200u l=1u    ng=40 $ 40 fingers for 1:20, 200 uA
 xr_sink  ssink vss   vss        rppd         w=40u  l=154u        $ 1 kOhm, 20 times xr_ref
 
@@ -25,7 +25,7 @@ xm_pdio  pbias pbias vdd    vdd sg13_hv_pmos w=20u  l=2u    ng=4
 xm_pcopy vcas  pbias vdd    vdd sg13_hv_pmos w=20u  l=2u    ng=4
 xc_cas   vcas  vss              cap_cmim     w=26u  l=26u         $ 1 pF, filters the stack noise
 xm_stack vcas  vcas  mid    vss sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode at 1/40 of its width, so vcas - mid tracks its Vgs
-xm_level mid   mid   vss    vss sg13_hv_nmos w=1u   l=5u    ng=1  $ sets the follower drain near 1.35 V
+xm_level mid   mid   vss    vss sg13_hv_nmos w=1u   l=7u    ng=1  $ sets the follower drain near 1.5 V
 
 * ------------------------------------------------------------------ power-down
 xm_pdgate gate pd    vss    vss sg13_hv_nmos w=2u   l=0.45u ng=1  $ discharges xc_gate
