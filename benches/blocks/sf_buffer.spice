@@ -123,21 +123,20 @@ alter @vin[acmag] = 1
 * ------------------------------------------------------------------ settling and power-down current
 * The sink current is read as the voltage on its source resistor.
 tran 10n 40u
-meas tran sink_final find v(xstart.ssink) at=39.9u
-meas tran sink_ramp  find v(xstart.ssink) at=4u
-meas tran sink_wake  find v(xstart.ssink) at=23u
-let x = 100*(sink_ramp - sink_final)/sink_final
+meas tran sink_final_v find v(xstart.ssink) at=39.9u
+meas tran sink_ramp_v  find v(xstart.ssink) at=4u
+meas tran sink_wake_v  find v(xstart.ssink) at=23u
+let x = 100*(sink_ramp_v - sink_final_v)/sink_final_v
 echo "startup_error_pct = $&x"
-let x = 100*(sink_wake - sink_final)/sink_final
+let x = 100*(sink_wake_v - sink_final_v)/sink_final_v
 echo "wake_error_pct = $&x"
-meas tran off_low avg i(voff_low) from=30u to=40u
-meas tran off_mid avg i(voff_mid) from=30u to=40u
-let x = -off_low*1e6
+meas tran supply_low_a avg i(voff_low) from=30u to=40u
+meas tran supply_mid_a avg i(voff_mid) from=30u to=40u
+let x = -supply_low_a*1e6
 echo "pd_supply_pin_0v_ua = $&x"
-let x = -off_mid*1e6
+let x = -supply_mid_a*1e6
 echo "pd_supply_pin_1v65_ua = $&x"
-meas tran core_low find v(inl) at=39.9u
-echo "pd_core_v = $&core_low"
+meas tran pd_core_v find v(inl) at=39.9u
 
 * ------------------------------------------------------------------ distortion, 100 mVpp at 1 MHz
 tran 0.5n 4u 0 0.5n
