@@ -361,8 +361,8 @@ def drift_bench(session):
 
 
 HEADROOM_SETTINGS = [(0, 1.60), (0, 1.70), (63, 1.60), (63, 1.70)]
-# switches and logic run in triode by design
-TRIODE = re.compile(r"xswitch|xinv|xmi_|xleak")
+# switches, power-down switches and logic run in triode by design
+TRIODE = re.compile(r"xswitch|xinv|xmi_|xleak|_off|xdummy_pd|xterm_pd|xm_pdgate|xm_pdin")
 
 
 def headroom_bench(session):
