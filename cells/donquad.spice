@@ -21,7 +21,7 @@ xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 vdta
 * extracted VDTA.
 xcap1  vdd     vss bp_core range cap_bank
 xcap2  vdd     vss lp_core range cap_bank
-xcap_q lp_core vss cap_cmim w=19.45u l=19.45u  $ 0.57 pF, centres Q at 1.00 in both ranges
+xcap_q lp_core vss cap_cmim w=29.17u l=29.17u  $ 1.28 pF, centres Q at 1.00 in both ranges
 
 * unused x+ of VDTA1
 * A diode pair near 1.65 V takes this current. It must never go to the vcm

@@ -551,25 +551,25 @@ proc gm_cell_cell {} {
     load gm_cell
     set rows [list \
         [list sg13_hv_nmos 6 1.5 {
-            {xtail1 2 isq {tail tie tail}} {xtail2 2 isq {tail tie tail}} {xtail3 2 isq {tail tie tail}}
+            {xtail1 3 isq {tail tie tail tie}} {xtail2 3 isq {tail tie tail tie}} {xtail3 3 isq {tail tie tail tie}}
         } vss] \
         [list sg13_hv_nmos 6 1.5 {
-            {xtail4 2 isq {tail tie tail}} {xtaild 2 isq {isq tie isq}} {xtail5 2 isq {tail tie tail}}
+            {xtail4 3 isq {tail tie tail tie}} {xtaild 2 isq {isq tie isq}} {xtail5 3 isq {tail tie tail tie}}
         } vss] \
         [list sg13_hv_nmos 6 1.5 {
-            {xtail6 2 isq {tail tie tail}} {xtail7 2 isq {tail tie tail}} {xtail8 2 isq {tail tie tail}}
+            {xtail6 3 isq {tail tie tail tie}} {xtail7 3 isq {tail tie tail tie}} {xtail8 3 isq {tail tie tail tie}}
         } vss] \
-        [list sg13_hv_nmos 3.5 1 {
+        [list sg13_hv_nmos 5.25 1 {
             {xdum_p1 1 tie {tie tie}} {xpairp_a 1 inp/down {loadp/up tail}} {xpairn_a 1 inn/down {loadn/up tail}}
             {xpairn_b 1 inn/down {tail loadn/up}} {xpairp_b 1 inp/down {tail loadp/up}} {xdum_p2 1 tie {tie tie}}
         } vss] \
-        [list sg13_hv_pmos 4 1.1 {
+        [list sg13_hv_pmos 6 1.1 {
             {xdum_l1 1 tie {tie tie}} {xsrcp 1 loadp/gapdown {outp/up tie}}
             {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
             {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
             {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
         } vdd] \
-        [list sg13_hv_nmos 3 3 {
+        [list sg13_hv_nmos 4.5 3 {
             {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
             {xmirn 1 mirn/down {mirn tie}} {xsinkp 1 mirn/down {outp tie}} {xdum_s2 1 tie {tie tie}}
         } vss 1.0] \
