@@ -8,6 +8,10 @@ vsupply    vdd 0 dc {vdd}
 ireference vdd iref dc 10u
 vcommon    vcm 0 dc 1.65
 
+* power-down pin held low
+vpd        pd_source 0 dc 0
+rpd        pd_source pd 1k
+
 * code pins from .param code
 .include benches/fixture_codes.spice
 
@@ -19,7 +23,7 @@ vmeter_s ib_s ib_s_in 0
 
 * Every port is held at the common mode. The bench gives one source at a
 * time its AC magnitude.
-xvdta vdd 0 p n z xp xn vcm ib_f_in ib_s_in ia_f ia_s vdta
+xvdta vdd 0 p n z xp xn vcm ib_f_in ib_s_in ia_f ia_s pd vdta
 vp  p  0 dc 1.65 ac 0
 vn  n  0 dc 1.65 ac 0
 vz  z  0 dc 1.65 ac 0

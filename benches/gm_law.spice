@@ -8,6 +8,10 @@ vsupply    vdd 0    dc {vdd}
 ireference vdd iref dc 10u
 vcommon    vcm 0    dc 1.65
 
+* power-down pin held low
+vpd        pd_source 0 dc 0
+rpd        pd_source pd 1k
+
 * code pins from .param code
 .include benches/fixture_codes.spice
 
@@ -18,7 +22,7 @@ xdac vdd 0 iref code0 code1 code2 code3 code4 code5
 * The F stage is driven at p with z held; the S stage is driven at z.
 vmeter_f ib_f ib_f_in 0
 vmeter_s ib_s ib_s_in 0
-xvdta vdd 0 p vcm z xp xn vcm ib_f_in ib_s_in ia_f ia_s vdta
+xvdta vdd 0 p vcm z xp xn vcm ib_f_in ib_s_in ia_f ia_s pd vdta
 vp  p  0 dc 1.65 ac {drive_f}
 vz  z  0 dc 1.65 ac {drive_s}
 vxp xp 0 dc 1.65

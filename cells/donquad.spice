@@ -9,9 +9,9 @@ xdac vdd vss iref code0 code1 code2 code3 code4 code5
 
 * ---------------------------------------------------------------- filter core
 * VDTA1: p = in, n = lp, z = hp, x- = hp, x+ to the dummy
-xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 vdta
+xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 pd vdta
 * VDTA2: p = hp, n = vcm, z = bp, x+ = lp, x- = hp
-xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 vdta
+xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 pd vdta
 
 * integrating capacitors, halved in the high range
 * xcap_q makes C2 0.57 pF larger than C1 in both ranges, to cancel the rise

@@ -8,39 +8,41 @@
 .subckt squarer vdd vss ib ia isq
 
 * ---------------------------------------------------------------- level shift
-* 704 um2 for 0.26 mV sigma Vt; W/L 2.75 keeps VB below 2.2 V at ss -40 C
-XMB1  ia   ia   nb   nb   sg13_hv_nmos w=44u   l=16u ng=10
+* 2816 um2, four times the first cut, halves the pedestal sigma;
+* W/L 2.75 keeps VB below 2.2 V at ss -40 C
+XMB1  ia   ia   nb   nb   sg13_hv_nmos w=88u   l=32u ng=10
 * 2 % narrower than MB1, the tilt that flattens the moderate inversion error
-XMB2  nb   nb   vss  vss  sg13_hv_nmos w=43u   l=16u ng=10
+XMB2  nb   nb   vss  vss  sg13_hv_nmos w=86u   l=32u ng=10
 
 * ---------------------------------------------------------------- main loop
-* matches MB1; L=16u for ro, I1 falls to 3.9 uA at the top code
-XM1   p    ia   ib   ib   sg13_hv_nmos w=44u   l=16u ng=10
+* matches MB1; long L for ro, I1 falls to 3.9 uA at the top code
+XM1   p    ia   ib   ib   sg13_hv_nmos w=88u   l=32u ng=10
 * matches MB2
-XM2   ib   ib   vss  vss  sg13_hv_nmos w=43u   l=16u ng=10
+XM2   ib   ib   vss  vss  sg13_hv_nmos w=86u   l=32u ng=10
 * copies I2, matches M2
-XM3   c3   ib   vss  vss  sg13_hv_nmos w=43u   l=16u ng=10
+XM3   c3   ib   vss  vss  sg13_hv_nmos w=86u   l=32u ng=10
 * sized as MB1 so c3 equals V(ib) at zero IB
-XMC3  p    ia   c3   c3   sg13_hv_nmos w=44u   l=16u ng=10
+XMC3  p    ia   c3   c3   sg13_hv_nmos w=88u   l=32u ng=10
 
 * ---------------------------------------------------------------- replica loop at zero IB
 * The replica runs at 9/10 of the main loop and MPQ copies 9/10 of the main
 * sum, so the output gain is 0.9. This cancels the 10 to 15 % excess squaring
 * coefficient that moderate inversion gives at these currents.
 * 9 of the 10 M1 fingers
-XM1R  q    ia   xr   xr   sg13_hv_nmos w=39.6u l=16u ng=9
+XM1R  q    ia   xr   xr   sg13_hv_nmos w=79.2u l=32u ng=9
 * 9 of the 10 M2 fingers
-XM2R  xr   xr   vss  vss  sg13_hv_nmos w=38.7u l=16u ng=9
+XM2R  xr   xr   vss  vss  sg13_hv_nmos w=77.4u l=32u ng=9
 * 9 of the 10 M3 fingers
-XM3R  c3r  xr   vss  vss  sg13_hv_nmos w=38.7u l=16u ng=9
+XM3R  c3r  xr   vss  vss  sg13_hv_nmos w=77.4u l=32u ng=9
 * 9 of the 10 MC3 fingers
-XMC3R q    ia   c3r  c3r  sg13_hv_nmos w=39.6u l=16u ng=9
+XMC3R q    ia   c3r  c3r  sg13_hv_nmos w=79.2u l=32u ng=9
 
 * ---------------------------------------------------------------- sum mirror
-* 700 um2 for 0.17 mV sigma Vt; wide to keep V(p) up at 3.0 V
-XMPP  p    p    vdd  vdd  sg13_hv_pmos w=100u  l=7u  ng=10
+* 2800 um2, scaled with the loop, since it carries the whole pedestal;
+* wide to keep V(p) up at 3.0 V
+XMPP  p    p    vdd  vdd  sg13_hv_pmos w=200u  l=14u ng=10
 * 9 of the 10 MPP fingers
-XMPQ  q    p    vdd  vdd  sg13_hv_pmos w=90u   l=7u  ng=9
+XMPQ  q    p    vdd  vdd  sg13_hv_pmos w=180u  l=14u ng=9
 
 * ---------------------------------------------------------------- output cascode and its bias
 * MPK holds q near V(p), so the replica drains sit where the main loop

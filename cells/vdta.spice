@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * vdta.spice  linearly tunable VDTA, two squarers and two transconductors
 * ----------------------------------------------------------------------
-.subckt vdta vdd vss p n z xp xn vcm ibf ibs iaf ias
+.subckt vdta vdd vss p n z xp xn vcm ibf ibs iaf ias pd
 
 * tail squarers
 xsquare_f vdd vss ibf iaf isq_f squarer
@@ -16,6 +16,7 @@ xgm_s vdd vss z vcm xp xn isq_s gm_cell
 * complementary output termination
 * A diode pair holds zc near mid-supply, so the unused branch stays in
 * saturation and loads the pair exactly as the used branch does.
-xterm_n zc zc vss vss sg13_hv_nmos w=2u l=4u ng=1 $ about 10 uA of stack current at tt
-xterm_p zc zc vdd vdd sg13_hv_pmos w=6u l=4u ng=1 $ 3x the NMOS width for a middle near 1.65 V
+xterm_n  zc   zc vss  vss sg13_hv_nmos w=2u l=4u    ng=1 $ about 10 uA of stack current at tt
+xterm_p  zc   zc term vdd sg13_hv_pmos w=6u l=4u    ng=1 $ 3x the NMOS width for a middle near 1.65 V
+xterm_pd term pd vdd  vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ opens the stack in power-down, 0.1 V drop at 10 uA
 .ends vdta

@@ -147,11 +147,12 @@ proc terminal {net x y from m} {
 
 # ---------------------------------------------------------------- squarer
 
-set loop_l     16
-set loop_pitch 7.5
-set pocket_half 41.8
+set loop_l      32
+set loop_w      8.8
+set loop_pitch  [expr {$loop_w + 3.1}]
+set pocket_half [expr {2.5 * ($loop_l + 0.38) + 0.85}]
 
-# One half of a loop device, 5 or 4 fingers of 16 um, with its tap row
+# One half of a loop device, 5 or 4 fingers of 32 um, with its tap row
 # tied to the source. Column 0 leaves on metal 3, column 1 on metal 5.
 proc pocket {name w nf cx cy d g s column} {
     set l $::loop_l
@@ -190,13 +191,13 @@ proc loop_block {x0 y0 w devices isolated} {
     set row 0
     foreach {left right} $devices {
         set ylow [expr {$y0 + $wall_end + $row * $::loop_pitch}]
-        set cy [expr {$ylow + 3.8}]
+        set cy [expr {$ylow + 1.6 + $w / 2.0}]
         set column 0
         foreach spec [list $left $right] {
             lassign $spec name nf d g s
             set xlow [expr {$x0 + $wall_side + $column * ($inner + 0.8)}]
             if {$isolated} {
-                rect pwell $xlow $ylow [expr {$xlow + $inner}] [expr {$ylow + 6.7}]
+                rect pwell $xlow $ylow [expr {$xlow + $inner}] [expr {$ylow + $::loop_pitch - 0.8}]
             }
             pocket $name $w $nf [expr {$xlow + $::pocket_half}] $cy $d $g $s $column
             incr column
@@ -227,18 +228,34 @@ proc row_device {type name w l nf cx cy gate source rails m} {
     }
 }
 
+# Second n-tap row above a PMOS wider than 19 um, because the far edge of
+# its P+ is otherwise beyond the 20 um of LU.a from the row below it.
+proc top_tap {cx cy w l nf m} {
+    set xstack [expr {[strip_x $cx $l $nf 0] - 1.05}]
+    set x0 [strip_x $cx $l $nf 0]
+    set x1 [strip_x $cx $l $nf $nf]
+    set yc [expr {$cy + $w / 2.0 + 1.0}]
+    rect hvnsd [expr {$x0 - 0.15}] [expr {$yc - 0.2}] [expr {$x1 + 0.15}] [expr {$yc + 0.2}]
+    rect m1 [expr {$xstack - 0.19}] [expr {$yc - 0.13}] [expr {$x1 + 0.15}] [expr {$yc + 0.13}]
+    cut hvnsc $x0 [expr {$yc - 0.08}] $x1 [expr {$yc + 0.08}]
+    rect nwell [expr {$x0 - 0.8}] [expr {$cy + $w / 2.0}] [expr {$x1 + 0.8}] [expr {$yc + 0.9}]
+    terminal vdd $xstack $yc 1 $m
+}
+
 proc squarer_cell {} {
     cellname create squarer
     load squarer
     set nets {vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
-    set top 113.0
+    set block_h [expr {3.6 + 5 * $::loop_pitch - 0.8}]
+    set sum_w 20
+    set top [expr {2 * $block_h + 1.5 + 4.0 + $sum_w + 10.0 + 6.9}]
     set ::squarer_top $top
     set x0 12.0
     set ::squarer_right [expr {$x0 + 3.2 + 4 * $::pocket_half + 0.8}]
     trunks $nets 0.8 0.0 $top
 
     # substrate half of the loop, sources at vss
-    set ytop [loop_block $x0 0.0 4.3 {
+    set ytop [loop_block $x0 0.0 8.6 {
         {xm2a 5 ib ib vss}    {xm2ra 5 xr xr vss}
         {xm3a 5 c3 ib vss}    {xm3ra 5 c3r xr vss}
         {xmb2a 5 nb nb vss}   {xmb2b 5 nb nb vss}
@@ -247,7 +264,7 @@ proc squarer_cell {} {
     } 0]
 
     # isolated half, bulk at source
-    set ytop [loop_block $x0 [expr {$ytop + 1.5}] 4.4 {
+    set ytop [loop_block $x0 [expr {$ytop + 1.5}] $::loop_w {
         {xm1a 5 p ia ib}      {xm1ra 5 q ia xr}
         {xmc3a 5 p ia c3}     {xmc3ra 5 q ia c3r}
         {xmb1a 5 ia ia nb}    {xmb1b 5 ia ia nb}
@@ -256,20 +273,21 @@ proc squarer_cell {} {
     } 1]
 
     # sum mirror, interdigitated: drain strips alternate q and p
-    set cy [expr {$ytop + 9.0}]
+    set cy [expr {$ytop + 4.0 + $sum_w / 2.0}]
     set p_strips {}
     set q_strips {}
     for {set i 0} {$i <= 18} {incr i 2} {
         if {($i / 2) % 2 == 0} {lappend q_strips $i} else {lappend p_strips $i}
     }
-    set l 7
+    set l 14
     set cx [expr {$x0 + 2.0 + 9.5 * ($l + 0.38) + 0.15}]
-    row_device sg13_hv_pmos xmpp 10 $l 19 $cx $cy p vdd [list p 2.0 $p_strips q 0.0 $q_strips] 3
-    set cx [expr {[strip_x $cx $l 19 19] + 0.15 + 3.0 + 0.5 * ($l + 0.38) + 0.15}]
-    row_device sg13_hv_pmos xmpb1 8 $l 1 $cx $cy b1 vdd {b1 1.0 {0}} 5
+    row_device sg13_hv_pmos xmpp $sum_w $l 19 $cx $cy p vdd [list p 2.0 $p_strips q 0.0 $q_strips] 3
+    top_tap $cx $cy $sum_w $l 19 3
+    set cx [expr {[strip_x $cx $l 19 19] + 0.15 + 3.0 + 0.5 * (7 + 0.38) + 0.15}]
+    row_device sg13_hv_pmos xmpb1 8 7 1 $cx $cy b1 vdd {b1 1.0 {0}} 5
 
     # output cascode and its bias
-    set cy [expr {$cy + 15.0}]
+    set cy [expr {$cy + $sum_w / 2.0 + 10.0}]
     set l 2
     set cx [expr {$x0 + 2.0 + 2 * ($l + 0.38) + 0.15}]
     row_device sg13_hv_pmos xmpk 10 $l 4 $cx $cy vk q {isq 2.0 {0 2 4}} 3
@@ -541,6 +559,10 @@ proc route_rows {spines ports rising falling xspine ybottom ytop} {
         stack $::spine($net) $yt 1 4
     }
     set ::terminals {}
+    array unset ::routed_bus
+    array set ::routed_bus [array get ::bus]
+    array unset ::routed_left
+    array set ::routed_left [array get left]
     array unset ::bus
 }
 
@@ -627,15 +649,20 @@ proc vdta_cell {} {
     set gm_f_top [expr {$yf + $::gm_top}]
     set sq_f_top [expr {$yf + $::squarer_top}]
 
-    # complementary output termination above the F transconductor
+    # complementary output termination above the F transconductor, with
+    # its power-down switch at the vdd end
     set rows [list \
         [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
-        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc tie}}} vdd] \
+        [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc term/up}}} vdd] \
+        [list sg13_hv_pmos 2 0.45 {{xterm_pd 1 pd {term tie}}} vdd] \
     ]
     set y0 [expr {$gm_f_top + 3.0}]
     set top [row_stack $rows [expr {$xg + 2.0}] $y0]
-    route_rows {vss vdd zc} {vss vdd} {zc} {} [expr {$xg + 10.0}] $y0 $top
+    route_rows {vss vdd zc} {vss vdd} {zc} {} [expr {$xg + 12.0}] $y0 $top
     array set tx [array get ::spine]
+    set y_pd $::routed_bus(pd,3)
+    hwire 3 0.3 $::routed_left(pd,3) $y_pd
+    set pin(pd) [list 0.3 $y_pd]
 
     # the S row sits above the channel
     set c0 [expr {max($sq_f_top, $top + 1.0) + 2.0}]
@@ -759,8 +786,8 @@ proc vdta_cell {} {
     label_port vdd m2 [expr {$width / 2.0}] $vdd_low 1
     label_port vss m2 [expr {$width / 2.0}] $vss_low 2
     set k 3
-    foreach net {p n z xp xn vcm ibf ibs iaf ias} {
-        label_port $net [expr {$net in {z vcm} ? "m3" : "m4"}] {*}$pin($net) $k
+    foreach net {p n z xp xn vcm ibf ibs iaf ias pd} {
+        label_port $net [expr {$net in {z vcm pd} ? "m3" : "m4"}] {*}$pin($net) $k
         incr k
     }
 }

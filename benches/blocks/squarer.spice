@@ -19,6 +19,22 @@ XS    vdd   0     ib    ia    isq   squarer
 VMSQ  isq   isql  0
 XLOAD isql  isql  0     0     sg13_hv_nmos w=4u l=2u ng=1
 
+* ---------------------------------------------------------------- start-up copies
+* Two more squarers on their own rails see a 1 us supply ramp from 0, with
+* the DAC currents rising with it, at code 0 and at the top code. The DC
+* analyses hold their rails at the pwl start value.
+VDDT   vddt  0     dc 0 pwl(0 0 1u {vdd})
+IAT0   vddt  iat0  dc 0 pwl(0 0 1u 22.5u)
+IBT0   vddt  ibt0  dc 0 pwl(0 0 1u 21u)
+XST0   vddt  0     ibt0  iat0  isqt0 squarer
+VMT0   isqt0 isqlt0 0
+XLT0   isqlt0 isqlt0 0   0     sg13_hv_nmos w=4u l=2u ng=1
+IAT63  vddt  iat63 dc 0 pwl(0 0 1u 22.5u)
+IBT63  vddt  ibt63 dc 0 pwl(0 0 1u 52.5u)
+XST63  vddt  0     ibt63 iat63 isqt63 squarer
+VMT63  isqt63 isqlt63 0
+XLT63  isqlt63 isqlt63 0 0     sg13_hv_nmos w=4u l=2u ng=1
+
 .control
 set noaskquit
 
@@ -103,6 +119,27 @@ foreach dev xmpp xmpq xmpk xmpb1 xmpb2
   end
 end
 echo "margin_min_mv = $&margin_min_mv"
+
+* ---------------------------------------------------------------- start-up after the supply ramp
+* Settling is the last time ISQ is outside 0.5 % of its value at 12 us,
+* counted from the end of the ramp; the budget is 3 us.
+tran 5n 12u uic
+let isq_t0  = i(vmt0)
+let isq_t63 = i(vmt63)
+let final_t0  = isq_t0[length(isq_t0) - 1]
+let final_t63 = isq_t63[length(isq_t63) - 1]
+let out_t0  = abs(isq_t0/final_t0 - 1) gt 0.005
+let out_t63 = abs(isq_t63/final_t63 - 1) gt 0.005
+let isq_settle_code0_us  = 1e6*vecmax(time*out_t0) - 1
+let isq_settle_code63_us = 1e6*vecmax(time*out_t63) - 1
+meas tran isq_at4_t0 find i(vmt0) at=4u
+meas tran isq_at4_t63 find i(vmt63) at=4u
+let isq_err_3us_code0_pct  = 100*(isq_at4_t0/final_t0 - 1)
+let isq_err_3us_code63_pct = 100*(isq_at4_t63/final_t63 - 1)
+echo "isq_settle_code0_us = $&isq_settle_code0_us"
+echo "isq_settle_code63_us = $&isq_settle_code63_us"
+echo "isq_err_3us_code0_pct = $&isq_err_3us_code0_pct"
+echo "isq_err_3us_code63_pct = $&isq_err_3us_code63_pct"
 .endc
 
 .end
