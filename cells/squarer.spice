@@ -8,8 +8,8 @@
 .subckt squarer vdd vss ib ia isq
 
 * ---------------------------------------------------------------- level shift
-* 2816 um2, four times the first cut, halves the pedestal sigma;
-* W/L 2.75 keeps VB below 2.2 V at ss -40 C
+* 2816 um2 for half the pedestal sigma of 704 um2; W/L 2.75 keeps VB
+* below 2.2 V at ss -40 C
 XMB1  ia   ia   nb   nb   sg13_hv_nmos w=88u   l=32u ng=10
 * 2 % narrower than MB1, the tilt that flattens the moderate inversion error
 XMB2  nb   nb   vss  vss  sg13_hv_nmos w=86u   l=32u ng=10
@@ -38,7 +38,7 @@ XM3R  c3r  xr   vss  vss  sg13_hv_nmos w=77.4u l=32u ng=9
 XMC3R q    ia   c3r  c3r  sg13_hv_nmos w=79.2u l=32u ng=9
 
 * ---------------------------------------------------------------- sum mirror
-* 2800 um2, scaled with the loop, since it carries the whole pedestal;
+* 2800 um2, scaled with the loop because it carries the whole pedestal;
 * wide to keep V(p) up at 3.0 V
 XMPP  p    p    vdd  vdd  sg13_hv_pmos w=200u  l=14u ng=10
 * 9 of the 10 MPP fingers
