@@ -354,7 +354,8 @@ def vdta_class(nets, device_model):
         return "input pairs"
     if "nmos" in device_model and (re.match(r"xgm_._mir", gate) or gate == "zc"):
         return "NMOS output mirrors"
-    if "pmos" in device_model and any(net.startswith("xgm_") or net == "zc" for net in nets):
+    # the power-down switch sits in series with the termination's PMOS
+    if "pmos" in device_model and (any(net.startswith("xgm_") or net == "zc" for net in nets) or gate == "pd"):
         return "PMOS loads"
     return "squarers"
 

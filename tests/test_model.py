@@ -139,6 +139,24 @@ def test_noise_classes_of_vdta_devices():
     assert model_bench.vdta_class(["vdd", "xgm_s_loadp", "xp", "vdd"], pmos) == "PMOS loads"
     assert model_bench.vdta_class(["vdd", "xsquare_f_p", "xsquare_f_q", "vdd"], pmos) == "squarers"
     assert model_bench.vdta_class(["vss", "vss", "vss", "vss"], nmos) == "dummies"
+    assert model_bench.vdta_class(["term", "pd", "vdd", "vdd"], pmos) == "PMOS loads"
+
+
+@pytest.mark.parametrize("vector, name", [
+    ("onoise_n.xdut.xvdta1.xgm_f.xcopyn.nsg13_hv_pmos", "PMOS loads"),
+    ("onoise_n.xdut.xvdta2.xgm_s.xsinkp.nsg13_hv_nmos", "NMOS output mirrors"),
+    ("onoise_n.xdut.xvdta2.xgm_s.xpairn.nsg13_hv_nmos", "input pairs"),
+    ("onoise_n.xdut.xvdta1.xgm_f.xtaild.nsg13_hv_nmos", "tail mirrors"),
+    ("onoise_n.xdut.xvdta1.xsquare_s.xmpp.nsg13_hv_pmos", "squarers"),
+])
+def test_noise_classes_of_the_vdta_schematic(vector, name):
+    devices = {"xterm_n": (["zc", "zc", "vss", "vss"], "sg13_hv_nmos")}
+    assert model_bench.noise_class(vector, devices) == name
+
+
+def test_unknown_device_of_the_vdta_schematic_fails():
+    with pytest.raises(MeasureError, match="no known device"):
+        model_bench.noise_class("onoise_n.xdut.xvdta1.xgm_f.xextra.nsg13_hv_nmos", {})
 
 
 def test_device_totals_leave_out_generators():
