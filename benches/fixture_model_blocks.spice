@@ -13,7 +13,7 @@ vcommon    vcm 0 dc 1.65
 
 * ---------------------------------------------------------------- trim DAC and VDTA
 xdac vdd 0 iref code0 code1 code2 code3 code4 code5
-+    ib_f ib_s ib_spare1 ib_spare2 ia_f ia_s ia_spare1 ia_spare2 ibuf1 ibuf2 ibuf3 trim_dac
++    ib_f ib_s ib_spare1 ib_spare2 ia_f ia_s ia_spare1 ia_spare2 ibuf1 ibuf2 ibuf3 0 trim_dac
 vmeter_f ib_f ib_f_in 0
 vmeter_s ib_s ib_s_in 0
 

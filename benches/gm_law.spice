@@ -12,7 +12,7 @@ vcommon    vcm 0    dc 1.65
 .include benches/fixture_codes.spice
 
 xdac vdd 0 iref code0 code1 code2 code3 code4 code5
-+    ib_f ib_s ib_c ib_spare ia_f ia_s ia_c ia_spare ibuf1 ibuf2 ibuf3 trim_dac
++    ib_f ib_s ib_c ib_spare ia_f ia_s ia_c ia_spare ibuf1 ibuf2 ibuf3 0 trim_dac
 
 * VDTA with its terminals held at the common mode
 * The F stage is driven at p with z held; the S stage is driven at z.

@@ -5,7 +5,7 @@
 
 * ---------------------------------------------------------------- bias
 xdac vdd vss iref code0 code1 code2 code3 code4 code5
-+    ib_f1 ib_s1 ib_f2 ib_s2 ia1 ia2 ia3 ia4 ibuf1 ibuf2 ibuf3 trim_dac
++    ib_f1 ib_s1 ib_f2 ib_s2 ia1 ia2 ia3 ia4 ibuf1 ibuf2 ibuf3 pd trim_dac
 
 * ---------------------------------------------------------------- filter core
 * VDTA1: p = in, n = lp, z = hp, x- = hp, x+ to the dummy
