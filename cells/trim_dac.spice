@@ -41,6 +41,7 @@ xc_gp      gp     vdd    cap_cmim w=25.82u l=25.82u  $ 1 pF to vdd
 
 * ------------------------------------------------------------------ bit inverters
 * The inverters pull low to nb instead of vss, so an enabled bit switch also works as its cascode.
+* In power-down nb rises to vdd and opens the inverters' NMOS, so each switch gate gets its own pull-up.
 xmi_p0     sw0    code0  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
 xmi_n0     sw0    code0  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
 xmi_p1     sw1    code1  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
@@ -53,6 +54,12 @@ xmi_p4     sw4    code4  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate 
 xmi_n4     sw4    code4  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
 xmi_p5     sw5    code5  vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ gate load only
 xmi_n5     sw5    code5  nb     vss  sg13_hv_nmos w=1u    l=0.45u ng=1   $ gate load only
+xmp_off_s0 sw0    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
+xmp_off_s1 sw1    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
+xmp_off_s2 sw2    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
+xmp_off_s3 sw3    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
+xmp_off_s4 sw4    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
+xmp_off_s5 sw5    pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off rail in power-down
 
 * ------------------------------------------------------------------ ib_f1
 xmp_f1_b   df1b   gp     vdd    vdd  sg13_hv_pmos w=42u   l=8u    ng=42  $ 42 base units

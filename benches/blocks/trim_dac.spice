@@ -262,7 +262,8 @@ echo "ia1_pin_pct = $&x"
 
 * ------------------------------------------------------------------ power-up and power-down transient
 * Settling is the last time the load current lies outside 0.5 % of its value
-* 9 us later, counted from the end of the ramp and from the fall of pd.
+* 9 us later, counted from the end of the ramp and from the fall of pd, and 0
+* when it never leaves that band.
 alterparam vpin=1.0
 alterparam vpa=2.65
 reset
@@ -284,6 +285,9 @@ foreach event 1 2
     let window = (t ge start) and (t le start + 8.9u)
     let outside = window * (abs(load/final - 1) gt 0.005)
     let settle = (vecmax(outside*t) - start)*1e6
+    if settle < 0
+      let settle = 0
+    end
     echo "settle_{$meter}_{$name}_us = $&settle"
   end
 end
