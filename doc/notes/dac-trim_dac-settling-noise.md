@@ -89,3 +89,24 @@ vss. The drains between an IB unit
 and its cascode are left between two off devices. When pd rises they are
 lifted about 0.12 V above vdd through the gate overlap and then leak back
 towards vdd, which forward-biases their junctions far too little to matter.
+
+## 7. Effect on the filter
+
+The trim law was not refitted. The table gives the trim rows from
+`signoff sim signoff/donquad.toml trim --corner CORNER --samples 0`.
+
+| Corner | fo_low_error_pct | fo_high_error_pct | q_low | q_high |
+|---|---|---|---|---|
+| tt | 0.712 | -0.666 | 0.995 | 0.998 |
+| slow_cold | -0.431 | 0.040 | 0.990 | 0.989 |
+| slow_hot | -0.747 | -0.263 | 0.990 | 0.992 |
+| fast_cold | 0.454 | 0.517 | 1.000 | 1.006 |
+
+With the 10 mismatch samples of the trim bench (seed 1), the trimmed fo in
+the high range spans -1.10 % to 0.29 % at slow_hot and -1.90 % to 1.06 % at
+fast_cold, against -2.41 % to -0.09 % and -1.08 % to 2.16 % for the first cut
+of the DAC in the same filter. The draws differ between the two netlists, so
+this is a comparison of spreads, not of samples. The start-up time of the
+transient bench (startup_us) grows from 1.62 us to 2.27 us at tt and from
+1.61 us to 2.33 us at slow_cold, because the IB gates now take about 2 us
+after the ramp.
