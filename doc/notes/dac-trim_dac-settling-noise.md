@@ -108,5 +108,5 @@ fast_cold, against -2.41 % to -0.09 % and -1.08 % to 2.16 % for the first cut
 of the DAC in the same filter. The draws differ between the two netlists, so
 this is a comparison of spreads, not of samples. The start-up time of the
 transient bench (startup_us) grows from 1.62 us to 2.27 us at tt and from
-1.61 us to 2.33 us at slow_cold (first-cut figures from the start-up note), because the IB gates now take about 2 us
-after the ramp.
+1.61 us to 2.33 us at slow_cold (first-cut figures from the start-up note),
+because the IB gates now take about 2 us after the ramp.
