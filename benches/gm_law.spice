@@ -31,9 +31,9 @@ vxn xn 0 dc 1.65
 * squarer check, loaded by a transconductor as in the VDTA
 vmeter_b ib_c ib_c_in 0
 vmeter_a ia_c ia_c_in 0
-xsquare vdd 0 ib_c_in ia_c_in isq_c squarer
+xsquare vdd 0 ib_c_in ia_c_in isq_c 0 vdd squarer
 vmeter_q isq_c isq_c_in 0
-xgm vdd 0 vcm vcm out_p out_n isq_c_in gm_cell
+xgm vdd 0 vcm vcm out_p out_n isq_c_in vdd gm_cell
 vout_p out_p 0 dc 1.65
 vout_n out_n 0 dc 1.65
 

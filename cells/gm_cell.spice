@@ -2,7 +2,7 @@
 * gm_cell.spice  NMOS pair transconductor with mirrored current outputs
 * ------------------------------------------------------------------
 
-.subckt gm_cell vdd vss inp inn outp outn isq
+.subckt gm_cell vdd vss inp inn outp outn isq pdb
 
 * ---------------------------------------------------------------- tail
 * The nine units form the 3x3 common-centroid array, so they stay equal
@@ -39,5 +39,11 @@ Xmirp   mirp  mirp  vss vss sg13_hv_nmos w=4.5u l=3u    ng=1  $ L = 3 um for fli
 Xsinkn  outn  mirp  vss vss sg13_hv_nmos w=4.5u l=3u    ng=1  $ sink for outn
 Xmirn   mirn  mirn  vss vss sg13_hv_nmos w=4.5u l=3u    ng=1  $ matched to Xmirp
 Xsinkp  outp  mirn  vss vss sg13_hv_nmos w=4.5u l=3u    ng=1  $ sink for outp
+
+* ---------------------------------------------------------------- power-down
+* The load gates go to vdd, so the loads, sources and copies stop at once
+* rather than leaking down through their own diodes.
+Xoffp   loadp pdb   vdd vdd sg13_hv_pmos w=1u  l=0.45u ng=1  $ gate load only in operation
+Xoffn   loadn pdb   vdd vdd sg13_hv_pmos w=1u  l=0.45u ng=1  $ gate load only in operation
 
 .ends gm_cell

@@ -34,5 +34,6 @@ xm_level  mid   mid   vss    vss sg13_hv_nmos w=1u   l=7u    ng=1  $ sets the fo
 * Pulling the gate low also stops the copy, so vcas falls and the follower's drain opens.
 xm_pdgate gate  pd    vss    vss sg13_hv_nmos w=2u   l=0.45u ng=1  $ discharges xc_gate in about 10 ns
 xm_pdin   in    pd    vss    vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ smallest switch, about 1 fF on the core node
+xm_pdout  out   pd    vss    vss sg13_hv_nmos w=0.5u l=4u    ng=1  $ holds the pin near vss, about 30 kOhm, so a held pin sees a weak load
 
 .ends sf_buffer

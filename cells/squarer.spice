@@ -5,7 +5,7 @@
 * nBuLay tied to vdd) with bulk tied to source. With bulk at vss the loop
 * error from body effect reached tens of percent and drifted over corners.
 
-.subckt squarer vdd vss ib ia isq
+.subckt squarer vdd vss ib ia isq pd pdb
 
 * ---------------------------------------------------------------- level shift
 * 2816 um2 for half the pedestal sigma of 704 um2; W/L 2.75 keeps VB
@@ -55,5 +55,13 @@ XMPB1 b1   b1   vdd  vdd  sg13_hv_pmos w=8u    l=7u  ng=1
 XMPB2 vk   vk   b1   b1   sg13_hv_pmos w=30u   l=2u  ng=1
 * 2.9 uA from IA, no extra reference needed
 XMNB  vk   nb   vss  vss  sg13_hv_nmos w=5.5u  l=16u ng=1
+
+* ---------------------------------------------------------------- power-down
+* The loop gates hold tens of pF, and left to their own diodes they leak
+* down in subthreshold for hundreds of microseconds, with MPP and the loop
+* NMOS still conducting from vdd. The switches put every gate on its off rail.
+XMPOFF p    pdb  vdd  vdd  sg13_hv_pmos w=1u    l=0.45u ng=1  $ MPP and MPQ off
+XMIOFF ia   pd   vss  vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ loop and replica off
+XMNOFF nb   pd   vss  vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ MB2 and MNB off
 
 .ends squarer

@@ -15,7 +15,7 @@ Voutp outp  0    dc {vcm}  ac 0
 Voutn outn  0    dc {vcm}  ac 0
 Iisq  0     isq  15.3125u
 
-Xdut  vdd vss inp inn outp outn isq gm_cell
+Xdut  vdd vss inp inn outp outn isq vdd gm_cell
 
 .control
 set nmos = ( xtaild xtail1 xtail8 xpairp xpairn xmirp xmirn xsinkp xsinkn )

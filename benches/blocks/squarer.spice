@@ -15,7 +15,7 @@ IB    vdac  ibm   0
 VMIB  ibm   ib    0
 
 * ---------------------------------------------------------------- block and load
-XS    vdd   0     ib    ia    isq   squarer
+XS    vdd   0     ib    ia    isq   0 vdd  squarer
 VMSQ  isq   isql  0
 XLOAD isql  isql  0     0     sg13_hv_nmos w=4u l=2u ng=1
 
@@ -26,12 +26,12 @@ XLOAD isql  isql  0     0     sg13_hv_nmos w=4u l=2u ng=1
 VDDT   vddt  0     dc 0 pwl(0 0 1u {vdd})
 IAT0   vddt  iat0  dc 0 pwl(0 0 1u 22.5u)
 IBT0   vddt  ibt0  dc 0 pwl(0 0 1u 21u)
-XST0   vddt  0     ibt0  iat0  isqt0 squarer
+XST0   vddt  0     ibt0  iat0  isqt0 0 vddt squarer
 VMT0   isqt0 isqlt0 0
 XLT0   isqlt0 isqlt0 0   0     sg13_hv_nmos w=4u l=2u ng=1
 IAT63  vddt  iat63 dc 0 pwl(0 0 1u 22.5u)
 IBT63  vddt  ibt63 dc 0 pwl(0 0 1u 52.5u)
-XST63  vddt  0     ibt63 iat63 isqt63 squarer
+XST63  vddt  0     ibt63 iat63 isqt63 0 vddt squarer
 VMT63  isqt63 isqlt63 0
 XLT63  isqlt63 isqlt63 0 0     sg13_hv_nmos w=4u l=2u ng=1
 
