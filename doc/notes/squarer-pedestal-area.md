@@ -50,19 +50,7 @@ With the extracted VDTA one value of 120 is outside ±2 %, against three of 120 
 
 ## 3 Power-down
 
-The termination stack (xterm_n, xterm_p) got the series PMOS xterm_pd at its vdd end, sized as xdummy_pd, with its gate on the new last port pd. A scratch deck of the filter core with the DAC replaced by current sources that stop when pd rises at 20 µs was run for 2 ms at tt and slow_hot, on the schematic and on the extracted VDTA. No node keeps its running level or moves away from its rail. The PMOS gate nodes rise towards vdd, the NMOS gate nodes fall towards vss and zc falls to vss once the switch is open. The levels at tt with the extracted VDTA are listed below.
-
-| Node | Running (V) | 0.2 ms after pd (V) | 2 ms after pd (V) |
-|---|---|---|---|
-| loadp, loadn, p, b1, q | 2.10 to 2.25 | 2.82 to 2.88 | 2.92 to 2.98 |
-| vk | 1.46 | 2.49 | 2.69 |
-| nb, xr, c3, c3r, isq | 0.72 to 1.02 | 0.37 to 0.39 | 0.28 to 0.30 |
-| mirp, mirn | 1.24 to 1.27 | 0.46 to 0.50 | 0.38 to 0.42 |
-| tail | 0.61 | 0.96 | 1.02 |
-| zc | 1.49 | 0.012 | 0.010 |
-| term | 3.24 | 1.07 | 1.03 |
-
-These nodes are held only by subthreshold currents, so they still move by up to 4 mV per 0.1 ms after 2 ms, always towards the same levels. ngspice's operating point puts q at 0.96 V at tt instead, because gmin outweighs the leakage there. The supply current of the core falls to 27 nA at tt and 33 nA at slow_hot 2 ms after pd rises, and still falls.
+The termination stack (xterm_n, xterm_p) got the series PMOS xterm_pd at its vdd end, sized as xdummy_pd, with its gate on the new last port pd. The slow leakage tail that the stopped squarers and transconductors left in power-down, and its fix, are in the note Power-down: subthreshold tail of the bias nodes.
 
 ## 4 Drawing
 
