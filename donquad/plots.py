@@ -14,7 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from . import measure, model, trim, wrdata
-from .bench import THD_PERIODS, THD_TONE_HZ as TONE_HZ
+from .bench import LARGE_AMPLITUDES_MVPP, LARGE_LIMIT_DBC, THD_PERIODS, THD_TONE_HZ as TONE_HZ
 from .measure import THD_POINTS_PER_PERIOD as TONE_POINTS, MeasureError
 from .post import STEP_AT, STEP_SETTLED_FROM as SETTLED_FROM
 
@@ -232,6 +232,25 @@ def trim_error(run, crossings, out, label):
     return save(fig, out, "trim_error.png", text)
 
 
+def large_signal(run, out, label):
+    names = [f"thd_{amplitude}mvpp_dbc" for amplitude in LARGE_AMPLITUDES_MVPP] + ["input_minus40_mvpp"]
+    results = {corner: figures(os.path.join(run, "spec", "large_signal", corner, "command.log"), names)
+               for corner in CORNERS}
+
+    fig, ax = new_figure()
+    ax.axhline(LARGE_LIMIT_DBC, color="tab:red", linewidth=0.9, linestyle=":")
+    for corner, result in results.items():
+        thd = [result[f"thd_{amplitude}mvpp_dbc"] for amplitude in LARGE_AMPLITUDES_MVPP]
+        ax.semilogx(LARGE_AMPLITUDES_MVPP, thd, marker=MARKERS[corner], color=COLORS[corner], markersize=4,
+                    linewidth=1.2, label=f"{corner}, {result['input_minus40_mvpp']:.0f} mVpp at {LARGE_LIMIT_DBC} dBc")
+    ax.legend(fontsize=8, loc="upper left")
+    ax.set_xlabel("input at 1 MHz (mVpp)")
+    ax.set_ylabel("lowpass THD (dBc)")
+    ax.set_title("Lowpass THD against input, trimmed to 4.5 MHz", fontsize=10)
+    ax.grid(True, which="both", alpha=0.3)
+    return save(fig, out, "large_signal.png", footer(label, "large_signal", CORNERS))
+
+
 def thd_spectrum(run, out, label):
     folder = os.path.join(run, "spec", "thd", "tt")
     path = os.path.join(folder, "thd.txt")
@@ -362,6 +381,7 @@ def make_all(run, crossings, out, label):
                gm_ib(run, out, label),
                trim_error(run, crossings, out, label),
                thd_spectrum(run, out, label),
+               large_signal(run, out, label),
                step(run, out, label),
                noise(run, out, label)]
     return written

@@ -9,12 +9,12 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from donquad import plots
+from donquad import bench, plots
 from donquad.measure import MeasureError
 
 LABEL = "signoff run of test0001"
 NAMES = ["responses.png", "fo_code.png", "gm_ib.png", "trim_error.png",
-         "thd_spectrum.png", "step.png", "noise.png"]
+         "thd_spectrum.png", "large_signal.png", "step.png", "noise.png"]
 
 
 def write_table(path, header, rows):
@@ -62,6 +62,9 @@ def run(tmp_path):
                 for code in (0, 32, 63)]
         write_table(str(spec / "gm_law" / corner / "gm_law.txt"),
                     ["code", "ib_f_ua", "ib_s_ua", "gm_f_us", "gm_s_us", "ib_c_ua", "ia_c_ua", "isq_ua"], rows)
+        thd = {f"thd_{amplitude}mvpp_dbc": -65 + 20 * np.log10(amplitude / 100)
+               for amplitude in bench.LARGE_AMPLITUDES_MVPP}
+        write_log(str(spec / "large_signal" / corner / "command.log"), {**thd, "input_minus40_mvpp": 1778.3})
         write_log(str(spec / "trim" / corner / "command.log"),
                   {"code_low": 25, "fo_low_error_pct": 0.7, "code_high": 24, "fo_high_error_pct": -0.6})
     frequency = np.array([1e4, 1e5, 1e6, 1e7])
@@ -147,3 +150,10 @@ def test_run_folder_must_exist(tmp_path, capsys):
     assert plots.main(["--run", str(tmp_path / "none"), "--crossings", str(tmp_path),
                        "--out", str(tmp_path / "plots"), "--label", LABEL]) == 1
     assert str(tmp_path / "none" / "spec") in capsys.readouterr().err
+
+
+def test_large_signal_stops_on_a_missing_amplitude(run):
+    path = run / "run" / "spec" / "large_signal" / "slow_hot" / "command.log"
+    path.write_text("thd_100mvpp_dbc = -65\ninput_minus40_mvpp = 1200\n")
+    with pytest.raises(MeasureError, match=re.escape(f"{path}: no thd_200mvpp_dbc")):
+        plots.large_signal(str(run / "run"), str(run), LABEL)
