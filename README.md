@@ -21,8 +21,8 @@ IB, and a range pin halves both integrating capacitors to double fo.
    lp --> n  |  VDTA1  |  x- --+        vcm --> n  |  VDTA2  |  x- --+--> hp
              +---------+  x+ --> dummy             +---------+  x+ ------> lp
 
-   bp and lp each carry a capacitor bank of 5.7 pF, halved by range,
-   and lp 0.57 pF more to centre Q
+   bp and lp each carry a capacitor bank of 8.3 pF, halved by range,
+   and lp 1.28 pF more to centre Q
    lp, bp, hp --> source followers --> output pins, 2 pF each
 ```
 
@@ -127,7 +127,8 @@ The top level (cells/donquad.spice) has the pins below.
 | in | input | signal, DC level at vcm, driven through 1 kΩ |
 | lp, bp, hp | output | buffered outputs, each loaded with 2 pF, DC level near 0.8 V at tt |
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels |
-| range | input | 0 low range (6 pF), 1 high range (3 pF) |
+| range | input | 0 low range (8.3 pF a bank), 1 high range (3.9 pF) |
+| pd | input | 1 power-down, 0 operation, static CMOS level |
 
 
 ## 3 Trim procedure
@@ -172,13 +173,15 @@ Matplotlib draws the datasheet's plots.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
+| `make sim` | the VDTA drawn and extracted, then the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
 | `make layout` | the VDTA drawn by layout/vdta.tcl in Magic, written to build/gds |
 | `make extract` | the VDTA extracted by `signoff extract`, with its parallel fingers merged into build/merged, the netlist that every filter bench simulates |
 | `make layout-plot` | the picture doc/vdta_layout.png of the drawn VDTA |
 | `make check` | the Python tests, the layout and its extraction, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings-trim` | the trim bench at the four crossings, outside CI |
 | `make plots` | the datasheet's plots in doc/plots, from the folders of the last `make check` and `make crossings-trim` |
+| `signoff sim signoff/donquad.toml noise --corner tt` | the lowpass noise at the 4.5 MHz code, split by device class |
+| `signoff sim signoff/donquad.toml settling --corner tt` | the step settling and the power-up tail of the switched bottom plates, outside CI |
 | `python3 -m donquad.trim` | the trim code of one range from one measured peak |
 | `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 

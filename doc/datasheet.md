@@ -24,8 +24,8 @@ gives the same IB to all four transconductors.
    lp --> n  |  VDTA1  |  x- --+        vcm --> n  |  VDTA2  |  x- --+--> hp
              +---------+  x+ --> dummy             +---------+  x+ ------> lp
 
-   bp and lp each carry a capacitor bank of 5.7 pF, halved by range,
-   and lp 0.57 pF more to centre Q
+   bp and lp each carry a capacitor bank of 8.3 pF, halved by range,
+   and lp 1.28 pF more to centre Q
    lp, bp, hp --> source followers --> output pins, 2 pF each
 ```
 
