@@ -11,7 +11,7 @@ tail is IB²/IA and gm = Km·IB is linear in the trim current. A 6-bit code sets
 IB, and a range pin halves both integrating capacitors to double fo.
 
 ```
-                code[5:0], iref
+                code[5:0], iref, pd
                       |
                 +-----------+   IB and IA to each stage, ibuf1..3 to the buffers
                 | trim DAC  |------------------------------------------------+

@@ -14,7 +14,7 @@ tail is IB²/IA and gm = Km·IB is linear in the trim current IB. One trim DAC
 gives the same IB to all four transconductors.
 
 ```
-                code[5:0], iref
+                code[5:0], iref, pd
                       |
                 +-----------+   IB and IA to each stage, ibuf1..3 to the buffers
                 | trim DAC  |------------------------------------------------+
