@@ -245,12 +245,12 @@ proc top_tap {cx cy w l nf m} {
 proc squarer_cell {} {
     cellname create squarer
     load squarer
-    set nets {vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
+    set nets {pd pdb vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
     set block_h [expr {3.6 + 5 * $::loop_pitch - 0.8}]
     set sum_w 20
     set top [expr {2 * $block_h + 1.5 + 4.0 + $sum_w + 10.0 + 6.9}]
     set ::squarer_top $top
-    set x0 12.0
+    set x0 13.6
     set ::squarer_right [expr {$x0 + 3.2 + 4 * $::pocket_half + 0.8}]
     trunks $nets 0.8 0.0 $top
 
@@ -297,9 +297,18 @@ proc squarer_cell {} {
     set cx [expr {[strip_x $cx 2 3 3] + 0.15 + 3.5 + 0.5 * ($l + 0.38) + 0.15}]
     row_device sg13_hv_nmos xmnb 5.5 $l 1 $cx $cy nb vss {vk -0.5 {0}} 5
 
+    # power-down switches, one above the other right of MNB
+    # Their centres put every stub clear of the stubs of MPB2 and MNB, and
+    # on a line of its own net where one passes (vss, nb).
+    set l 0.45
+    set cx [expr {[strip_x $cx 16 1 1] + 0.15 + 3.0 + 0.5 * ($l + 0.38) + 0.15}]
+    row_device sg13_hv_nmos xmnoff 1 $l 1 $cx [expr {$cy + 2.97}] pd vss {nb 0.0 {0}} 5
+    row_device sg13_hv_nmos xmioff 1 $l 1 $cx [expr {$cy - 2.25}] pd vss {ia 0.0 {0}} 5
+    row_device sg13_hv_pmos xmpoff 1 $l 1 $cx [expr {$cy - 7.02}] pdb vdd {p 0.0 {0}} 5
+
     flush_cuts
     set k 1
-    foreach net {vdd vss ib ia isq} {
+    foreach net {vdd vss ib ia isq pd pdb} {
         label_port $net m4 $::trunk($net) [expr {$top - 0.5}] $k
         incr k
     }
@@ -330,47 +339,52 @@ proc term_dir {token default} {
     return [list $token $default]
 }
 
-# specs: {name nf gate {strip nets}} ...; returns the right end of the row
+# specs: {name nf gate {strip nets} ?w l?} ...; returns the right end of the row
 proc device_row {type w l specs x0 cy} {
     set h [expr {$w / 2.0}]
     set kind [expr {$type eq "sg13_hv_pmos" ? "n" : "p"}]
-    set pitch [expr {$l + 0.38}]
     set yt [expr {$cy - $h - 0.7}]
     set xa $x0
     set first 1
     foreach spec $specs {
-        lassign $spec name nf gate nets
+        lassign $spec name nf gate nets dw dl
+        if {$dw eq ""} {set dw $w}
+        if {$dl eq ""} {set dl $l}
+        # a narrower device sits on the row's bottom edge, next to the tap
+        set dh [expr {$dw / 2.0}]
+        set dcy [expr {$cy - $h + $dh}]
+        set pitch [expr {$dl + 0.38}]
         set cx [expr {$xa + 0.15 + $nf * $pitch / 2.0}]
-        device $type $name $w $l $nf $cx $cy
+        device $type $name $dw $dl $nf $cx $dcy
         set i 0
         foreach token $nets {
             lassign [term_dir $token down] net dir
-            set x [strip_x $cx $l $nf $i]
+            set x [strip_x $cx $dl $nf $i]
             if {$net eq "tie"} {
                 rect m1 [expr {$x - 0.15}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$cy - $h + 0.2}]
             } else {
-                stack $x $cy 2 3
-                lappend ::terminals [list $net $x $cy $dir]
+                stack $x $dcy 2 3
+                lappend ::terminals [list $net $x $dcy $dir]
             }
             incr i
         }
-        set xs0 [strip_x $cx $l $nf 0]
-        set xs1 [strip_x $cx $l $nf $nf]
-        set yg [expr {$cy + $h + 0.22}]
+        set xs0 [strip_x $cx $dl $nf 0]
+        set xs1 [strip_x $cx $dl $nf $nf]
+        set yg [expr {$dcy + $dh + 0.22}]
         lassign [term_dir $gate up] gate dir
         if {$gate eq "tie"} {
             # dummy gate joined to the tap on the outer side
             if {$first} {set xo [expr {$xs0 - 0.65}]; set xe $xs0} else {set xo [expr {$xs1 + 0.65}]; set xe $xs1}
             rect m1 [expr {min($xo, $xe) - 0.15}] [expr {$yg - 0.105}] [expr {max($xo, $xe)}] [expr {$yg + 0.105}]
             rect m1 [expr {$xo - 0.15}] [expr {$yt - 0.13}] [expr {$xo + 0.15}] [expr {$yg + 0.105}]
-        } elseif {$dir eq "gapdown"} {
+        } elseif {$dir in {gapdown gapup}} {
             # short gates drop in the gap right of the device, clear of the strips
-            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $dcy $dw]
             set xg [expr {$xs1 + 0.8}]
             hwire 3 [expr {$xs0 + $pitch / 2.0}] $xg $y
-            lappend ::terminals [list $gate $xg $y down]
+            lappend ::terminals [list $gate $xg $y [string range $dir 3 end]]
         } else {
-            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $cy $w]
+            set y [gate_tab [expr {$xs0 + $pitch / 2.0}] $dcy $dw]
             lappend ::terminals [list $gate [expr {$xs0 + $pitch / 2.0}] $y $dir]
         }
         set xa [expr {$xs1 + 0.15 + 1.3}]
@@ -423,7 +437,7 @@ proc row_stack {rows x0 y0} {
             foreach token $tokens {
                 lassign $token net dir
                 if {$net eq "tie"} continue
-                if {$dir eq "up"} {
+                if {$dir in {up gapup}} {
                     if {$net ni $below([expr {$r + 1}])} {lappend below([expr {$r + 1}]) $net}
                 } elseif {$net ni $above($r)} {
                     lappend above($r) $net
@@ -563,6 +577,8 @@ proc route_rows {spines ports rising falling xspine ybottom ytop} {
     array set ::routed_bus [array get ::bus]
     array unset ::routed_left
     array set ::routed_left [array get left]
+    array unset ::routed_right
+    array set ::routed_right [array get right]
     array unset ::bus
 }
 
@@ -590,6 +606,7 @@ proc gm_cell_cell {} {
             {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
             {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
             {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
+            {xoffp 1 pdb/gapdown {loadp tie} 1 0.45} {xoffn 1 pdb/gapdown {tie loadn} 1 0.45}
         } vdd] \
         [list sg13_hv_nmos 4.5 3 {
             {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
@@ -599,15 +616,15 @@ proc gm_cell_cell {} {
     set top [row_stack $rows 1.0 0.0]
     set xend 0
     foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
-    route_rows {tail vss vdd isq inp inn outp outn} \
-        {vss vdd} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
+    route_rows {tail vss vdd isq inp inn outp outn pdb} \
+        {vss vdd pdb} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
     set ::gm_shields $::shields
     set ::gm_right [expr {[lindex $::shields end] + $::track + 0.5}]
     flush_cuts
     set k 1
-    foreach net {vdd vss inp inn outp outn isq} {
+    foreach net {vdd vss inp inn outp outn isq pdb} {
         label_port $net m4 $::spine($net) [expr {$top - 0.5}] $k
         incr k
     }
@@ -650,17 +667,21 @@ proc vdta_cell {} {
     set sq_f_top [expr {$yf + $::squarer_top}]
 
     # complementary output termination above the F transconductor, with
-    # its power-down switch at the vdd end
+    # its power-down switch at the vdd end, and the pdb inverter
     set rows [list \
         [list sg13_hv_nmos 2 4 {{xterm_n 1 zc {zc tie}}} vss] \
         [list sg13_hv_pmos 6 4 {{xterm_p 1 zc {zc term/up}}} vdd] \
-        [list sg13_hv_pmos 2 0.45 {{xterm_pd 1 pd {term tie}}} vdd] \
+        [list sg13_hv_pmos 2 0.45 {{xterm_pd 1 pd {term tie}} {xpdb_p 1 pd/gapup {tie pdb/up}}} vdd] \
+        [list sg13_hv_nmos 1 0.45 {{xpdb_n 1 pd/gapdown {tie pdb}}} vss] \
     ]
     set y0 [expr {$gm_f_top + 3.0}]
     set top [row_stack $rows [expr {$xg + 2.0}] $y0]
     route_rows {vss vdd zc} {vss vdd} {zc} {} [expr {$xg + 12.0}] $y0 $top
     array set tx [array get ::spine]
     set y_pd $::routed_bus(pd,3)
+    set y_pdb $::routed_bus(pdb,3)
+    set x_pd $::routed_right(pd,3)
+    set x_pdb $::routed_right(pdb,3)
     hwire 3 0.3 $::routed_left(pd,3) $y_pd
     set pin(pd) [list 0.3 $y_pd]
 
@@ -680,6 +701,19 @@ proc vdta_cell {} {
     }
     set gm_s_top [expr {$ys + $::gm_top}]
     set sq_s_top [expr {$ys + $::squarer_top}]
+
+    # pd and pdb from the inverter across to the F squarer's trunks, on
+    # metal 3 under the metal 4 of the transconductor column; the S
+    # squarer and the S transconductor take them on straight up
+    hwire 3 $x_pd $sx(pd) $y_pd
+    stack $sx(pd) $y_pd 3 4
+    hwire 3 $x_pdb $sx(pdb) $y_pdb
+    stack $gx(pdb) $y_pdb 3 4
+    stack $sx(pdb) $y_pdb 3 4
+    vwire 4 $gx(pdb) $gm_f_top $ys
+    foreach net {pd pdb} {
+        vwire 4 $sx($net) $sq_f_top $ys
+    }
 
     # supply rings, vss outside
     ring 0 0 $width $height $ring_w
