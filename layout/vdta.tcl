@@ -245,7 +245,7 @@ proc top_tap {cx cy w l nf m} {
 proc squarer_cell {} {
     cellname create squarer
     load squarer
-    set nets {pd pdb vss vdd ia ib nb p q c3 xr c3r vk b1 isq}
+    set nets {vss pd pdb vdd ia ib nb p q c3 xr c3r vk b1 isq}
     set block_h [expr {3.6 + 5 * $::loop_pitch - 0.8}]
     set sum_w 20
     set top [expr {2 * $block_h + 1.5 + 4.0 + $sum_w + 10.0 + 6.9}]
@@ -616,7 +616,7 @@ proc gm_cell_cell {} {
     set top [row_stack $rows 1.0 0.0]
     set xend 0
     foreach tap $::taps {set xend [expr {max($xend, [lindex $tap 2])}]}
-    route_rows {tail vss vdd isq inp inn outp outn pdb} \
+    route_rows {pdb tail vss vdd isq inp inn outp outn} \
         {vss vdd pdb} {isq outp outn} {inp inn} [expr {$xend + 2.0}] 0.0 $top
     set ::gm_top $top
     array set ::gm_spine [array get ::spine]
