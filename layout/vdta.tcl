@@ -320,7 +320,9 @@ proc squarer_cell {} {
 # the channel below its row (sources and drains by default) or above it
 # (gates by default); net/up or net/down in a spec overrides that. Buses
 # of one net in two channels are joined by a metal 4 spine at the right of
-# the cell. A strip marked tie joins the row's tap.
+# the cell. A strip marked tie joins the row's tap. A gate marked
+# net/spine, at the end of a row with nothing up to the spines, runs on
+# metal 3 at its own height straight to the spine of its net.
 set terminals {}
 set track 1.2
 
@@ -436,7 +438,7 @@ proc row_stack {rows x0 y0} {
             foreach token $nets {lappend tokens [term_dir $token down]}
             foreach token $tokens {
                 lassign $token net dir
-                if {$net eq "tie"} continue
+                if {$net eq "tie" || $dir eq "spine"} continue
                 if {$dir in {up gapup}} {
                     if {$net ni $below([expr {$r + 1}])} {lappend below([expr {$r + 1}]) $net}
                 } elseif {$net ni $above($r)} {
@@ -548,6 +550,11 @@ proc route_rows {spines ports rising falling xspine ybottom ytop} {
     set drops {}
     foreach term $::terminals {
         lassign $term net x y dir c
+        if {$dir eq "spine"} {
+            hwire 3 $x $::spine($net) $y
+            stack $::spine($net) $y 3 4
+            continue
+        }
         set yb $::bus($net,$c)
         lappend drops [list $net $x [expr {min($y, $yb)}] [expr {max($y, $yb)}]]
         vwire 4 $x $y $yb
@@ -606,7 +613,7 @@ proc gm_cell_cell {} {
             {xcopyn 1 loadn/gapdown {mirn/up tie}} {xloadp 1 loadp/gapdown {loadp tie}}
             {xloadn 1 loadn/gapdown {tie loadn}} {xcopyp 1 loadp/gapdown {tie mirp/up}}
             {xsrcn 1 loadn/gapdown {tie outn/up}} {xdum_l2 1 tie {tie tie}}
-            {xoffp 1 pdb/gapdown {loadp tie} 1 0.45} {xoffn 1 pdb/gapdown {tie loadn} 1 0.45}
+            {xoffp 1 pdb/spine {loadp tie} 1 0.45} {xoffn 1 pdb/spine {tie loadn} 1 0.45}
         } vdd] \
         [list sg13_hv_nmos 4.5 3 {
             {xdum_s1 1 tie {tie tie}} {xsinkn 1 mirp/down {outn tie}} {xmirp 1 mirp/down {mirp tie}}
