@@ -298,8 +298,8 @@ proc squarer_cell {} {
     row_device sg13_hv_nmos xmnb 5.5 $l 1 $cx $cy nb vss {vk -0.5 {0}} 5
 
     # power-down switches, one above the other right of MNB
-    # Their centres put every stub clear of the stubs of MPB2 and MNB, and
-    # on a line of its own net where one passes (vss, nb).
+    # The centres keep each metal 5 stub clear of those of MPB2 and MNB, or
+    # on the very line of one of the same net (vss, nb).
     set l 0.45
     set cx [expr {[strip_x $cx 16 1 1] + 0.15 + 3.0 + 0.5 * ($l + 0.38) + 0.15}]
     row_device sg13_hv_nmos xmnoff 1 $l 1 $cx [expr {$cy + 2.97}] pd vss {nb 0.0 {0}} 5
@@ -709,9 +709,9 @@ proc vdta_cell {} {
     set gm_s_top [expr {$ys + $::gm_top}]
     set sq_s_top [expr {$ys + $::squarer_top}]
 
-    # pd and pdb from the inverter across to the F squarer's trunks, on
-    # metal 3 under the metal 4 of the transconductor column; the S
-    # squarer and the S transconductor take them on straight up
+    # pd and pdb cross on metal 3 to the F squarer's trunks, meeting z and
+    # zc only at right angles. The S squarer and the S transconductor take
+    # them straight up.
     hwire 3 $x_pd $sx(pd) $y_pd
     stack $sx(pd) $y_pd 3 4
     hwire 3 $x_pdb $sx(pdb) $y_pdb
