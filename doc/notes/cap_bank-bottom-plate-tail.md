@@ -27,8 +27,8 @@ times the first cut's.
 | Figure | Value |
 |---|---|
 | step settled to 1 % | 0.10 µs |
-| step settled to 0.1 % | 0.53 µs |
-| lp drift of the run without a step, 4 to 40 µs | 1.56 mV |
+| step settled to 0.1 % | 0.54 µs |
+| lp drift of the run without a step, 4 to 40 µs | 1.57 mV |
 | time constant of the bottom plate between 10 and 30 µs | 14.6 µs |
 
 ## 3 Fix
