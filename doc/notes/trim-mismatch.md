@@ -57,3 +57,25 @@ pedestal σ by larger loop and replica devices in the squarers, about four
 times their area for half the σ, which means redrawing the squarer pockets of
 the VDTA. A second peak measurement at the chosen code would also remove the
 residual, but the specification asks for one measurement.
+
+## 5 Third attempt: pedestal devices at four times the area
+
+The squarers' loop and replica devices, the sum mirror MPP and MPQ and the
+trim DAC's IB units were given four times their area at the same W/L (notes
+Squarer: pedestal devices at four times the area, and the DAC note). With the
+VDTA drawn again and the trim law's constants fitted again on the typical
+process, the trim bench was run with 10 samples for each of three seeds,
+`signoff sim signoff/donquad.toml trim --corner CORNER --seed N`. The worst
+trimmed error of each run is given below (low range, high range, in %).
+
+| Corner | Seed 1 | Seed 2 | Seed 3 |
+|---|---|---|---|
+| slow_hot | -1.89, -1.93 | -1.53, -1.62 | -1.61, -1.47 |
+| fast_cold | -1.17, -1.07 | +1.54, -1.47 | +0.95, +1.39 |
+
+All 120 values lie within ±2 %, so fo_low_mismatch and fo_high_mismatch are
+met with the CI seed and with both other draws, and the rows leave the pending
+list. The margin is smallest at slow_hot, where the trim law alone is about
+-0.9 % (low range) and -1.1 % (high range) off without mismatch, and where
+the mismatch adds at most -1.0 % in these draws. Q over the same samples lies
+between 0.949 and 1.101.
