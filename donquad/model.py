@@ -24,21 +24,22 @@ def ib_design(code, ib_code0, ib_code63):
 
 # ---------------------------------------------------------------- gm law
 
-def gm_law(ib_ua, scale, c):
-    """gm = K IB^2 / (1 + sqrt(1 + 4 c IB^2)), the trim law's shape, IB in uA."""
-    return scale * np.vectorize(trim.gm_shape)(ib_ua, c)
+THETA_MAX = 0.05  # 1/uA, far above any corner's fit
 
 
-def fit_gm_law(ib_ua, gm):
-    """K and c of the gm law that minimise the squared relative error over the points."""
+def gm_law(ib_ua, scale, c, theta=0.0):
+    """gm = K IB^2 / (1 + sqrt(1 + 4 c IB^2)) / (1 + theta IB), IB in uA.
+
+    The first factor is the trim law's shape. The second is the loss of gm at
+    large overdrive (mobility reduction), which bends gm/IB down at the top
+    codes of the slow, hot corner.
+    """
     ib_ua = np.asarray(ib_ua, dtype=float)
-    gm = np.asarray(gm, dtype=float)
-    if ib_ua.shape != gm.shape or ib_ua.size < 3:
-        raise MeasureError("the gm law needs at least three points of IB and gm")
-    if not (np.all(np.isfinite(ib_ua)) and np.all(np.isfinite(gm))
-            and np.all(ib_ua > 0) and np.all(gm > 0)):
-        raise MeasureError("IB and gm must be positive numbers")
+    return scale * np.vectorize(trim.gm_shape)(ib_ua, c) / (1 + theta * ib_ua)
 
+
+def fit_shape(ib_ua, gm):
+    """K and c of the shape alone, with their sum of squared relative errors."""
     def scale_and_error(log_c):
         shape = np.vectorize(trim.gm_shape)(ib_ua, math.exp(log_c)) / gm
         scale = np.sum(shape) / np.sum(shape ** 2)
@@ -48,18 +49,46 @@ def fit_gm_law(ib_ua, gm):
     grid = np.linspace(math.log(1e-7), math.log(1e2), 91)
     errors = [scale_and_error(log_c)[1] for log_c in grid]
     best = int(np.argmin(errors))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    log_c = golden(lambda value: scale_and_error(value)[1],
+                   grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)])
+    scale, error = scale_and_error(log_c)
+    return scale, math.exp(log_c), error
+
+
+def golden(error, low, high, steps=60):
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
+    for _ in range(steps):
         left = high - ratio * (high - low)
         right = low + ratio * (high - low)
-        if scale_and_error(left)[1] < scale_and_error(right)[1]:
+        if error(left) < error(right):
             high = right
         else:
             low = left
-    log_c = (low + high) / 2
-    scale, _ = scale_and_error(log_c)
-    return scale, math.exp(log_c)
+    return (low + high) / 2
+
+
+def fit_gm_law(ib_ua, gm):
+    """K, c and theta of the gm law that minimise the squared relative error over the points."""
+    ib_ua = np.asarray(ib_ua, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    if ib_ua.shape != gm.shape or ib_ua.size < 4:
+        raise MeasureError("the gm law needs at least four points of IB and gm")
+    if not (np.all(np.isfinite(ib_ua)) and np.all(np.isfinite(gm))
+            and np.all(ib_ua > 0) and np.all(gm > 0)):
+        raise MeasureError("IB and gm must be positive numbers")
+
+    # The relative error of K shape / (1 + theta IB) against gm is that of
+    # K shape against gm (1 + theta IB), so theta is searched outside the
+    # shape's own fit.
+    error = lambda theta: fit_shape(ib_ua, gm * (1 + theta * ib_ua))[2]
+    grid = np.linspace(0.0, THETA_MAX, 26)
+    errors = [error(theta) for theta in grid]
+    best = int(np.argmin(errors))
+    theta = golden(error, grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)], steps=40)
+    if error(0.0) <= error(theta):
+        theta = 0.0
+    scale, c, _ = fit_shape(ib_ua, gm * (1 + theta * ib_ua))
+    return scale, c, theta
 
 
 # ---------------------------------------------------------------- ideal biquad

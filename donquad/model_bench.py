@@ -478,9 +478,10 @@ def model_bench(session):
     figure("fo_error_max_pct", max(errors))
     figure("q_error_pct", 100 * max(abs(row[3] - 1) for row in rows))
     figure("q_model_error_pct", max(abs(error) for error in q_errors))
-    for stage, (scale, c) in blocks.gm_law.items():
+    for stage, (scale, c, theta) in blocks.gm_law.items():
         figure(f"gm_scale_{stage}", scale)
         figure(f"gm_c_{stage}", c)
+        figure(f"gm_theta_{stage}", theta)
     figure("ib_code0_ua", blocks.ib_code0[0])
     figure("ib_code63_ua", blocks.ib_code63[0])
     figure("c_low_pf", blocks.banks[0][0] * 1e12)

@@ -78,16 +78,28 @@ def test_dac_design_law():
 def test_fit_recovers_a_synthetic_gm_law():
     ib = np.array([21.0, 25.0, 29.0, 33.0, 37.0, 41.0, 45.0, 49.0, 52.5])
     gm = model.gm_law(ib, 1.52, 0.0173)
-    scale, c = model.fit_gm_law(ib, gm)
-    assert scale == pytest.approx(1.52, rel=1e-6)
-    assert c == pytest.approx(0.0173, rel=1e-5)
+    scale, c, theta = model.fit_gm_law(ib, gm)
+    assert scale == pytest.approx(1.52, rel=1e-4)
+    assert c == pytest.approx(0.0173, rel=1e-3)
+    assert theta == pytest.approx(0.0, abs=1e-5)
+
+
+def test_fit_recovers_the_loss_at_large_overdrive():
+    ib = np.array([21.0, 25.0, 29.0, 33.0, 37.0, 41.0, 45.0, 49.0, 52.5])
+    gm = model.gm_law(ib, 2.7, 0.038, 0.0095)
+    scale, c, theta = model.fit_gm_law(ib, gm)
+    assert theta == pytest.approx(0.0095, rel=1e-2)
+    assert np.max(np.abs(model.gm_law(ib, scale, c, theta) / gm - 1)) < 1e-4
+    # without the loss term the same points leave a residual of percents
+    two = model.fit_shape(ib, gm)
+    assert np.max(np.abs(model.gm_law(ib, two[0], two[1]) / gm - 1)) > 5e-3
 
 
 def test_fit_refuses_too_few_or_bad_points():
-    with pytest.raises(MeasureError, match="three points"):
-        model.fit_gm_law([21.0, 52.5], [100.0, 290.0])
+    with pytest.raises(MeasureError, match="four points"):
+        model.fit_gm_law([21.0, 30.0, 52.5], [100.0, 150.0, 290.0])
     with pytest.raises(MeasureError, match="positive"):
-        model.fit_gm_law([21.0, 30.0, 52.5], [100.0, float("nan"), 290.0])
+        model.fit_gm_law([21.0, 30.0, 40.0, 52.5], [100.0, float("nan"), 200.0, 290.0])
 
 
 # ---------------------------------------------------------------- bad block tables

@@ -22,7 +22,7 @@ Xdut   vdd vss top range cap_bank
 Vref   ref    0     0
 Rref   cm     reftop 1g
 Iref   0      reftop dc 0 ac 1
-Xref   reftop vss   cap_cmim w=42.10u l=42.10u
+Xref   reftop vss   cap_cmim w=50.84u l=50.84u  $ must equal Xfixed of cells/cap_bank.spice
 
 .control
 * ---------------------------------------------------------------- low range
