@@ -172,11 +172,93 @@ and in the model, with its integral from 10 kHz:
 
 ## 9 Trim procedure
 
-⟦TRIM⟧
+Each range is trimmed on its own, once, at the test condition, and its code is
+stored for use with that range.
+
+1. Apply the supply, iref and vcm, set the range pin to the range, and set the
+   code pins to the known code 21.
+2. Drive in with a small sine (10 to 50 mVpp) and find the frequency of the
+   largest amplitude at bp.
+3. Run the trim command with the range, the known code, the peak in MHz, the
+   test temperature and the supply. It prints the code to store.
+4. Repeat for the other range.
+
+An example for the low range at tt:
+
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.231 --temp 27 --supply 3.3
+    25
+
+The command refuses a missing, garbled or out-of-range value (temperature
+outside -40 to 85 C, supply outside 3.0 to 3.6 V, a peak more than a factor of
+two from the target) with a message and a non-zero exit. The law scales the
+shape of fo against code through the one measured peak:
+
+    fo(code) = fo(21) · g(IB(code), c) / g(IB(21), c),   g(IB, c) = IB² / (1 + √(1 + 4·c·IB²))
+
+with IB = (42 + code)·0.5 µA in µA, and ln c quadratic in the test temperature
+and linear in the supply, with one set of constants for each range. The
+constants were fitted on typical process only, so the other corners, the
+crossings and the mismatch samples judge the law. The stored code is the one
+whose predicted fo lies nearest the target, 4.5 MHz in the low range and
+9 MHz in the high range.
+
+The codes chosen and the trimmed errors at the corners (CI run of 07072b5)
+and at the crossings (`make crossings-trim` on the same commit) are listed
+below, each range trimmed on its own.
+
+| Condition | Process | vdd (V) | Temperature (C) | Passives | Code low / high | fo error low / high (%) |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical | 25 / 24 | +0.76 / -0.62 |
+| slow_cold | ss | 3.0 | -40 | wcs | 25 / 25 | -0.28 / +0.20 |
+| slow_hot | ss | 3.0 | 85 | wcs | 43 / 43 | -0.67 / -0.18 |
+| fast_cold | ff | 3.6 | -40 | bcs | 10 / 10 | +0.50 / +0.56 |
+| fast_hot_low | ff | 3.0 | 85 | bcs | 24 / 24 | +0.12 / +0.21 |
+| slow_cold_bcs | ss | 3.0 | -40 | bcs | 14 / 14 | -0.75 / -0.68 |
+| fast_cold_wcs | ff | 3.6 | -40 | wcs | 20 / 19 | +0.68 / -0.70 |
+| fast_hot_wcs | ff | 3.0 | 85 | wcs | 37 / 37 | -0.23 / +0.25 |
+
+![Trimmed fo error](plots/trim_error.png)
+
+A trim at 27 C leaves fo +14.5 % at -40 C and -11.6 % at 85 C (tt), so the
+part must be trimmed at the temperature at which it will be used, or trimmed
+again when that changes.
 
 ## 10 Model
 
-⟦MODEL⟧
+The model (Python package donquad, module model) predicts fo, Q, the passband
+gains and the output noise of every setting from block simulations made at
+the same corner by the model bench of the sign-off run. Its equations are the
+following.
+
+| Quantity | Equation | Parameters from the block simulations |
+|---|---|---|
+| IB | IB(code) = IB(0) + code·(IB(63) - IB(0))/63, the DAC's design law | IB at codes 0 and 63 |
+| gm of each stage | gm = K·IB²/(1 + √(1 + 4·c·IB²))/(1 + θ·IB), the trim law's shape with a loss at large overdrive | K, c and θ fitted on nine codes, for F, S to x+ and S to x- |
+| excess phase | gm(s) = gm/(1 + s·τ) | τ from the phase of gm at 10 MHz |
+| node admittances | finite output conductance and port capacitance of each stage, buffer input capacitance, wire loads | VDTA port admittances at 1 MHz, capacitor bank C and series R, the top level's own capacitors |
+| outputs | the node equations of hp, bp and lp with the source resistance, solved at each frequency; fo and Q from the bandpass peak and its -3 dB points | buffer gain and pole |
+| noise | each stage's output current noise S(1 + fc/f) into its node, the correlated part of S2's two outputs, the lp buffer's own noise | short-circuit output noise at 1 and 10 MHz |
+
+The model maps codes to IB by the design law, so it sees a DAC whose bits
+are wired wrongly. The model bench fits these parameters, runs the transistor
+filter at all 64 codes in both ranges (a coarse sweep and a fine one around
+each peak), and runs a transistor .noise analysis at the 4.5 MHz setting.
+
+The model's figures against the transistors in the CI run of 07072b5 are
+listed below. The fo error is the largest over all 64 codes in both ranges,
+the noise that of the 4.5 MHz setting in the low range. The last column is the
+model bench's time on one core, taken from its run folder.
+
+| Corner | fo error, largest (%) | Q error, largest (%) | Noise, model / transistors (µV) | Model against transistors (dB) | Time (s) |
+|---|---|---|---|---|---|
+| tt | 0.63 | 0.85 | 141.4 / 143.5 | -0.13 | 159 |
+| slow_cold | 0.48 | 0.80 | 120.6 / 122.6 | -0.15 | 339 |
+| slow_hot | 1.55 | 0.75 | 158.3 / 161.4 | -0.17 | 148 |
+| fast_cold | 0.45 | 0.94 | 124.3 / 127.1 | -0.19 | 301 |
+
+The fo error follows the residual of the gm law's fit over the code, positive
+at both ends and negative in the middle, and is largest at slow_hot. The cold
+corners take about twice as long as the others.
 
 ## 11 Layout
 

@@ -21,8 +21,8 @@ plates, show no creep.
 The settling bench (`signoff sim signoff/donquad.toml settling --corner tt`)
 runs the step bench's transient twice, with and without the step, so their
 difference is the step response alone, and the run without the step shows the
-tail. The figures below come from that bench at tt with the capacitors 1.5
-times the first cut's.
+tail. The figures below come from that bench at tt on commit 6f9c295, with the
+capacitors 1.5 times the first cut's.
 
 | Figure | Value |
 |---|---|

@@ -38,7 +38,10 @@ filter does not shape.
 ## 3 Attempts
 
 Each attempt was re-signed at tt with the noise bench on the extracted VDTA.
-The figures are cumulative and exclude the source resistance.
+The figures are cumulative and exclude the source resistance. Attempt 1 was
+run on a scratch merge of the DAC and buffer changes onto commit fd5ed28,
+attempt 2 on the same with the transconductor of commit 1c3f61c, and
+attempt 3 on commit e243cf5.
 
 | Attempt | Change | Noise at lp (µV rms) | Dynamic range (dB) |
 |---|---|---|---|
@@ -69,7 +72,7 @@ code 63, against 12 mW. The capacitor totals were set again for Q at 1.000 and
 1.003 and the range ratio at 1.996, and the span rows stay met (2.648, 7.413,
 5.275 and 14.81 MHz at tt).
 
-The split after attempt 3 at tt is listed below.
+The split after attempt 3 at tt (commit e243cf5) is listed below.
 
 | Devices | Noise at lp (µV rms) |
 |---|---|

@@ -31,8 +31,8 @@ the DAC's mirror gates already had such switches. The output pins are held
 near vss by a 0.5 µm by 4 µm NMOS in each buffer, about 30 kΩ, so a pin held
 by the next stage sees a weak load.
 
-Before the switches were drawn, the power-down bench was run with the VDTA
-schematic in the filter (a copy of the configuration without the VDTA's
+Before the switches were drawn, the power-down bench was run on commit
+8d6aa8d with the VDTA schematic in the filter (a copy of the configuration without the VDTA's
 layout). It gave the figures below, 8 µs into power-down, the worse of the
 two ranges.
 

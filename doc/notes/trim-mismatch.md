@@ -64,8 +64,8 @@ The squarers' loop and replica devices, the sum mirror MPP and MPQ and the
 trim DAC's IB units were given four times their area at the same W/L (notes
 Squarer: pedestal devices at four times the area, and the DAC note). With the
 VDTA drawn again and the trim law's constants fitted again on the typical
-process, the trim bench was run with 10 samples for each of three seeds,
-`signoff sim signoff/donquad.toml trim --corner CORNER --seed N`. The worst
+process, the trim bench was run on commit 5434f2a with 10 samples for each
+of three seeds, `signoff sim signoff/donquad.toml trim --corner CORNER --seed N`. The worst
 trimmed error of each run is given below (low range, high range, in %).
 
 | Corner | Seed 1 | Seed 2 | Seed 3 |
