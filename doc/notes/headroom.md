@@ -45,7 +45,7 @@ which is more than the operating-point budget estimated for this corner.
 After the transconductor loads and mirrors were lengthened, the currents and
 capacitors scaled by 1.5 and the power-down switches added, the listing was
 made again with `signoff sim signoff/donquad.toml headroom --corner
-slow_cold,slow_hot --schematic` on commit 8d6aa8d, on the schematic of every block and 322 MOS
+slow_cold,slow_hot --schematic` with the circuits of commit 8d6aa8d, on the schematic of every block and 322 MOS
 devices, before the VDTA was drawn again. The five smallest margins of each
 setting at slow_hot are shown below. No transconductor device is among them at
 either corner. The smallest margin is 148 mV at slow_cold (xdac.xmn_ib at every

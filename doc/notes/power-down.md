@@ -2,7 +2,7 @@
 
 ## 1 Finding
 
-The first power-down bench run at tt, with the DAC, the buffers and the VDTA
+The first power-down bench run at tt (commit e243cf5), with the DAC, the buffers and the VDTA
 termination switched off by pd, read 20.7 µA of supply current 8 µs after pd
 rose, against 1 µA. The current was still falling, from 195 µA 2 µs after pd
 to 72, 39, 25 and 18 µA at 4, 6, 8 and 10 µs.
@@ -31,8 +31,8 @@ the DAC's mirror gates already had such switches. The output pins are held
 near vss by a 0.5 µm by 4 µm NMOS in each buffer, about 30 kΩ, so a pin held
 by the next stage sees a weak load.
 
-Before the switches were drawn, the power-down bench was run on commit
-8d6aa8d with the VDTA schematic in the filter (a copy of the configuration without the VDTA's
+Before the switches were drawn, the power-down bench was run with the circuits
+of commit 8d6aa8d and the VDTA schematic in the filter (a copy of the configuration without the VDTA's
 layout). It gave the figures below, 8 µs into power-down, the worse of the
 two ranges.
 
