@@ -63,3 +63,12 @@ The span rows at tt still hold, with less margin, because gm rises most at code 
 | span_high_top (MHz) | ≥ 14.4 | 14.736 | 14.851 |
 
 Q in the high range at fast_cold comes within 2 % of its 1.15 limit at the nominal point, so the capacitor totals must be set again on the drawn VDTA before the mismatch rows can hold.
+
+## 3 Second cut
+
+The figures above are those of the first drawing. After the second cut the
+VDTA measures 150,674 µm², Magic extracts 355 MOS and 9,878 fF of wiring
+capacitance, and the outputs carry 42.6 fF (z), 37.2 fF (zc), 21.5 fF (xp) and
+17.6 fF (xn) (`make extract` on commit 6f9c295). Q was centred again on that
+extraction by the capacitor totals (note Noise: dynamic range short of the
+stretch row).
