@@ -69,6 +69,6 @@ Q in the high range at fast_cold comes within 2 % of its 1.15 limit at the nomin
 The figures above are those of the first drawing. After the second cut the
 VDTA measures 150,674 µm², Magic extracts 355 MOS and 9,878 fF of wiring
 capacitance, and the outputs carry 42.6 fF (z), 37.2 fF (zc), 21.5 fF (xp) and
-17.6 fF (xn) (`make extract` on commit 6f9c295). Q was centred again on that
-extraction by the capacitor totals (note Noise: dynamic range short of the
-stretch row).
+17.6 fF (xn) (`make extract` on commit 6f9c295). With the capacitor totals
+set again (note Noise: dynamic range short of the stretch row), the range
+bench gives Q = 1.001 and 1.005 at tt, code 32, on that extraction.
