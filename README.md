@@ -29,91 +29,92 @@ IB, and a range pin halves both integrating capacitors to double fo.
 ## 1 Results
 
 The datasheet, "Donquad tunable biquad, IHP SG13G2" in doc/, describes the
-design, its pins and operating conditions, the trim procedure and the model,
-with its main curves. The table below is taken from the CI run of commit
-07072b5 (2026-12-25, `.ci/run` on a fresh clone, `signoff run
-signoff/donquad.toml`, verdict SIGNOFF OPEN), the same run as the datasheet.
-Every filter bench simulates the VDTA as extracted from its layout, with the
-trim DAC, the capacitor banks and the buffers as schematics. The sign-off
-table labels these figures "on the schematic" because the configuration is of
-kind models, which the extracted VDTA inside it does not change. Model figures
-come from the model bench of the same run. Mismatch rows give the range over
-10 samples.
+design, its pins and operating conditions, power-down, supply rejection,
+large signals, the trim procedure and the model, with its main curves. The
+table below is taken from the CI run of commit c9a41cc (2026-12-25, `.ci/run`
+on a fresh clone, `signoff run signoff/donquad.toml`, verdict SIGNOFF PASS), the
+same run as the datasheet. Every filter bench simulates the VDTA as extracted
+from its layout, with the trim DAC, the capacitor banks and the buffers as
+schematics. The sign-off table labels these figures "on the schematic"
+because the configuration is of kind models, which the extracted VDTA inside
+it does not change. Model figures come from the model bench of the same run.
+Mismatch rows give the range over 10 samples.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.24 | 5.51 | 4.43 | 5.69 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | 0.761 | -0.277 | -0.665 | 0.501 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.618 | 0.195 | -0.181 | 0.564 | extracted VDTA | met |
-| q_low | 0.85 to 1.15 | 0.995 | 0.990 | 0.990 | 1.000 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 0.998 | 0.989 | 0.992 | 1.01 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 2.01 | 2.01 | 2.01 | 2.00 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -65.2 | -65.2 | -67.3 | -63.1 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 9.46 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.628 | 0.479 | 1.55 | 0.453 | model against extracted VDTA | met |
+| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
+| fo_trimmed_low (%) | ±2 | -0.129 | -0.243 | -0.901 | -0.141 | extracted VDTA | met |
+| fo_trimmed_high (%) | ±2 | -0.357 | -0.492 | -1.04 | -0.508 | extracted VDTA | met |
+| q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
+| q_high | 0.85 to 1.15 | 1.00 | 0.983 | 0.990 | 1.02 | extracted VDTA | met |
+| range_ratio | 1.88 to 2.12 | 2.00 | 2.00 | 2.00 | 2.00 | extracted VDTA | met |
+| thd_lp (dBc) | ≤ -36 | -67.6 | -67.9 | -71.5 | -65.8 | extracted VDTA | met |
+| power (mW) | ≤ 12 | 11.7 |  |  |  | extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.255 | 0.322 | 1.01 | 0.301 | model against extracted VDTA | met |
 | span_low_bottom (MHz) | ≤ 2.7 | 2.65 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.33 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.31 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.7 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.56 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.56 | -1.57 | -1.64 | -1.48 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.52 | -1.55 | -1.64 | -1.43 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 14.9 | 15.2 | 14.6 | 15.2 | extracted VDTA | met |
-| q_low_mismatch | 0.85 to 1.15 | 0.954 to 0.990 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.952 to 0.994 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.06 | 5.02 | 3.87 | 6.75 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.2 | 10.1 | 7.77 | 13.5 | extracted VDTA | reported |
-| drift_cold (%) | reported | 14.5 | 14.7 | 14.7 | 14.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.6 | -11.7 | -11.7 | -11.5 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 48.0 | 49.3 | 47.0 | 49.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.13 | 1.92 | 2.16 | 2.02 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.861 to 0.587 |  | -1.85 to 0.157 | -1.17 to 1.67 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.786 to 0.403 |  | -2.43 to -0.062 | -1.10 to 2.14 | extracted VDTA | unmet, pending |
-| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.11 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.957 to 0.995 | 0.941 to 0.996 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.955 to 0.998 | 0.943 to 1.00 | extracted VDTA | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.41 |  |  |  | extracted VDTA | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.27 |  |  |  | extracted VDTA | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.8 |  |  |  | extracted VDTA | met |
+| function_tt (dB) | ≥ -4 | -1.59 |  |  |  | extracted VDTA | met |
+| function_corners (dB) | ≥ -4 | -1.59 | -1.58 | -1.65 | -1.53 | extracted VDTA | met |
+| passband (dB) | ≥ -4 | -1.56 | -1.56 | -1.64 | -1.49 | extracted VDTA | met |
+| stability (%) | ≤ 30 | 16.3 | 16.4 | 16.6 | 17.0 | extracted VDTA | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted VDTA | met |
+| fo_untrimmed_low (MHz) | reported | 5.11 | 5.02 | 3.91 | 6.76 | extracted VDTA | reported |
+| fo_untrimmed_high (MHz) | reported | 10.2 | 10.0 | 7.81 | 13.5 | extracted VDTA | reported |
+| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
+| drift_hot (%) | reported | -11.1 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
+| dynamic_range (dB) | ≥ 55 | 51.3 | 52.7 | 50.5 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.61 | 2.50 | 2.55 | 4.00 | extracted VDTA | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.766 to 0.864 |  | -1.94 to -0.582 | -0.776 to 1.62 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.574 to 0.992 |  | -1.57 to -0.696 | -1.41 to 1.22 | extracted VDTA | met |
+| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.980 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.976 to 1.01 | 0.976 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 0.00007 | 0.00095 | -0.0001 | 0.00002 | extracted VDTA | met |
+| power_settled (%), own row | ±0.5 | -0.0007 |  |  |  | extracted VDTA | met |
+| psrr_1mhz (dB), own row | ≥ 40 | 56.9 | 54.1 | 52.4 | 58.8 | extracted VDTA | met |
+| large_signal_input (mVpp), own row | reported | 1221 | 1079 | 1138 | 941 | extracted VDTA | reported |
+| power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
+| power_down_current_corners (µA), own row | reported | 0.122 | 0.0891 | 0.144 | 0.0944 | extracted VDTA | reported |
+| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.0050 | 0.0075 | 0.0041 | extracted VDTA | met |
+| wake_up (µs), own row | ≤ 5 | 3.79 | 3.69 | 3.79 | 4.14 | extracted VDTA | met |
 
-All 19 binding rows of the specification are met. Two other rows are not:
-- dynamic_range, a stretch row, reads 47.0 to 49.3 dB against 55 dB, because
-  the mirrors of the transconductors and the lp buffer's bias add more noise
-  than the plan allowed (the note Noise: dynamic range short of the stretch
-  row, in doc/notes). It is printed unmet.
-- fo_high_mismatch, the project's own row, misses by up to 0.43 % in 2 of 30
-  samples, because the squarers' pedestal mismatch is not cancelled between
-  the known code and the chosen code (the note Trimmed fo under mismatch at
-  slow_hot). It stands in signoff/pending, and fo_low_mismatch, met here, misses
-  in another draw of samples.
+All 19 binding rows of the specification and every row of the project's own
+are met at every corner. The stretch row dynamic_range reads 50.5 to 52.7 dB
+in the model against 55 dB after three attempts (the note Noise: dynamic
+range short of the stretch row, in doc/notes) and is printed unmet.
 
 The planted faults were caught in the same run: with bits 4 and 5 of the trim
-DAC exchanged, model_fo reads 30.0 to 32.0 %, and with the range inverter left
-out, range_ratio reads 0.50.
+DAC exchanged model_fo reads 30.9 to 32.5 %, with the range inverter left out
+range_ratio reads 0.50, and with the buffer sink's power-down switch on the wrong rail
+power_down_current fails (178 µA). With one tail unit of the transconductor
+left unconnected in the layout script, LVS of the VDTA fails.
 
 The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
 SIGNOFF PASS in the same run. It is DRC clean in the PDK's KLayout deck and
-matches its schematic in LVS, with an area of 61,577 µm². Its own rows,
+matches its schematic in LVS, with an area of 150,674 µm². Its own rows,
 measured on the extracted netlist at tt, slow_cold and fast_cold, are listed
 below.
 
 | Row | Limit | tt | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|
-| gm_linearity_vdta (%) | ≤ 10 | 5.24 | 5.51 | 5.69 | met |
+| gm_linearity_vdta (%) | ≤ 10 | 5.65 | 5.76 | 6.52 | met |
 | tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
-The whole CI run took 12 min 13 s of wall time and 50 CPU minutes on 8 cores.
-Later CI runs of commit 727bc00, which only moved the model bench under
-`python3 -m donquad.bench model` and renamed one test input, and of commit
-d4b4e2f, which moved the finger merge into the package, gave the same table
-and the same fault figures in 12 min 16 s and 11 min 45 s.
+The whole CI run took 24 min 53 s of wall time and 91 CPU minutes on 8 cores.
 The model bench, the longest job, took the times below on one core in that
 run, and the DAC fault runs it again at every corner.
 
 | Corner | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| model bench (s) | 159 | 339 | 148 | 301 |
+| model bench (s) | 217 | 591 | 189 | 411 |
 
 The open items, with their reasons, are listed in signoff/pending, which
-`make check` prints at its end.
+`make check` prints at its end. It is empty in this run.
 
 ## 2 Pins
 
@@ -139,8 +140,8 @@ frequency is measured at bp, and the command below gives the code that is
 stored for that range and applied together with the range pin. One code cannot
 serve both ranges, because the range ratio and the trim error add.
 
-    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.231 --temp 27
-    25
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27
+    24
 
 The command takes the range, the known code, the measured peak in MHz, the test
 temperature (-40 to 85 C) and, optionally, the supply (3.0 to 3.6 V, default

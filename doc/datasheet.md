@@ -4,14 +4,15 @@
 
 Donquad is a continuous-time biquad for the baseband of a radio receiver. It
 takes one input and gives simultaneous lowpass, bandpass and highpass outputs
-at Q = 1, with fo set by a 6-bit trim code from 2.6 to 7.3 MHz in the low range
+at Q = 1, with fo set by a 6-bit trim code from 2.6 to 7.4 MHz in the low range
 and twice that in the high range (typical process, 3.3 V, 27 C). Two voltage
 differencing transconductance amplifiers (VDTA) and two grounded capacitors
 form the multifunction filter of Tangsrirat, "Linearly Tunable CMOS Voltage
 Differencing Transconductance Amplifier (VDTA)", section 6. Each of the four
 transconductors takes its tail current from a MOS translinear squarer, so the
 tail is IB²/IA and gm = Km·IB is linear in the trim current IB. One trim DAC
-gives the same IB to all four transconductors.
+gives the same IB to all four transconductors. A power-down pin stops every
+current.
 
 ```
                 code[5:0], iref, pd
@@ -26,7 +27,7 @@ gives the same IB to all four transconductors.
 
    bp and lp each carry a capacitor bank of 8.3 pF, halved by range,
    and lp 1.28 pF more to centre Q
-   lp, bp, hp --> source followers --> output pins, 2 pF each
+   lp, bp, hp --> cascoded source followers --> output pins, 2 pF each
 ```
 
 With F the input stage (p, n to z) and S the second stage (z to x+ and x-) of
@@ -39,7 +40,8 @@ so that equal gm and C1 = C2 = C give ωo = gm/C, Q = 1 and H0 = 1. The
 sensitivity of ωo and Q to each gm and each capacitor is ±1/2. The range pin
 switches the bottom plate of part of each capacitor bank, which halves both
 integrating capacitors and doubles fo, with the transconductor currents
-unchanged. A source follower buffers each output.
+unchanged. A source follower with a cascode on its drain buffers each output,
+so the supply does not reach the pins through the follower.
 
 ## 2 Pins
 
@@ -48,12 +50,13 @@ The top level (subcircuit donquad) has the pins below.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, ground |
-| iref | input | 10 µA reference current into the IP |
+| iref | input | 10 µA reference current into the IP, taken to vss in power-down |
 | vcm | input | 1.65 V common mode, gate loads only |
 | in | input | signal, DC level at vcm |
-| lp, bp, hp | output | buffered outputs, DC level near 0.8 V at tt |
+| lp, bp, hp | output | buffered outputs, DC level near 0.8 V at tt, held near vss in power-down |
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels of the vdd domain |
 | range | input | 0 low range, 1 high range (half the capacitance), static CMOS level |
+| pd | input | 1 power-down, 0 operation, static CMOS level |
 
 ## 3 Operating conditions
 
@@ -66,14 +69,14 @@ those of every testbench.
 | temperature | -40 to 85 C |
 | iref | 10 µA |
 | vcm | 1.65 V |
-| input source | 1 kΩ, DC level at vcm, 100 mVpp largest signal |
+| input source | 1 kΩ, DC level at vcm, 100 mVpp largest signal for the specification's rows |
 | output loads | 2 pF on each of lp, bp and hp |
-| code and range | static, driven through 1 kΩ with 1 ns edges |
+| code, range and pd | static, driven through 1 kΩ with 1 ns edges |
 
 The sign-off corners are listed below. Passives (resistors, MIM capacitors)
 follow the transistors at each corner. The four crossings of the passives
-against the transistors, supply and temperature were run once outside CI
-(section 6).
+against the transistors, supply and temperature were run outside CI
+(section 9).
 
 | Corner | Process | vdd (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -84,78 +87,180 @@ against the transistors, supply and temperature were run once outside CI
 
 ## 4 Electrical characteristics
 
-The table below is taken from the CI run of commit 07072b5 (`.ci/run` on a
-fresh clone, `signoff run signoff/donquad.toml`, verdict SIGNOFF OPEN with one
-open item). "Extracted VDTA" means the filter with both VDTAs as extracted
-from their layout and the trim DAC, capacitor banks, buffers and top level
-from their schematics. The sign-off tool's own table labels these figures "on
-the schematic", because the configuration is of kind models. "Model" figures
-come from the model of section 7, fitted in the same run. Mismatch rows give
-the range over 10 samples at each corner, and leaker_fast_hot is taken at
-85 C and 3.0 V on the fast_cold process and passives. Rows marked "own row"
-are the project's additions to the specification's limits.
+The table below is taken from the CI run of commit c9a41cc (`.ci/run` on a
+fresh clone, `signoff run signoff/donquad.toml`). "Extracted VDTA" means the
+filter with both VDTAs as extracted from their layout and the trim DAC,
+capacitor banks, buffers and top level from their schematics. The sign-off
+tool's own table labels these figures "on the schematic", because the
+configuration is of kind models. "Model" figures come from the model of
+section 10, fitted in the same run. Mismatch rows give the range over 10
+samples at each corner, and leaker_fast_hot is taken at 85 C and 3.0 V on the
+fast_cold process and passives, power_down_current_fast_hot at 85 C on the
+fast_cold process, passives and supply. Rows marked "own row" are the
+project's additions to the specification's limits.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.24 | 5.51 | 4.43 | 5.69 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | 0.761 | -0.277 | -0.665 | 0.501 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.618 | 0.195 | -0.181 | 0.564 | extracted VDTA | met |
-| q_low | 0.85 to 1.15 | 0.995 | 0.990 | 0.990 | 1.000 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 0.998 | 0.989 | 0.992 | 1.01 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 2.01 | 2.01 | 2.01 | 2.00 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -65.2 | -65.2 | -67.3 | -63.1 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 9.46 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.628 | 0.479 | 1.55 | 0.453 | model against extracted VDTA | met |
+| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
+| fo_trimmed_low (%) | ±2 | -0.129 | -0.243 | -0.901 | -0.141 | extracted VDTA | met |
+| fo_trimmed_high (%) | ±2 | -0.357 | -0.492 | -1.04 | -0.508 | extracted VDTA | met |
+| q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
+| q_high | 0.85 to 1.15 | 1.00 | 0.983 | 0.990 | 1.02 | extracted VDTA | met |
+| range_ratio | 1.88 to 2.12 | 2.00 | 2.00 | 2.00 | 2.00 | extracted VDTA | met |
+| thd_lp (dBc) | ≤ -36 | -67.6 | -67.9 | -71.5 | -65.8 | extracted VDTA | met |
+| power (mW) | ≤ 12 | 11.7 |  |  |  | extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.255 | 0.322 | 1.01 | 0.301 | model against extracted VDTA | met |
 | span_low_bottom (MHz) | ≤ 2.7 | 2.65 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.33 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.31 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.7 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.56 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.56 | -1.57 | -1.64 | -1.48 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.52 | -1.55 | -1.64 | -1.43 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 14.9 | 15.2 | 14.6 | 15.2 | extracted VDTA | met |
-| q_low_mismatch | 0.85 to 1.15 | 0.954 to 0.990 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.952 to 0.994 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.06 | 5.02 | 3.87 | 6.75 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.2 | 10.1 | 7.77 | 13.5 | extracted VDTA | reported |
-| drift_cold (%) | reported | 14.5 | 14.7 | 14.7 | 14.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.6 | -11.7 | -11.7 | -11.5 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 48.0 | 49.3 | 47.0 | 49.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.13 | 1.92 | 2.16 | 2.02 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.861 to 0.587 |  | -1.85 to 0.157 | -1.17 to 1.67 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.786 to 0.403 |  | -2.43 to -0.062 | -1.10 to 2.14 | extracted VDTA | unmet, pending |
-| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.11 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.957 to 0.995 | 0.941 to 0.996 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.955 to 0.998 | 0.943 to 1.00 | extracted VDTA | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.41 |  |  |  | extracted VDTA | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.27 |  |  |  | extracted VDTA | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.8 |  |  |  | extracted VDTA | met |
+| function_tt (dB) | ≥ -4 | -1.59 |  |  |  | extracted VDTA | met |
+| function_corners (dB) | ≥ -4 | -1.59 | -1.58 | -1.65 | -1.53 | extracted VDTA | met |
+| passband (dB) | ≥ -4 | -1.56 | -1.56 | -1.64 | -1.49 | extracted VDTA | met |
+| stability (%) | ≤ 30 | 16.3 | 16.4 | 16.6 | 17.0 | extracted VDTA | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted VDTA | met |
+| fo_untrimmed_low (MHz) | reported | 5.11 | 5.02 | 3.91 | 6.76 | extracted VDTA | reported |
+| fo_untrimmed_high (MHz) | reported | 10.2 | 10.0 | 7.81 | 13.5 | extracted VDTA | reported |
+| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
+| drift_hot (%) | reported | -11.1 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
+| dynamic_range (dB) | ≥ 55 | 51.3 | 52.7 | 50.5 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.61 | 2.50 | 2.55 | 4.00 | extracted VDTA | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.766 to 0.864 |  | -1.94 to -0.582 | -0.776 to 1.62 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.574 to 0.992 |  | -1.57 to -0.696 | -1.41 to 1.22 | extracted VDTA | met |
+| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.980 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.976 to 1.01 | 0.976 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 0.00007 | 0.00095 | -0.0001 | 0.00002 | extracted VDTA | met |
+| power_settled (%), own row | ±0.5 | -0.0007 |  |  |  | extracted VDTA | met |
+| psrr_1mhz (dB), own row | ≥ 40 | 56.9 | 54.1 | 52.4 | 58.8 | extracted VDTA | met |
+| large_signal_input (mVpp), own row | reported | 1221 | 1079 | 1138 | 941 | extracted VDTA | reported |
+| power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
+| power_down_current_corners (µA), own row | reported | 0.122 | 0.0891 | 0.144 | 0.0944 | extracted VDTA | reported |
+| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.0050 | 0.0075 | 0.0041 | extracted VDTA | met |
+| wake_up (µs), own row | ≤ 5 | 3.79 | 3.69 | 3.79 | 4.14 | extracted VDTA | met |
 
-The specification's 19 binding rows are met at every corner. The stretch row
-dynamic_range is unmet by 5.7 to 8.0 dB (section 9), and the project's own row
-fo_high_mismatch misses by up to 0.43 % in 2 of 30 samples and is open
-(section 9). The planted faults were caught in the same run: with bits 4 and 5
-of the trim DAC exchanged, model_fo reads 30.0 to 32.0 %, and with the range
-inverter left out, range_ratio reads 0.50.
+The specification's 19 binding rows and every own row are met at every
+corner. The stretch row dynamic_range reads 50.5 to 52.7 dB against 55 dB and
+is printed unmet (section 12). The planted faults were caught in the same run
+(section 11).
 
 The drawn VDTA has its own configuration (signoff/vdta.toml), which gave
 SIGNOFF PASS in the same run, with the rows below on its extracted netlist.
 
 | Row | Limit | tt | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|
-| gm_linearity_vdta (%) | ≤ 10 | 5.24 | 5.51 | 5.69 | met |
+| gm_linearity_vdta (%) | ≤ 10 | 5.65 | 5.76 | 6.52 | met |
 | tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
-## 5 Typical curves
+## 5 Power-down
 
-The curves below were drawn by `make plots` from the run named in section 4.
-Each picture names its run and corner in its footer.
+With pd high every current of the IP stops. The DAC takes iref to vss and
+holds its mirror gates on their off rails, the squarers, transconductors and
+buffers put every bias gate on its rail, the termination stacks and the x+
+dummy are opened, and each buffer pulls its core node and its pin to vss. The
+supply current and the wake-up below come from the power-down bench of the
+run in section 4, which powers the filter up, holds pd high from 6 to 16 µs
+and releases it, with a 20 mVpp tone at the trimmed fo on in. The current is
+averaged 8 to 10 µs after pd rises, without the reference current. The wake-up
+is the time after pd falls from which the phase of bp against in at the
+trimmed fo stays within 1° of its value before power-down, about 0.9 % of fo.
+
+The power-down figures of the run are listed below. The pins sit below 1 µV
+at every corner 8 µs into power-down, and the current is the larger of the two
+ranges' (they agree within 0.1 nA).
+
+| Corner | Supply current (µA) | iref (mV) | Wake-up, low range (µs) | Wake-up, high range (µs) |
+|---|---|---|---|---|
+| tt | 0.122 | 5.6 | 3.79 | 3.62 |
+| slow_cold | 0.089 | 5.0 | 3.69 | 3.52 |
+| slow_hot | 0.144 | 7.5 | 3.79 | 3.57 |
+| fast_cold | 0.094 | 4.1 | 4.14 | 3.87 |
+| ff, 3.6 V, 85 C | 0.168 | | | |
+
+The wake-up is set by the trim DAC's gates, which settle 2.3 to 2.8 µs after
+pd falls, and the squarers' IA inputs, which hold about 13,500 µm² of gate.
+
+A pin held by the next stage sees the pull-down of about 30 kΩ in
+power-down. In the high range the integrating nodes rise from vss again after
+pd falls, so the switched bottom plates of the capacitor banks are expected
+to show the same slow tail through their leakers as after the supply ramp
+(section 8). That tail was measured after the ramp only. It moves the DC level
+of lp, not fo.
+
+## 6 Supply rejection
+
+The supply rejection bench trims the low range to 4.5 MHz and drives vdd with
+a small signal. The table gives the gain from vdd to each output and the
+rejection against that output's largest signal gain (the lowpass peak,
+bandpass peak and highpass passband).
+
+| Corner | Code | lp at 10 kHz / 1 MHz / 4.5 MHz (dB) | bp (dB) | hp (dB) |
+|---|---|---|---|---|
+| tt | 24 | 59.2 / 56.9 / 48.4 | 76.0 / 61.8 / 46.0 | 79.0 / 69.7 / 49.1 |
+| slow_cold | 25 | 71.2 / 54.1 / 49.2 | 58.5 / 58.7 / 46.6 | 60.6 / 65.1 / 49.8 |
+| slow_hot | 42 | 56.6 / 52.4 / 48.3 | 60.1 / 57.7 / 45.9 | 61.9 / 65.2 / 48.9 |
+| fast_cold | 10 | 60.7 / 58.8 / 47.4 | 66.9 / 64.4 / 45.2 | 70.0 / 73.8 / 48.2 |
+
+The gain from vdd to the pins is 0.1 to 2.3 mV/V up to 1 MHz and 3.3 to 5.2
+mV/V at 4.5 MHz, where the filter core's own supply paths peak with the
+bandpass.
+
+The cascode on each follower's drain holds the follower's own gain from vdd
+near 1 mV/V, so the rejection is that of the filter core.
+
+## 7 Large signals
+
+The specification's rows hold at 100 mVpp. The large-signal bench trims the
+low range to 4.5 MHz and steps a 1 MHz tone at in from 100 mVpp to 1.6 Vpp,
+taking the lowpass THD over 2 µs at each amplitude. The input at which the
+THD reaches -40 dBc is interpolated between the steps.
+
+| Corner | THD at 100 mVpp (dBc) | at 400 mVpp | at 1 Vpp | Input for -40 dBc (mVpp) | Dynamic range at that input (dB) |
+|---|---|---|---|---|---|
+| tt | -67.5 | -55.1 | -44.2 | 1221 | 73.0 |
+| slow_cold | -66.8 | -55.2 | -42.3 | 1079 | 73.3 |
+| slow_hot | -71.5 | -59.1 | -44.7 | 1138 | 71.6 |
+| fast_cold | -65.9 | -52.5 | -38.9 | 941 | 71.6 |
+
+The dynamic range of the specification is taken at 100 mVpp (section 4). The
+last column takes the input at -40 dBc over the same model noise (lp,
+integrated from 10 kHz to 20 MHz), so it is a figure of the usable range
+rather than of the specification's row.
+
+![Lowpass THD against input](plots/large_signal.png)
+
+## 8 Typical curves
+
+The curves below were drawn by the plot script of `make plots` from the run
+folders of the run named in section 4 and of `make crossings-trim`. Each
+picture names its run and corner in its footer.
 
 The responses of the three outputs at code 32 in both ranges at tt are shown
-below. The passband gain of about -1.5 dB is that of the source followers.
+below. The passband gain of about -1.56 dB is that of the source followers.
 
 ![Lowpass, bandpass and highpass responses](plots/responses.png)
 
+The response bench of the same run gives the figures below at code 32, tt.
+The lowpass gain is read at fo/10 and the highpass gain at 4·fo.
+
+| Range | fo (MHz) | Q | lp (dB) | bp peak (dB) | hp (dB) |
+|---|---|---|---|---|---|
+| low | 5.111 | 1.001 | -1.56 | -0.76 | -0.76 |
+| high | 10.202 | 1.005 | -1.57 | +0.13 | +0.15 |
+
+The bandpass peak and the highpass passband lie above the lowpass gain, and
+more so in the high range. The transconductors' excess phase removes part of
+the damping term of D(s), which raises Q and, by the same factor, the
+bandpass peak and the highpass gain near fo. Q is centred by making lp's
+capacitance larger than bp's, which lowers Q through ωo but does not restore
+the damping, so the gain that the excess phase added stays. The excess phase
+grows with fo, so the high range keeps about 0.9 dB more than the low range.
+
 fo against code at each corner is shown below, on the transistors and in the
-model of section 7.
+model of section 10.
 
 ![fo against code](plots/fo_code.png)
 
@@ -170,30 +275,43 @@ and the lowpass step response (50 mV at code 63 in the high range) at tt:
 
 ![Step response](plots/step.png)
 
+The step settles to 1 % of its height 0.10 µs after the edge and to 0.1 % after
+0.54 µs, measured against the same run without the step
+(`signoff sim signoff/donquad.toml settling --corner tt`, commit 6f9c295). In
+the high range the switched bottom plates of the capacitor banks follow their
+top plates at power-up and then discharge through their leakers with a time
+constant of 14.6 µs at tt, which moves the DC level of lp by 1.57 mV between
+4 and 40 µs after the supply ramp. This tail, not the step, is the creep seen
+after the step in the plot (note Capacitor bank: slow tail of the switched
+bottom plates). The same tail follows a release of pd in the high range.
+
 The output noise density at lp, trimmed to 4.5 MHz at tt, on the transistors
 and in the model, with its integral from 10 kHz:
 
 ![Noise density at lp](plots/noise.png)
 
 The noise at lp, trimmed to 4.5 MHz and integrated from 10 kHz to 20 MHz,
-is 143.5 µV rms on the transistors at tt (141.4 µV in the model), without the
-1 kΩ source resistance, which adds 9.0 µV. Against 100 mVpp this is a dynamic
-range of 47.8 dB. The transistor .noise run splits it by device class as
-below (tt, code 25).
+is 92.3 µV rms on the transistors at tt (96.8 µV in the model), without the
+1 kΩ source resistance, which adds 8.9 µV. Against 100 mVpp this is a dynamic
+range of 51.7 dB. The transistor .noise run of the model bench splits it by
+device class as below (tt, code 24).
 
 | Devices | Noise at lp (µV rms) |
 |---|---|
-| PMOS loads and their copies | 95.3 |
-| input pairs | 70.2 |
-| NMOS output mirrors | 65.3 |
-| lp output buffer | 39.3 |
-| trim DAC, through the tail currents | 25.2 |
-| squarers | 11.6 |
-| tail mirrors | 4.0 |
-| range switches | 2.2 |
-| MIM series resistance and leakers | 0.1 |
+| PMOS loads and their copies | 57.2 |
+| input pairs | 56.8 |
+| NMOS output mirrors | 40.4 |
+| lp output buffer | 15.1 |
+| squarers | 9.5 |
+| trim DAC | 6.9 |
+| tail mirrors | 3.7 |
+| range switches | 1.8 |
+| bp and hp buffers | 0.3 |
 
-## 6 Trim procedure
+The three steps that brought the noise down from 143.5 µV are recorded in the
+note Noise: dynamic range short of the stretch row.
+
+## 9 Trim procedure
 
 Each range is trimmed on its own, once, at the test condition, and its code is
 stored for use with that range.
@@ -208,8 +326,8 @@ stored for use with that range.
 
 An example for the low range at tt:
 
-    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.231 --temp 27 --supply 3.3
-    25
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27 --supply 3.3
+    24
 
 The command refuses a missing, garbled or out-of-range value (temperature
 outside -40 to 85 C, supply outside 3.0 to 3.6 V, a peak more than a factor of
@@ -225,28 +343,28 @@ crossings and the mismatch samples judge the law. The stored code is the one
 whose predicted fo lies nearest the target, 4.5 MHz in the low range and
 9 MHz in the high range.
 
-The codes chosen and the trimmed errors at the corners (CI run of 07072b5)
-and at the crossings (`make crossings-trim` on the same commit) are listed
+The codes chosen and the trimmed errors at the corners (CI run of c9a41cc)
+and at the crossings (`make crossings-trim` on the same circuits) are listed
 below, each range trimmed on its own.
 
 | Condition | Process | vdd (V) | Temperature (C) | Passives | Code low / high | fo error low / high (%) |
 |---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | typical | 25 / 24 | +0.76 / -0.62 |
-| slow_cold | ss | 3.0 | -40 | wcs | 25 / 25 | -0.28 / +0.20 |
-| slow_hot | ss | 3.0 | 85 | wcs | 43 / 43 | -0.67 / -0.18 |
-| fast_cold | ff | 3.6 | -40 | bcs | 10 / 10 | +0.50 / +0.56 |
-| fast_hot_low | ff | 3.0 | 85 | bcs | 24 / 24 | +0.12 / +0.21 |
-| slow_cold_bcs | ss | 3.0 | -40 | bcs | 14 / 14 | -0.75 / -0.68 |
-| fast_cold_wcs | ff | 3.6 | -40 | wcs | 20 / 19 | +0.68 / -0.70 |
-| fast_hot_wcs | ff | 3.0 | 85 | wcs | 37 / 37 | -0.23 / +0.25 |
+| tt | tt | 3.3 | 27 | typical | 24 / 24 | -0.13 / -0.36 |
+| slow_cold | ss | 3.0 | -40 | wcs | 25 / 25 | -0.24 / -0.49 |
+| slow_hot | ss | 3.0 | 85 | wcs | 42 / 42 | -0.90 / -1.04 |
+| fast_cold | ff | 3.6 | -40 | bcs | 10 / 10 | -0.14 / -0.51 |
+| fast_hot_low | ff | 3.0 | 85 | bcs | 23 / 23 | -0.23 / -0.48 |
+| slow_cold_bcs | ss | 3.0 | -40 | bcs | 14 / 14 | -0.65 / -1.05 |
+| fast_cold_wcs | ff | 3.6 | -40 | wcs | 20 / 20 | +0.12 / -0.11 |
+| fast_hot_wcs | ff | 3.0 | 85 | wcs | 36 / 36 | -0.55 / -0.66 |
 
 ![Trimmed fo error](plots/trim_error.png)
 
-A trim at 27 C leaves fo +14.5 % at -40 C and -11.6 % at 85 C (tt), so the
+A trim at 27 C leaves fo +13.6 % at -40 C and -11.1 % at 85 C (tt), so the
 part must be trimmed at the temperature at which it will be used, or trimmed
 again when that changes.
 
-## 7 Model
+## 10 Model
 
 The model (Python package donquad, module model) predicts fo, Q, the passband
 gains and the output noise of every setting from block simulations made at
@@ -256,7 +374,7 @@ following.
 | Quantity | Equation | Parameters from the block simulations |
 |---|---|---|
 | IB | IB(code) = IB(0) + code·(IB(63) - IB(0))/63, the DAC's design law | IB at codes 0 and 63 |
-| gm of each stage | gm = K·IB²/(1 + √(1 + 4·c·IB²)), the trim law's shape | K and c fitted on nine codes, for F, S to x+ and S to x- |
+| gm of each stage | gm = K·IB²/(1 + √(1 + 4·c·IB²))/(1 + θ·IB), the trim law's shape with a loss at large overdrive | K, c and θ fitted on nine codes, for F, S to x+ and S to x- |
 | excess phase | gm(s) = gm/(1 + s·τ) | τ from the phase of gm at 10 MHz |
 | node admittances | finite output conductance and port capacitance of each stage, buffer input capacitance, wire loads | VDTA port admittances at 1 MHz, capacitor bank C and series R, the top level's own capacitors |
 | outputs | the node equations of hp, bp and lp with the source resistance, solved at each frequency; fo and Q from the bandpass peak and its -3 dB points | buffer gain and pole |
@@ -267,48 +385,59 @@ are wired wrongly. The model bench fits these parameters, runs the transistor
 filter at all 64 codes in both ranges (a coarse sweep and a fine one around
 each peak), and runs a transistor .noise analysis at the 4.5 MHz setting.
 
-The model's figures against the transistors in the CI run of 07072b5 are
+The model's figures against the transistors in the CI run of c9a41cc are
 listed below. The fo error is the largest over all 64 codes in both ranges,
 the noise that of the 4.5 MHz setting in the low range. The last column is the
 model bench's time on one core, taken from its run folder.
 
 | Corner | fo error, largest (%) | Q error, largest (%) | Noise, model / transistors (µV) | Model against transistors (dB) | Time (s) |
 |---|---|---|---|---|---|
-| tt | 0.63 | 0.85 | 141.4 / 143.5 | -0.13 | 159 |
-| slow_cold | 0.48 | 0.80 | 120.6 / 122.6 | -0.15 | 339 |
-| slow_hot | 1.55 | 0.75 | 158.3 / 161.4 | -0.17 | 148 |
-| fast_cold | 0.45 | 0.94 | 124.3 / 127.1 | -0.19 | 301 |
+| tt | 0.25 | 0.37 | 96.8 / 92.3 | +0.41 | 217 |
+| slow_cold | 0.32 | 0.38 | 82.1 / 78.5 | +0.39 | 591 |
+| slow_hot | 1.01 | 0.36 | 105.2 / 100.6 | +0.39 | 189 |
+| fast_cold | 0.30 | 0.42 | 87.8 / 83.7 | +0.42 | 411 |
 
-The fo error follows the residual of the gm law's fit over the code, positive
-at both ends and negative in the middle, and is largest at slow_hot. The cold
-corners take about twice as long as the others.
+At slow_hot gm/IB of the VDTA falls by about 2.7 % from code 48 to code 63,
+which the trim law's shape alone cannot follow. With that shape alone the
+model read 3.18 % at code 63 (CI run of a53f234). The loss term θ, 0.0080/µA
+at slow_hot and 0.0013/µA or less at the other corners, takes the error to
+1.0 %. The cold corners take about twice as long as the others.
 
-## 8 Layout
+## 11 Layout
 
 The VDTA is drawn in Magic from the PDK's device generators and is DRC clean
 in the PDK's KLayout deck and LVS clean against its schematic. Its input pairs
 are common centroid with end dummies, its tail mirrors a 3×3 array with the
 diode in the centre, and the loop devices of each squarer sit in isolated
-p-wells, matched at pocket level in common centroid with their replicas. Every
-filter bench simulates its extracted netlist, with Magic's parallel fingers
-merged into one device each (the wiring capacitance is kept whole).
+p-wells, matched at pocket level in common centroid with their replicas. The
+power-down switches sit outside these arrays. Every filter bench simulates its
+extracted netlist, with Magic's parallel fingers merged into one device each
+(the wiring capacitance is kept whole).
 
 ![The drawn VDTA](vdta_layout.png)
 
-The VDTA measures 61,577 µm². Magic extracts 326 MOS and 3,759 fF of wiring
-capacitance from it, and the merged netlist holds 65 MOS with the same
-wiring. The trim DAC, the capacitor banks, the output buffers and the top
-level are simulated from their schematics, with estimated wire loads on the
-top-level nets.
+The VDTA measures 150,674 µm² (415 µm by 363 µm). Magic extracts 355 MOS and
+9,878 fF of wiring capacitance from it, most of it on the squarers' own
+nodes, and the merged netlist holds 78 MOS with the same wiring. The trim DAC,
+the capacitor banks, the output buffers and the top level are simulated from
+their schematics, with estimated wire loads on the top-level nets.
 
-## 9 Limitations
+The planted faults were caught in the run of section 4. With bits 4 and 5 of
+the trim DAC exchanged model_fo fails, with the range inverter left out
+range_ratio fails, with the buffer sink's power-down switch on the wrong rail
+the power-down current fails, and with one tail unit of the transconductor
+left unconnected in the layout LVS of the VDTA fails.
+
+## 12 Limitations
 
 The following points are open or reported.
 
 | Item | State |
 |---|---|
-| dynamic range | 47.0 to 49.3 dB in the model against the 55 dB stretch row. The PMOS loads and NMOS mirrors of the transconductors add more noise than the pairs, and the lp buffer's bias adds a white floor at the pin. The row is a stretch row and is printed unmet. |
-| trimmed fo under mismatch | The project's own row fo_high_mismatch misses by up to 0.43 % at slow_hot and 0.14 % at fast_cold, and fo_low_mismatch misses in another draw of samples. The squarers' pedestal mismatch is not cancelled between the known code and the chosen code. The fix is a larger pedestal replica, which means redrawing the squarers. |
-| temperature drift | +14.5 % at -40 C and -11.6 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
-| untrimmed spread | fo at code 32 spans 3.87 to 6.75 MHz over the corners, so every part must be trimmed. |
+| dynamic range | 50.5 to 52.7 dB in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
+| power | 11.73 mW at tt and code 63 against 12 mW, after the transconductors and capacitors were scaled for noise. |
+| trim at slow_hot | The trim law alone leaves -0.9 % (low range) and -1.0 % (high range) at slow_hot, so mismatch there has about 1 % of margin. The worst of 30 samples over three seeds is -1.94 % (note Trimmed fo under mismatch at slow_hot). |
+| temperature drift | +13.6 % at -40 C and -11.1 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
+| untrimmed spread | fo at code 32 spans 3.91 to 6.76 MHz over the corners, so every part must be trimmed. |
+| bottom-plate tail | In the high range the DC level of lp settles with a time constant of about 15 µs after power-up (section 8), and the same is expected after pd falls. fo and the wake-up are not affected. |
 | layout | Only the VDTA is drawn. The trim DAC, capacitor banks, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |
