@@ -11,3 +11,12 @@ With its gate at vdd the channel has a sheet resistance of a few kOhm per square
 ## 3. Fix
 
 The leaker is an rhigh resistor of 0.5u by 850u. It gives 2.4 MOhm at fast_cold and 4.0 MOhm at slow_cold, and its end capacitance is about 40 fF. The residual is 52 fF at every corner with the 24u switch.
+
+## Testbench reference after the capacitor scaling
+
+The first CI run of the second cut (commit a53f234) read leaker_fast_hot as
+1.27 MΩ. The capacitor bank's testbench splits the high-range admittance with
+a reference copy of the fixed unit, and that copy still had the first cut's
+42.1 µm side after the units grew to 50.84 µm, so the difference was read as
+part of the leaker. The reference now has the new size, with a comment that it
+must equal Xfixed, and the row reads 2.10 MΩ with the 36 µm switch.
