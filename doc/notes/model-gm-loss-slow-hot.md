@@ -13,9 +13,9 @@ The model bench's block simulations of the VDTA show gm/IB falling by about
 2.7 % from code 48 to code 63 at slow_hot, while the trim law's shape,
 K·IB²/(1 + √(1 + 4·c·IB²)), can only rise towards a constant. The fit then
 leaves +1.6 % at code 0, -1.5 % at code 32 and +3.0 % at code 63 in gm, which
-the filter turns into the same error in fo. At slow_hot the pairs of the
-second cut run at the largest overdrive of any corner, with 1.5 times the
-first cut's tail current through the loads and mirrors at lower gm/ID.
+the filter turns into the same error in fo. Which device bends gm down at the
+top codes was not isolated. The pairs run at their largest overdrive there,
+and the loads and mirrors of the second cut at lower gm/ID than before.
 
 ## 3 Fix
 
