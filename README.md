@@ -114,7 +114,9 @@ run, and the DAC fault runs it again at every corner.
 | model bench (s) | 217 | 591 | 189 | 411 |
 
 The open items, with their reasons, are listed in signoff/pending, which
-`make check` prints at its end. It is empty in this run.
+`make check` prints at its end. It holds one row, outside CI: the residual
+capacitance of the switched-off bank half at the crossings, 64.9 fF against
+the crossing configuration's 60 fF (the note Crossing runs, section 6).
 
 ## 2 Pins
 

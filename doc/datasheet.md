@@ -440,4 +440,5 @@ The following points are open or reported.
 | temperature drift | +13.6 % at -40 C and -11.1 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
 | untrimmed spread | fo at code 32 spans 3.91 to 6.76 MHz over the corners, so every part must be trimmed. |
 | bottom-plate tail | In the high range the DC level of lp settles with a time constant of about 15 µs after power-up (section 8), and the same is expected after pd falls. fo and the wake-up are not affected. |
+| bank residual | The switched-off half of each bank leaves 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank. The range ratio stays at 1.994 to 1.997. |
 | layout | Only the VDTA is drawn. The trim DAC, capacitor banks, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |

@@ -120,3 +120,39 @@ The proportional law missed where fast gm/C calls for low codes, at which fo ris
 ## 5. Not run
 
 The thd, drift, power, tuning and headroom benches and the mismatch samples were not run at the crossings. The block testbenches and the filter benches of sections 2 and 3 ran on the schematic VDTA with the first Q-centring sizes, and were not repeated with the extracted VDTA.
+
+## 6. Second cut
+
+After the second cut (the transconductors and capacitors scaled by 1.5, the
+loads and mirrors lengthened, the power-down switches and the cascoded
+buffers), every bench of the crossing configuration was run again outside CI
+on the circuits of commit c9a41cc, with `signoff sim
+signoff/crossings/crossings.toml gm_law range response step transient
+squarer_block gm_cell_block cap_bank_block trim_dac_block sf_buffer_block
+--corner fast_hot_low,slow_cold_bcs,fast_cold_wcs,fast_hot_wcs --samples 0`,
+and the trim bench with `make crossings-trim`. The rows of the configuration
+read as below.
+
+| Row | fast_hot_low | slow_cold_bcs | fast_cold_wcs | fast_hot_wcs | Limit |
+|---|---|---|---|---|---|
+| gm_linearity (%) | 4.79 | 5.76 | 6.52 | 4.79 | ≤ 10 |
+| range_ratio | 1.996 | 1.994 | 1.997 | 1.997 | 1.88 to 2.12 |
+| passband (dB) | -1.56 | -1.56 | -1.49 | -1.57 | ≥ -4 |
+| stability (%) | 16.2 | 16.6 | 16.4 | 16.0 | ≤ 30 |
+| function_corners (dB) | -1.61 | -1.61 | -1.51 | -1.58 | ≥ -4 |
+| fo_trimmed_low (%) | -0.23 | -0.65 | +0.12 | -0.55 | ±2 |
+| fo_trimmed_high (%) | -0.48 | -1.05 | -0.11 | -0.66 | ±2 |
+| q_low | 1.011 | 1.005 | 0.993 | 0.995 | 0.85 to 1.15 |
+| q_high | 1.023 | 1.011 | 0.987 | 0.994 | 0.85 to 1.15 |
+| cap_bank_leaker (MΩ) | 2.10 | 2.83 | 4.71 | 3.47 | ≥ 2 |
+| cap_bank_residual (fF) | 64.9 | 64.3 | 63.7 | 64.1 | ≤ 60 |
+
+Every row but cap_bank_residual is met. The residual of the switched-off
+half grew with the larger bottom plates and the wider range switch, and
+misses the 60 fF of its row at all four crossings by 3.7 to 4.9 fF. Its
+effect is already inside the range ratio, which the switched trim unit sets
+at 1.994 to 1.997 here and 1.995 to 1.997 at the corners. The 60 fF was set
+for the 6 pF bank, so against the 9 pF bank the same share of the capacitance
+would be 90 fF, but the row is kept as it is and the miss stands in
+signoff/pending until the banks are drawn, where the bottom-plate parasitic
+is extracted rather than estimated.
