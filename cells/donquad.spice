@@ -14,7 +14,7 @@ xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 pd vdta
 xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 pd vdta
 
 * integrating capacitors, halved in the high range
-* xcap_q makes C2 0.57 pF larger than C1 in both ranges, to cancel the rise
+* xcap_q makes C2 1.28 pF larger than C1 in both ranges, to cancel the rise
 * of Q from the transconductors' excess phase and the wiring of the drawn
 * VDTA. The phase acts as a fixed capacitance of about gm times the stage
 * delay, so one fixed offset centres Q in both ranges. Both are set on the

@@ -13,6 +13,7 @@ from .measure import MeasureError
 from .post import figure
 
 SWEEP = "ac dec 200 200k 100meg"
+OUTPUTS = ("lp", "bp", "hp")
 
 
 class SimulationError(RuntimeError):
@@ -408,7 +409,6 @@ def headroom_bench(session):
 
 PSRR_SWEEP = "ac dec 40 10k 100meg"
 PSRR_FREQUENCIES = (("10khz", 1e4), ("1mhz", 1e6), ("4p5mhz", 4.5e6))
-OUTPUTS = ("lp", "bp", "hp")
 
 
 def psrr_bench(session):
@@ -450,17 +450,12 @@ def noise_bench(session):
     freq, total, classes = model_bench.run_noise(session, code, model_bench.vdta_devices(session.netlist))
     own = total - classes.get("source resistance", 0)
     noise = model_bench.model.integrate(freq, own)
-    ranked = sorted(classes.items(), key=lambda item: -model_bench.model.integrate(freq, item[1]))
-    with open(os.path.join(session.folder, "noise_classes.md"), "w") as table:
-        table.write("| devices | noise at lp, 10 kHz to 20 MHz (uV rms) |\n|---|---|\n")
-        for name, density in ranked:
-            table.write(f"| {name} | {1e6 * model_bench.model.integrate(freq, density):.2f} |\n")
+    model_bench.write_noise_classes(os.path.join(session.folder, "noise_classes.md"), freq, classes)
     figure("code", code)
     figure("noise_uv", 1e6 * noise)
     figure("dynamic_range_db", model_bench.model.dynamic_range_db(noise))
-    for name, density in ranked:
-        figure("noise_" + re.sub(r"\W+", "_", name.lower()).strip("_") + "_uv",
-               1e6 * model_bench.model.integrate(freq, density))
+    for name, class_noise in model_bench.noise_classes_ranked(freq, classes):
+        figure("noise_" + re.sub(r"\W+", "_", name.lower()).strip("_") + "_uv", 1e6 * class_noise)
 
 
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,

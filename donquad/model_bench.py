@@ -428,6 +428,19 @@ def run_noise(session, code, devices):
     return freq, total, classes
 
 
+def noise_classes_ranked(freq, classes):
+    """Each class with its noise integrated over the band, largest first, V rms."""
+    ranked = [(name, model.integrate(freq, density)) for name, density in classes.items()]
+    return sorted(ranked, key=lambda item: -item[1])
+
+
+def write_noise_classes(path, freq, classes):
+    with open(path, "w") as table:
+        table.write("| devices | noise at lp, 10 kHz to 20 MHz (uV rms) |\n|---|---|\n")
+        for name, noise in noise_classes_ranked(freq, classes):
+            table.write(f"| {name} | {1e6 * noise:.2f} |\n")
+
+
 # ---------------------------------------------------------------- bench
 
 def write_table(path, header, rows):
@@ -467,11 +480,7 @@ def model_bench(session):
     noise_transistors = model.integrate(freq, own)
     write_table(os.path.join(session.folder, "model_noise.txt"),
                 ["frequency", "transistors_v2hz", "model_v2hz"], zip(freq, own, density))
-    ranked = sorted(classes.items(), key=lambda item: -model.integrate(freq, item[1]))
-    with open(os.path.join(session.folder, "model_noise_classes.md"), "w") as table:
-        table.write("| devices | noise at lp, 10 kHz to 20 MHz (uV rms) |\n|---|---|\n")
-        for name, class_density in ranked:
-            table.write(f"| {name} | {1e6 * model.integrate(freq, class_density):.2f} |\n")
+    write_noise_classes(os.path.join(session.folder, "model_noise_classes.md"), freq, classes)
 
     figure("fo_error_pct", max(abs(error) for error in errors))
     figure("fo_error_min_pct", min(errors))
