@@ -257,3 +257,72 @@ drawn VDTA, by reading and hand calculation. The table below lists its cases.
        drawn.
      - the faults of the filter configuration after the DAC and the banks
        are drawn.
+
+5. Cases of the fifth review
+----------------------------
+
+A fifth reading covered the repairs before the whole filter is drawn and the
+plan of tracking mode, a master-slave loop that sets gm against a
+switched-capacitor reference, against the netlists and datasheet of the
+second cut, by reading and hand calculation. Tracking mode is not built yet,
+so V1, V2 and V4 have no bench so far. The table below lists the cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The master pushes gm·V1 into an inverting integrator whose output
+       drives the PMOS unit gate of the DAC. After power-up or pd the gate
+       sits at vdd with IB = 0, the switched capacitor pulls the node down,
+       and the output holds the gate at vdd, so the loop never starts.
+       Started above lock it runs to the other rail.
+     - serious
+     - The master sinks gm·V1 and the switched capacitor delivers
+       f·Csc·V2, so IB = 0 drives the gate down and the loop starts by
+       itself.
+     - Not built. The chained tracking transient at every corner, from the
+       supply ramp and once with the unit gate at vss.
+   * - V2
+     - The master's pair and mirrors give sigma(Vos) of about 4 mV, so with
+       V1 = 50 mV fo has about 8 % sigma untrimmed, and a -3 sigma sample
+       trims near code 8, where the grid and the large-signal Gm exceed
+       2 %.
+     - serious
+     - The master is chopped, V1 is about 25 mV with V2/V1 near 16 and Csc
+       about 1 pF.
+     - Not built. The model's tracking spread with the master's operating
+       point in every sample, and recorded transistor locks of the samples.
+       The split of the untrimmed fo mismatch by device class is its input
+       (the note Mismatch split of the untrimmed fo).
+   * - V3
+     - The tuner takes at least 1.35 mW, so with the second cut's 11.73 mW at
+       code 63 and tt the filter in tracking mode would reach about
+       12.15 mW, over the 12 mW limit.
+     - serious
+     - The power at code 63 and tt is brought to 10.4 mW or less before the
+       tuner is added, with the dynamic range, THD and every row kept.
+     - power at tt, and the power printed at every corner.
+   * - V4
+     - About 40 lock transients of the whole IP with the tuner for corners,
+       drift, spurs and mismatch would not fit the CI time.
+     - serious
+     - One lock run is timed first. CI holds one chained transient a corner
+       and the drift locks, and the mismatch spread comes from the model.
+     - Not built. The time of the CI run in the README.
+   * - V5
+     - A bottom-plate hold that ends on a fixed bias-settling time lets the
+       open plates follow the nodes up again when IB starts late, as in
+       tracking mode, and a range fall then brings back the dip of lp to
+       about 0.02 V.
+     - serious
+     - Every range switch is held closed until bp and lp have reached their
+       DC level, sensed on the nodes themselves, after the supply ramp and
+       after pd falls.
+     - range_change_departure and range_change_recovery at every corner;
+       the planted fault that removes the hold.
