@@ -28,6 +28,10 @@ PEAK_SPAN      = 2.0
 
 # ---------------------------------------------------------------- law
 
+# The top codes compress as the sixth power of IB. On typical process it fits
+# the sweeps closer than the powers 2, 3, 4 and 8.
+COMPRESSION_POWER = 6
+
 def ib_ua(code):
     if code not in CODES:
         raise MeasureError(f"code {code} is outside 0 to 63")
@@ -49,20 +53,48 @@ def constants():
     return trim_constants
 
 
-def inversion_constant(range_name, temp, supply=NOMINAL_SUPPLY):
-    """c of the pair at the test condition: ln c is quadratic in temperature and linear in supply."""
-    check_condition(range_name, temp, supply)
+def polynomial_terms(dt, dv):
+    """Terms of the fitted polynomials in the test condition: 1, dT, dV, dT dV, dT^2."""
+    return (1.0, dt, dv, dt * dv, dt ** 2)
+
+
+def condition_terms(temp, supply):
     fitted = constants()
-    a0, a1, a2, a3 = fitted.LOG_C[range_name]
-    dt = temp - fitted.REFERENCE_TEMP
-    return math.exp(a0 + a1 * dt + a2 * dt ** 2 + a3 * (supply - fitted.REFERENCE_SUPPLY))
+    return polynomial_terms(temp - fitted.REFERENCE_TEMP, supply - fitted.REFERENCE_SUPPLY)
 
 
-def fo_law(code, known_code, fo_known, c):
+def shape(code, c, compression):
+    """fo at code to a constant factor: the EKV gm less the compression of the top codes."""
+    ib = ib_ua(code)
+    return gm_shape(ib, c) * math.exp(-compression * (ib / ib_ua(CODES[-1])) ** COMPRESSION_POWER)
+
+
+def typical_law(range_name, temp, supply=NOMINAL_SUPPLY):
+    """c, compression and log scale of fo on typical process at the test condition."""
+    check_condition(range_name, temp, supply)
+    fitted = constants().LAW[range_name]
+    terms = condition_terms(temp, supply)
+    compression = sum(term * value for term, value in zip(terms, fitted["compression"]))
+    log_scale = sum(term * value for term, value in zip(terms, fitted["log_scale"]))
+    return fitted["c"], compression, log_scale
+
+
+def compression_at(range_name, known_code, fo_known, temp, supply=NOMINAL_SUPPLY):
+    """Compression of the part, scaled from typical by the ratio of typical to measured peak.
+
+    The compression follows the pair's overdrive, which at a given tail current
+    goes as 1/gm, and the peak measures gm/C.
+    """
+    c, compression, log_scale = typical_law(range_name, temp, supply)
+    fo_typical = math.exp(log_scale) * shape(known_code, c, compression)
+    return c, compression * fo_typical / fo_known
+
+
+def fo_law(code, known_code, fo_known, c, compression=0.0):
     """fo at code, scaled through the peak fo_known measured at known_code."""
     if not (math.isfinite(fo_known) and fo_known > 0):
         raise MeasureError("the measured peak must be a positive frequency")
-    return fo_known * gm_shape(ib_ua(code), c) / gm_shape(ib_ua(known_code), c)
+    return fo_known * shape(code, c, compression) / shape(known_code, c, compression)
 
 
 def choose_code(law, target):
@@ -76,9 +108,9 @@ def trim_code(range_name, known_code, fo_known, temp, supply=NOMINAL_SUPPLY):
     """Stored code for one range, from the peak measured at known_code."""
     check_peak(range_name, fo_known)
     ib_ua(known_code)
-    c = inversion_constant(range_name, temp, supply)
+    c, compression = compression_at(range_name, known_code, fo_known, temp, supply)
     target = TARGETS[range_name]
-    law = lambda code: fo_law(code, known_code, fo_known, c)
+    law = lambda code: fo_law(code, known_code, fo_known, c, compression)
 
     reach = (law(CODES[0]), law(CODES[-1]))
     if not reach[0] * (1 - TOLERANCE) <= target <= reach[1] * (1 + TOLERANCE):

@@ -2,14 +2,23 @@
 # ----------------------------------------------------------------------
 # trim_constants.py  fitted constants of the trim law
 # ----------------------------------------------------------------------
-# ln c = a0 + a1 (T - REFERENCE_TEMP) + a2 (T - REFERENCE_TEMP)^2 + a3 (V - REFERENCE_SUPPLY)
-# with c in 1/uA^2, T in C and V in volts, fitted on typical process at
-# -40, 27, 85 C and 3.3 V, and at 3, 3.6 V and 27 C
+# compression and ln of the fo scale are each b0 + b1 dT + b2 dV + b3 dT dV + b4 dT^2
+# with dT = T - REFERENCE_TEMP in C and dV = V - REFERENCE_SUPPLY in volts,
+# and c in 1/uA^2, fitted on typical process at -40, 27, 85 C
+# and 3, 3.3, 3.6 V
 
 REFERENCE_TEMP   = 27.0
 REFERENCE_SUPPLY = 3.3
 
-LOG_C = {
-    "low":  (-4.334704e+00,  2.128299e-03,  4.712507e-07, -3.365557e-01),
-    "high": (-4.379217e+00,  2.150186e-03,  7.426965e-07, -3.382788e-01),
+LAW = {
+    "low": {
+        "c":           1.169138e-02,
+        "compression": ( 2.029254e-02,  3.471387e-04, -4.755124e-02, -3.594615e-04,  1.226972e-07),
+        "log_scale":   ( 1.043003e+01, -1.957113e-03,  2.430891e-02, -1.994376e-05, -1.129756e-06),
+    },
+    "high": {
+        "c":           1.128941e-02,
+        "compression": ( 1.931586e-02,  3.551290e-04, -4.868380e-02, -3.644213e-04,  1.483159e-07),
+        "log_scale":   ( 1.110577e+01, -1.952188e-03,  2.444856e-02, -2.031828e-05, -1.141739e-06),
+    },
 }

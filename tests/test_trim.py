@@ -44,28 +44,44 @@ def test_choose_code_known_answer():
     assert trim.choose_code(law, 9e6 / 2) == 14
 
 
+def test_compression_leaves_the_low_codes():
+    # (21 / 52.5)^6 = 0.0041 at code 0
+    plain = trim.fo_law(0, 21, 4.5e6, 0.0144)
+    assert trim.fo_law(0, 21, 4.5e6, 0.0144, 0.05) == pytest.approx(plain, rel=3e-3)
+    assert trim.fo_law(63, 21, 4.5e6, 0.0144, 0.05) < 0.96 * trim.fo_law(63, 21, 4.5e6, 0.0144)
+
+
 # ---------------------------------------------------------------- fitted constants
 
 @pytest.mark.parametrize("range_name", ["low", "high"])
 def test_inversion_coefficient_is_plausible(range_name):
-    for temp in (-40, 27, 85):
-        coefficient = trim.inversion_constant(range_name, temp) * trim.ib_ua(63) ** 2
-        assert 20 < coefficient < 80
+    c, _, _ = trim.typical_law(range_name, 27)
+    assert 20 < c * trim.ib_ua(63) ** 2 < 80
 
 
 @pytest.mark.parametrize("range_name", ["low", "high"])
-def test_inversion_grows_with_temperature(range_name):
-    cold = trim.inversion_constant(range_name, -40)
-    room = trim.inversion_constant(range_name, 27)
-    hot = trim.inversion_constant(range_name, 85)
-    assert cold < room < hot
+def test_compression_grows_hot_and_at_low_supply(range_name):
+    compression = lambda temp, supply: trim.typical_law(range_name, temp, supply)[1]
+    assert compression(-40, 3.3) < compression(27, 3.3) < compression(85, 3.3)
+    assert compression(85, 3.6) < compression(85, 3.3) < compression(85, 3.0)
 
 
 def test_ranges_share_the_shape():
     for temp in (-40, 27, 85):
-        low = trim.inversion_constant("low", temp)
-        high = trim.inversion_constant("high", temp)
-        assert low == pytest.approx(high, rel=0.05)
+        low = trim.typical_law("low", temp)
+        high = trim.typical_law("high", temp)
+        assert low[0] == pytest.approx(high[0], rel=0.05)
+        assert low[1] == pytest.approx(high[1], abs=0.005)
+        # the high range has half the capacitance
+        assert math.exp(high[2] - low[2]) == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("range_name", ["low", "high"])
+def test_slower_part_compresses_more(range_name):
+    typical = trim.typical_law(range_name, 85, 3.0)
+    peak = math.exp(typical[2]) * trim.shape(21, typical[0], typical[1])
+    assert trim.compression_at(range_name, 21, peak, 85, 3.0)[1] == pytest.approx(typical[1])
+    assert trim.compression_at(range_name, 21, 0.9 * peak, 85, 3.0)[1] == pytest.approx(typical[1] / 0.9)
 
 
 # ---------------------------------------------------------------- trim code
@@ -81,9 +97,9 @@ def test_peak_on_target_keeps_the_known_code(range_name, temp):
 @pytest.mark.parametrize("wanted", [11, 43])
 @pytest.mark.parametrize("range_name", ["low", "high"])
 def test_code_follows_the_law(range_name, wanted):
-    c = trim.inversion_constant(range_name, 27)
     target = trim.TARGETS[range_name]
-    peak = target * trim.gm_shape(trim.ib_ua(21), c) / trim.gm_shape(trim.ib_ua(wanted), c)
+    c, compression, log_scale = trim.typical_law(range_name, 27)
+    peak = target * trim.shape(21, c, compression) / trim.shape(wanted, c, compression)
     assert trim.trim_code(range_name, 21, peak, 27) == wanted
 
 
@@ -91,19 +107,13 @@ def test_direction_of_the_error():
     assert trim.trim_code("low", 21, 4.0e6, 27) > 21 > trim.trim_code("low", 21, 5.0e6, 27)
 
 
-def test_cold_law_droops_more_below_the_known_code():
-    cold = trim.fo_law(0, 21, 4.5e6, trim.inversion_constant("low", -40))
-    hot = trim.fo_law(0, 21, 4.5e6, trim.inversion_constant("low", 85))
-    assert cold < hot
-
-
 def test_swapped_range_gives_another_code():
     low = trim.trim_code("low", 21, 6.5e6, 27)
     high = trim.trim_code("high", 21, 6.5e6, 27)
     assert low < 21 < high
     for range_name, code in (("low", low), ("high", high)):
-        c = trim.inversion_constant(range_name, 27)
-        fo = trim.fo_law(code, 21, 6.5e6, c)
+        c, compression = trim.compression_at(range_name, 21, 6.5e6, 27)
+        fo = trim.fo_law(code, 21, 6.5e6, c, compression)
         assert trim.error_pct(fo, trim.TARGETS[range_name]) == pytest.approx(0, abs=1.2)
 
 
