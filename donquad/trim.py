@@ -82,8 +82,8 @@ def typical_law(range_name, temp, supply=NOMINAL_SUPPLY):
 def compression_at(range_name, known_code, fo_known, temp, supply=NOMINAL_SUPPLY):
     """Compression of the part, scaled from typical by the ratio of typical to measured peak.
 
-    The compression follows the pair's overdrive, which at a given tail current
-    goes as 1/gm, and the peak measures gm/C.
+    The compression is taken to follow the pair's overdrive, which at a given
+    tail current goes as 1/gm, and the peak measures gm/C.
     """
     c, compression, log_scale = typical_law(range_name, temp, supply)
     fo_typical = math.exp(log_scale) * shape(known_code, c, compression)

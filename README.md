@@ -149,14 +149,21 @@ The command takes the range, the known code, the measured peak in MHz, the test
 temperature (-40 to 85 C) and, optionally, the supply (3.0 to 3.6 V, default
 3.3 V). It refuses a missing, garbled or out-of-range value with a message and
 a non-zero exit. The law scales the shape of fo against code through the one
-measured peak. That shape follows the pairs' inversion coefficient, which falls
-as IB² toward the low codes:
+measured peak. That shape is the pairs' gm in the EKV form, whose inversion
+coefficient falls as IB² toward the low codes, less a compression of the top
+codes:
 
-    fo(code) = fo(21) · g(IB(code)) / g(IB(21)),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
+    fo(code) = fo(21) · s(code) / s(21)
+    s(code)  = g(IB) · exp(-k · (IB / 52.5 µA)⁶),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
 
-with IB = (42 + code)·0.5 µA and ln c quadratic in the test temperature and
-linear in the supply. Its constants (donquad/trim_constants.py) are fitted on
-the typical process only, by `signoff sim signoff/donquad.toml trim_fit
+with IB = (42 + code)·0.5 µA and c one constant for each range. The
+compression k is a polynomial in the test temperature and the supply, and it
+is scaled by the ratio of the typical peak at that condition to the measured
+one, on the assumption that it follows the pairs' overdrive, which at a
+given tail current goes as 1/gm (the cause of the compression was not
+isolated). Its
+constants (donquad/trim_constants.py) are fitted on the typical process only,
+by `signoff sim signoff/donquad.toml trim_fit
 --corner tt`, so the slow and fast corners, the crossings and the mismatch
 samples judge the law. The known code 21 lies where the squarers' pedestal
 error weighs about as much against the lowest trimmed codes (fast_cold) as

@@ -334,10 +334,13 @@ outside -40 to 85 C, supply outside 3.0 to 3.6 V, a peak more than a factor of
 two from the target) with a message and a non-zero exit. The law scales the
 shape of fo against code through the one measured peak:
 
-    fo(code) = fo(21) · g(IB(code), c) / g(IB(21), c),   g(IB, c) = IB² / (1 + √(1 + 4·c·IB²))
+    fo(code) = fo(21) · s(code) / s(21)
+    s(code)  = g(IB) · exp(-k · (IB / 52.5 µA)⁶),   g(IB) = IB² / (1 + √(1 + 4·c·IB²))
 
-with IB = (42 + code)·0.5 µA in µA, and ln c quadratic in the test temperature
-and linear in the supply, with one set of constants for each range. The
+with IB = (42 + code)·0.5 µA in µA. g is the pairs' gm in the EKV form and the
+exponential the compression of the top codes. c is one constant for each
+range, and k is a polynomial in the test temperature and the supply, scaled by
+the ratio of the typical peak at that condition to the measured one. The
 constants were fitted on typical process only, so the other corners, the
 crossings and the mismatch samples judge the law. The stored code is the one
 whose predicted fo lies nearest the target, 4.5 MHz in the low range and

@@ -3,48 +3,60 @@
 ## 1 Law
 
 Each range is trimmed on its own from one bandpass peak, measured at the known
-code at the test temperature. fo follows the gm of the pairs, which is written
-in the EKV form with the inversion coefficient of the pair proportional to IB²:
+code at the test temperature and supply. fo follows the gm of the pairs, which
+is written in the EKV form with the inversion coefficient of the pair
+proportional to IB², less a compression of the top codes:
 
     g(IB, c)  = IB² / (1 + √(1 + 4·c·IB²))
-    fo(code)  = fo(known) · g(IB(code), c) / g(IB(known), c)
+    s(code)   = g(IB(code), c) · exp(-k · (IB(code) / 52.5 µA)⁶)
+    fo(code)  = fo(known) · s(code) / s(known)
     IB(code)  = (42 + code) · 0.5 µA
 
 The code stored is the one whose predicted fo lies nearest the target
-(4.5 MHz in the low range, 9 MHz in the high range). c depends only on what
-the tester knows. ln c is quadratic in the test temperature and linear in the
-supply, with its own coefficients for each range:
+(4.5 MHz in the low range, 9 MHz in the high range). c is one constant for
+each range. The compression k and the typical fo scale A are polynomials in
+the test temperature and supply, with dT = T - 27 and dV = V - 3.3:
 
-    ln c = a0 + a1·(T - 27) + a2·(T - 27)² + a3·(V - 3.3)
+    k_typ   = b0 + b1·dT + b2·dV + b3·dT·dV + b4·dT²
+    ln A    = d0 + d1·dT + d2·dV + d3·dT·dV + d4·dT²
+    k       = k_typ · A·s_typ(known) / fo(known)
 
-The coefficients are fitted on typical process only, at -40, 27 and 85 C with
-3.3 V and at 3.0 and 3.6 V with 27 C, over codes 0 to 51 in steps of 3. Codes
-above 51 are left out because no corner trims there, and at 3.0 V and 85 C fo
-compresses at the top codes in a way that the EKV form does not hold. One
-command refits the law and rewrites donquad/trim_constants.py in about three
-minutes on two cores:
+The last line scales the compression by the ratio of the typical peak to the
+measured one. It assumes that the compression follows the pairs' overdrive,
+which at a given tail current goes as 1/gm, while the peak measures gm/C. The
+exponent of that ratio is set to 1 by this argument and is not fitted. The
+cause of the compression itself was not isolated. It grows with temperature
+and falls with the supply, and at -40 C it turns into a slight expansion.
+
+The constants are fitted on typical process only, on a grid of -40, 27 and
+85 C by 3.0, 3.3 and 3.6 V, over codes 0 to 51 in steps of 3. c is shared by
+the nine conditions, each condition gets its own k and A by least squares in
+ln fo, and the polynomials are fitted to those by least squares. Powers 2, 3,
+4 and 8 of IB in the compression fitted the typical sweeps less closely than
+6 (low range, sum of squared residuals 6.1, 4.3, 3.2 and 4.9 against 3.0 in
+units of 1e-5). One command refits the law and rewrites
+donquad/trim_constants.py in about six minutes on two cores:
 
     signoff sim signoff/donquad.toml trim_fit --corner tt --samples 0
 
-The fit of the first schematic gave the values below (c in 1/µA², largest
-residual of ln fo over the fitted codes after the best scale).
+The fit gave c = 0.01169 per µA² (low range) and 0.01129 (high range), an
+inversion coefficient of about 32 at code 63. The largest residual of ln fo is
+0.20 % at -40 C and 0.11 % or less elsewhere. The compression k fitted at each
+condition is listed below (low range, the high range is within 0.002).
 
-| Condition | c, low range | c, high range | Residual (%) |
+| Supply | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| -40 C, 3.3 V | 0.01195 | 0.01210 | 0.29 |
-| 27 C, 3.3 V | 0.01345 | 0.01367 | 0.22 |
-| 85 C, 3.3 V | 0.01491 | 0.01523 | 0.52 |
-| 27 C, 3.0 V | 0.01411 | 0.01435 | 0.37 |
-| 27 C, 3.6 V | 0.01334 | 0.01356 | 0.15 |
+| 3.0 V | +0.006 | +0.035 | +0.065 |
+| 3.3 V | -0.004 | +0.017 | +0.035 |
+| 3.6 V | -0.009 | +0.009 | +0.023 |
 
-The inversion coefficient at code 63 is therefore about 33 at -40 C and 41 at
-85 C. c rises with temperature, so the law is closer to proportional when hot
-and droops more below the known code when cold.
+k = 0.065 takes 6.3 % off fo at code 63 and 1.8 % at code 43, against 0.3 %
+at the known code 21.
 
 ## 2 Production command
 
-`python3 -m donquad.trim --range low --known-code 16 --peak-mhz 3.841 --temp 27`
-prints the stored code for that range (25 for this reading, which is the
+`python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27`
+prints the stored code for that range (24 for this reading, which is the
 typical corner's). `--supply` (3.0 to 3.6 V, default 3.3)
 is optional. The command refuses a missing or garbled argument, a code outside
 0 to 63, a temperature outside -40 to 85 C, a peak more than a factor of 2 from
