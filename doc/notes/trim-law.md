@@ -33,8 +33,9 @@ The constants are fitted on typical process only, on a grid of -40, 27 and
 the nine conditions, each condition gets its own k and A by least squares in
 ln fo, and the polynomials are fitted to those by least squares. Powers 2, 3,
 4 and 8 of IB in the compression fitted the typical sweeps less closely than
-6 (low range, sum of squared residuals 6.1, 4.3, 3.2 and 4.9 against 3.0 in
-units of 1e-5). One command refits the law and rewrites
+6 (low range, with c and k free at each condition, sum of squared residuals
+of ln fo over the nine conditions 6.1, 4.3, 3.2 and 4.9 against 3.0, in units
+of 1e-5). One command refits the law and rewrites
 donquad/trim_constants.py in about six minutes on two cores:
 
     signoff sim signoff/donquad.toml trim_fit --corner tt --samples 0
@@ -160,6 +161,9 @@ of them.
 | tt | 85 | 3.0 | 33 | +0.41, +0.43 |
 | tt | -40 | 3.6 | 17 | -0.87, -0.88 |
 
+Attempts 3 to 5, which changed the shape of the law at the top codes, are in
+section 7.
+
 ## 5 Open points
 
 Q in the high range reaches 1.146 in one fast_cold sample, against 1.15. Q
@@ -174,3 +178,59 @@ values outside ±2 % of 120 and code 16 gave 7, so the known code is now 21.
 The nominal codes are the same with either. The runs are in the note Trimmed
 fo under mismatch at slow_hot.
 
+## 7 Shape of the law at the top codes
+
+The EKV law of section 4, with ln c quadratic in temperature and linear in
+supply, left -0.90 % (low range) and -1.04 % (high range) at slow_hot on the
+extracted VDTA, because it took code 42 where code 43 is nearest. It read fo
+at code 42 about 1.15 % high there. At 85 C and 3.0 V the local c rises
+steeply with the code on every process (0.012 fitted over codes 0 to 24,
+0.031 over codes 21 to 45 at fast_hot_wcs), so fo compresses at the top codes
+beyond the EKV form, and more on slow process. Three attempts followed, each
+fitted on typical process only.
+
+Each attempt was first judged on sweeps of codes 0 to 54 in steps of 3, in
+both ranges, at the own condition of every corner and crossing and on the
+3×3 typical grid, made with the trim bench's peak search from a configuration
+outside the repository. The error at a chosen code was interpolated between
+the swept codes (cubic in ln fo). Errors are in percent, low range and then
+high range.
+
+| Attempt | Law | slow_hot | fast_hot_wcs | slow_cold_bcs | Other corners and crossings |
+|---|---|---|---|---|---|
+| 1 | EKV, ln c in T², V | 42: -0.90, 42: -1.04 | 36: -0.55, 36: -0.66 | 14: -0.65, 14: -1.05 | nearest code |
+| 3 | as 1, with a dT·dV term, 3×3 grid | 42: -0.90, 42: -1.04 | 36: -0.55, 36: -0.66 | 14: -0.65, 14: -1.05 | nearest code |
+| 4 | one c, compression k(T, V), 3×3 grid | 42: -0.90, 43: +0.12 | 36: -0.55, 37: +0.69 | 14: -0.65, 14: -1.05 | nearest code |
+| 5 | as 4, k scaled by the measured peak | 43: +0.27, 43: +0.12 | 36: -0.55, 37: +0.69 | 14: -0.65, 14: -1.05 | nearest code |
+
+The cross term of attempt 3 raised c at 85 C and 3.0 V from 0.0164 to 0.019,
+but slow_hot needs at least 0.032 (low range) to take code 43, and
+fast_hot_wcs, at the same temperature and supply, at most 0.025. No c that
+depends only on temperature and supply serves both, so the EKV form alone
+cannot reach ±0.75 % there. Attempt 4 moved the temperature and supply
+dependence into a compression of the top codes, which fits the typical sweeps
+to 0.2 % with one c for each range. It cut the law's error at code 43 at
+slow_hot from about 1.1 % to 0.41 %, enough for the high range only. Attempt 5
+scales that compression by the ratio of the typical peak to the measured one
+(section 1), which cut the error at code 43 to 0.20 % and took the nearest
+code at slow_hot. Exponents 2 and 3 of that ratio were also evaluated on the
+same sweeps after the exponent 1 of section 1. They took the same codes, except
+that exponent 3 moved fast_hot_wcs in the low range to code 37 (+0.80 %).
+
+Attempt 5 is the law now in use. At fast_hot_wcs in the high range it takes
+code 37 (+0.69 %) where code 36 (-0.66 %) is nearest, both within ±0.75 %.
+At slow_cold_bcs in the high range no code lies within ±0.75 %: code 14 gives
+-1.05 % and code 15 +1.01 %, because one code step at code 14 is 2.1 % of fo.
+That point is a limit of the DAC's step, not of the law, and no law can
+bring it within ±0.75 %.
+
+The trim bench with attempt 5 (`signoff sim signoff/donquad.toml trim --corner
+CORNER`, 10 mismatch samples of seed 1, circuits of commit 5fe9bd5) gave the
+figures below.
+
+| Corner | Code low / high | fo error low / high (%) | fo_low_mismatch (%) | fo_high_mismatch (%) |
+|---|---|---|---|---|
+| tt | 24 / 24 | -0.13 / -0.36 | -0.77 to +0.86 | -0.57 to +0.99 |
+| slow_cold | 25 / 25 | -0.24 / -0.49 | -0.81 to +1.07 | -0.61 to +1.03 |
+| slow_hot | 43 / 43 | +0.27 / +0.12 | -1.29 to +0.53 | -1.03 to +0.43 |
+| fast_cold | 10 / 10 | -0.14 / -0.51 | -1.45 to +0.90 | -1.41 to +1.22 |
