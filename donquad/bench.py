@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import measure, model_bench, trim, wrdata
+from . import measure, mismatch_split, model_bench, trim, wrdata
 from .measure import MeasureError
 from .post import figure
 
@@ -461,7 +461,8 @@ def noise_bench(session):
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
            "model": model_bench.model_bench, "noise": noise_bench,
            "psrr": psrr_bench, "large_signal": large_signal_bench,
-           "settling": settling_bench, "power_down": power_down_bench}
+           "settling": settling_bench, "power_down": power_down_bench,
+           "mismatch_split": mismatch_split.mismatch_split_bench}
 
 
 def main(argv):
