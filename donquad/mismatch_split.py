@@ -27,8 +27,12 @@ CLASSES = (
 # MOS parameters that the kit draws for every instance, and the step name
 PARAMETERS = ("delvto", "factuo", "l", "w")
 
-# A device carrying less than this is a switch that is off or a gate load,
-# whose mismatch moves no bias.
+# rppd mismatch, in standard deviations of the kit's own sigmas
+RESISTOR_PARAMETERS = ("nsmm_rsh", "nsmm_w", "nsmm_l")
+
+# A device below threshold carrying less than this is a switch that is off,
+# whose mismatch moves no bias. Switches that are on stay in even at zero
+# current, because their resistance is in the signal path.
 OFF_CURRENT = 1e-9
 
 WINDOW = (0.98, 1.02)
@@ -46,6 +50,7 @@ RETURN_TOLERANCE = 2e-7
 MOS_FILE = "sg13g2_moshv_mismatch.lib"
 MOS_LAW_FILE = "sg13g2_moshv_mod_mismatch.lib"
 CAP_FILE = "capacitors_mod_mismatch.lib"
+RESISTOR_FILE = "resistors_mod_mismatch.lib"
 
 
 def kit_coefficients(models):
@@ -92,6 +97,24 @@ def kit_coefficients(models):
     if "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'" not in re.sub(r"\s+", "", caps):
         raise MeasureError(f"{CAP_FILE} no longer scales the MIM mismatch with the square root of the area")
     coefficients["cmim"] = float(match.group(1))
+
+    # rppd draws whole standard deviations, scaled inside r3_cmc
+    rppd = re.search(r"(?ims)^\.subckt\s+rppd\s.*?^\.ends", text(RESISTOR_FILE))
+    if not rppd:
+        raise MeasureError(f"{RESISTOR_FILE} holds no rppd subcircuit")
+    body = re.sub(r"\s+", "", rppd.group(0))
+    for parameter in RESISTOR_PARAMETERS:
+        if f"{parameter}='gauss(1,1,(mm_ok!=1?0:1))'" not in body:
+            raise MeasureError(f"{RESISTOR_FILE} no longer draws {parameter} of rppd in unit standard deviations")
+    coefficients["rppd"] = {}
+    for parameter in ("rsh", "w", "l"):
+        match = re.search(rf"(?i)\+smm_{parameter}=([^;\s]+)", rppd.group(0).replace(" ", ""))
+        if not match:
+            raise MeasureError(f"{RESISTOR_FILE} sets no smm_{parameter} for rppd")
+        try:
+            coefficients["rppd"][parameter] = float(match.group(1))
+        except ValueError:
+            raise MeasureError(f"{RESISTOR_FILE}: smm_{parameter} of rppd is {match.group(1)}") from None
     return coefficients
 
 
@@ -126,8 +149,8 @@ def number(key, line):
 
 
 def listing_devices(text):
-    """MOS instances and MIM capacitors of an expanded ngspice listing (listing e)."""
-    mos, caps = [], []
+    """MOS instances, MIM capacitors and rppd resistors of an expanded ngspice listing (listing e)."""
+    mos, caps, resistors = [], [], []
     for line in text.splitlines():
         fields = line.split(":", 1)
         if len(fields) != 2 or not fields[0].strip().isdigit():
@@ -136,8 +159,9 @@ def listing_devices(text):
         if not body:
             continue
         name = body[0].lower()
+        model = next((field.split(":", 1)[1].lower() for field in body[1:] if ":" in field), "")
         mos_match = re.match(r"n\.(\S+)\.nsg13_hv_(nmos|pmos)$", name)
-        if mos_match:
+        if mos_match and model == f"sg13g2_hv_{mos_match.group(2)}_psp":
             if len(body) < 6:
                 raise MeasureError(f"{name} has fewer than four nodes in the listing")
             mos.append({"name": name, "path": mos_match.group(1), "kind": mos_match.group(2),
@@ -145,6 +169,11 @@ def listing_devices(text):
                         "w": number("w", line), "l": number("l", line),
                         "mult": number("mult", line),
                         "delvto": number("delvto", line), "factuo": number("factuo", line)})
+        elif name.startswith("n.") and name.endswith(".nr1") and model == "res_rppd":
+            resistors.append({"name": name, "path": name[2:].rsplit(".", 1)[0],
+                              "w": number("w", line), "l": number("l", line)})
+        elif name.startswith("n."):
+            raise MeasureError(f"{name} ({model or 'no model'}) is a kit device whose mismatch is not stepped")
         elif name.startswith("c.") and len(body) > 3 and body[3].lower() == "cmim_core":
             caps.append({"name": name, "path": name[2:].rsplit(".", 1)[0],
                          "w": number("w", line), "l": number("l", line),
@@ -153,7 +182,7 @@ def listing_devices(text):
         raise MeasureError("the listing holds no sg13_hv MOS")
     if not caps:
         raise MeasureError("the listing holds no cap_cmim")
-    return mos, caps
+    return mos, caps, resistors
 
 
 # ---------------------------------------------------------------- classes
@@ -252,6 +281,14 @@ def cap_group(path):
     if re.fullmatch(r"xdac|xbuf_\w+", block):
         return "other", f"{block} capacitors"
     raise MeasureError(f"{path} is no known capacitor of the filter")
+
+
+def resistor_group(path):
+    """(class, group) of one rppd resistor, none of which sits in the filter's bias chain."""
+    block = path.split(".")[1] if path.startswith("xdut.") else ""
+    if re.fullmatch(r"xdac|xbuf_\w+|xcap\d", block):
+        return "other", f"{block} resistors"
+    raise MeasureError(f"{path} is no known resistor of the filter")
 
 
 # ---------------------------------------------------------------- peak and combination
@@ -370,10 +407,14 @@ def device_table(path, names):
     return rows
 
 
-def steps_control(steps, window):
+def steps_control(steps, window, prelude=()):
+    """Sweeps of the nominal circuit, of every step and of the nominal circuit again, appended to one table.
+
+    prelude holds alter lines that leave the circuit as it is (the rppd
+    mismatch switched on at zero standard deviations) before the first sweep."""
     low, high = window
     sweep = f"ac lin {WINDOW_POINTS} {low:.9g} {high:.9g}"
-    lines = [TIGHT_OPTIONS, "set appendwrite", sweep, "let bp_gain = mag(v(bp)/v(in))",
+    lines = [TIGHT_OPTIONS, "set appendwrite", *prelude, sweep, "let bp_gain = mag(v(bp)/v(in))",
              "wrdata split_steps.txt bp_gain", "destroy all"]
     for instance, parameter, value, nominal in steps:
         lines += [f"alter @{instance}[{parameter}] = {value:.12g}", sweep,
@@ -383,13 +424,27 @@ def steps_control(steps, window):
     return "\n".join(lines)
 
 
+def resistor_prelude(resistors):
+    lines = []
+    for resistor in resistors:
+        lines.append(f"alter @{resistor['name']}[sw_mman] = 1")
+        lines += [f"alter @{resistor['name']}[{parameter}] = 0" for parameter in RESISTOR_PARAMETERS]
+    return lines
+
+
+def off(ids, vgt):
+    return abs(ids) < OFF_CURRENT and vgt < 0
+
+
 def write_devices(path, rows):
     header = ("| device | class | W (um) | L (um) | Id (uA) | Vgs - Vt (mV) | "
-              "delvto | factuo | l | w | sigma of fo (%) |")
+              "delvto or rsh | factuo | l | w | sigma of fo (%) |")
+    columns = (("delvto", "scale", "nsmm_rsh"), ("factuo",), ("l", "nsmm_l"), ("w", "nsmm_w"))
     with open(path, "w") as table:
         table.write(header + "\n|" + "---|" * 11 + "\n")
         for row in sorted(rows, key=lambda row: -row["sigma"]):
-            terms = " | ".join(f"{100 * row['terms'].get(parameter, (0, 0))[0]:+.4f}" for parameter in PARAMETERS)
+            terms = " | ".join(f"{100 * next((row['terms'][name][0] for name in names if name in row['terms']), 0.0):+.4f}"
+                               for names in columns)
             table.write(f"| {row['name']} | {row['group']} | {row['w']:.2f} | {row['l']:.2f} | {row['id']:.2f} | "
                         f"{row['vgt']:.0f} | {terms} | {100 * row['sigma']:.4f} |\n")
 
@@ -403,7 +458,7 @@ def mismatch_split_bench(session):
     # listing and operating point
     session.run("split_op", params, "\n".join([
         "listing e > split_listing.txt", TIGHT_OPTIONS, "op", "set filetype=ascii", "write split_op.raw"]))
-    mos, caps = listing_devices(open(os.path.join(session.folder, "split_listing.txt")).read())
+    mos, caps, resistors = listing_devices(open(os.path.join(session.folder, "split_listing.txt")).read())
     vdta = vdta_devices(open(session.netlist).read())
     start = nodesets(session.folder)
 
@@ -423,7 +478,7 @@ def mismatch_split_bench(session):
     for device in mos:
         group = device_group(device["path"], device["nets"], device["kind"], vdta)
         ids, vgt, _ = operating[device["name"]]
-        if group is None or abs(ids) < OFF_CURRENT:
+        if group is None or off(ids, vgt):
             left_out += 1
             continue
         sigmas = mos_sigmas(device, coefficients)
@@ -445,8 +500,18 @@ def mismatch_split_bench(session):
             steps.append((capacitor["name"], "scale", capacitor["scale"] + sign * sigma, capacitor["scale"]))
         owners.append((row, "scale"))
 
+    for resistor in resistors:
+        group = resistor_group(resistor["path"])
+        row = {"name": resistor["path"], "class": group[0], "group": group[1], "w": resistor["w"] * 1e6,
+               "l": resistor["l"] * 1e6, "id": 0.0, "vgt": 0.0, "terms": {}}
+        rows.append(row)
+        for parameter in RESISTOR_PARAMETERS:
+            for sign in (1, -1):
+                steps.append((resistor["name"], parameter, sign, 0))
+            owners.append((row, parameter))
+
     window = (fo_wide * WINDOW[0], fo_wide * WINDOW[1])
-    session.run("split_steps", params, steps_control(steps, window), extra=start)
+    session.run("split_steps", params, steps_control(steps, window, resistor_prelude(resistors)), extra=start)
     sweeps = read_blocks(os.path.join(session.folder, "split_steps.txt"), len(steps) + 2, WINDOW_POINTS)
     peaks = [peak_frequency(freq, gain) for freq, gain in sweeps]
     fo, fo_after = peaks[0], peaks[-1]
@@ -479,7 +544,7 @@ def mismatch_split_bench(session):
         figure(f"share_{label}_pct", 100 * share)
     for group in ("IB reference", "IA reference", "IB legs", "IA legs"):
         figure("sigma_dac_" + group.lower().replace(" ", "_") + "_pct", groups.get(group, (0.0,))[0])
-    for parameter in PARAMETERS + ("scale",):
+    for parameter in PARAMETERS + ("scale",) + RESISTOR_PARAMETERS:
         figure(f"sigma_{parameter}_pct", parameters.get(parameter, (0.0,))[0])
     figure("mean_shift_pct", sum(value[2] for value in split.values()))
     figure("sigma_total_pct", total)

@@ -132,10 +132,27 @@ CAP_LAW = """.subckt cap_cmim PLUS MINUS
 """
 
 
-def write_kit(folder, values=MOS_VALUES, law=None, caps=CAP_LAW):
+RESISTOR_LAW = """.subckt rppd 1 2 bn
+.param w=0.5e-6 l=0.5e-6 mm_ok=1 b=0 ps=0.18e-6 trise=0 m=1 sw_et=0
+NR1 1 bn 2 dt res_rppd L=leff W=weff m=m
++sw_mman=1
++nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))' ; number of standard deviations for rsh
++nsmm_w='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'   ; number of standard deviations for w
++nsmm_l='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'   ; number of standard deviations for l
+.model res_rppd r3_cmc
++rsh=rsh_rppd
++smm_rsh=1.5 ; relative standard deviation for rsh [%]
++smm_w=0.01  ; absolute standard deviation for w [um]
++smm_l=0.01  ; absolute standard deviation for l [um]
+.ends rppd
+"""
+
+
+def write_kit(folder, values=MOS_VALUES, law=None, caps=CAP_LAW, resistors=RESISTOR_LAW):
     (folder / split.MOS_FILE).write_text(values)
     (folder / split.MOS_LAW_FILE).write_text(law if law is not None else mos_law("nmos") + mos_law("pmos"))
     (folder / split.CAP_FILE).write_text(caps)
+    (folder / split.RESISTOR_FILE).write_text(resistors)
     return str(folder)
 
 
@@ -145,6 +162,7 @@ def test_kit_coefficients_known_answer(tmp_path):
     assert coefficients["pmos"]["delvto"] == 0.0045
     assert coefficients["pmos"]["factuo"] == 0.004
     assert coefficients["cmim"] == 0.01
+    assert coefficients["rppd"] == {"rsh": 1.5, "w": 0.01, "l": 0.01}
 
 
 def test_kit_coefficients_missing_file_fails(tmp_path):
@@ -170,6 +188,17 @@ def test_kit_coefficients_other_area_law_fails(tmp_path):
         split.kit_coefficients(write_kit(tmp_path, law=law))
 
 
+def test_kit_coefficients_other_resistor_law_fails(tmp_path):
+    resistors = RESISTOR_LAW.replace("nsmm_w='gauss(1, 1,", "nsmm_w='gauss(1, 0.5,")
+    with pytest.raises(MeasureError, match="nsmm_w"):
+        split.kit_coefficients(write_kit(tmp_path, resistors=resistors))
+
+
+def test_kit_coefficients_without_rppd_fails(tmp_path):
+    with pytest.raises(MeasureError, match="rppd"):
+        split.kit_coefficients(write_kit(tmp_path, resistors=".subckt rhigh 1 2 bn\n.ends rhigh\n"))
+
+
 def test_sigmas_known_answer():
     coefficients = {"nmos": {"delvto": 0.007, "factuo": 0.005, "dw": 3e-9, "dl": 3e-9}}
     pair = {"name": "pair", "kind": "nmos", "w": 10.5e-6, "l": 1e-6, "mult": 1.0}
@@ -182,8 +211,8 @@ def test_sigmas_known_answer():
 
 # ---------------------------------------------------------------- listing and classes
 
-def test_listing_devices_reads_mos_and_mim():
-    mos, caps = split.listing_devices(open(case("split_listing.txt")).read())
+def test_listing_devices_reads_mos_mim_and_rppd():
+    mos, caps, resistors = split.listing_devices(open(case("split_listing.txt")).read())
     assert [device["path"] for device in mos] == ["xdut.xvdta1.xm44", "xdut.xdac.xmp_f1_b"]
     tail = mos[0]
     assert tail["kind"] == "nmos" and mos[1]["kind"] == "pmos"
@@ -192,6 +221,13 @@ def test_listing_devices_reads_mos_and_mim():
     assert tail["mult"] == 1.0 and tail["delvto"] == 0.0 and tail["factuo"] == 1.0
     assert caps == [{"name": "c.xdut.xcap1.xfixed.c1", "path": "xdut.xcap1.xfixed",
                      "w": pytest.approx(50.84), "l": pytest.approx(50.84), "scale": 1.0}]
+    assert resistors == [{"name": "n.xdut.xbuf_bp.xr_sink.nr1", "path": "xdut.xbuf_bp.xr_sink",
+                          "w": pytest.approx(40.006e-6), "l": pytest.approx(154e-6)}]
+
+
+def test_listing_with_an_unknown_kit_device_fails():
+    with pytest.raises(MeasureError, match="sg13g2_lv_nmos_psp"):
+        split.listing_devices(open(case("split_listing_lv_device.txt")).read())
 
 
 def test_listing_without_a_width_fails():
@@ -240,6 +276,20 @@ def test_device_group_by_block():
     assert split.device_group("xdut.xdummy_n", [], "nmos", {}) == ("other", "xdummy_n")
     assert split.cap_group("xdut.xcap_q") == ("capacitors", "xcap_q")
     assert split.cap_group("xdut.xdac.xc_gp") == ("other", "xdac capacitors")
+    assert split.resistor_group("xdut.xdac.xr_gn") == ("other", "xdac resistors")
+    assert split.resistor_group("xdut.xcap2.xleak") == ("other", "xcap2 resistors")
+    with pytest.raises(MeasureError):
+        split.resistor_group("xdut.xvdta1.xr_new")
+
+
+@pytest.mark.parametrize("ids, vgt, expected", [
+    (1e-13, -0.6, True),
+    (0.0, 2.65, False),
+    (5e-9, -0.1, False),
+    (-2e-6, 0.3, False),
+])
+def test_off_means_below_threshold_and_no_current(ids, vgt, expected):
+    assert split.off(ids, vgt) is expected
 
 
 @pytest.mark.parametrize("path", ["xdut.xvdta1.xm99", "xdut.xdac.xmp_new", "xdut.xtuner.xm1", "xother.xm1"])
@@ -281,3 +331,23 @@ def test_steps_control_restores_every_step():
     assert lines.count("wrdata split_steps.txt bp_gain") == 4
     assert lines.count("alter @n.a[delvto] = 0") == 2
     assert "alter @n.a[delvto] = -0.002" in lines
+
+
+def test_steps_control_puts_the_prelude_before_the_first_sweep():
+    control = split.steps_control([("n.r.nr1", "nsmm_rsh", 1, 0)], (4.1e6, 4.4e6),
+                                  split.resistor_prelude([{"name": "n.r.nr1"}]))
+    lines = control.splitlines()
+    first_sweep = next(index for index, line in enumerate(lines) if line.startswith("ac lin"))
+    assert lines.index("alter @n.r.nr1[sw_mman] = 1") < first_sweep
+    assert lines.index("alter @n.r.nr1[nsmm_l] = 0") < first_sweep
+    assert "alter @n.r.nr1[nsmm_rsh] = 1" in lines[first_sweep:]
+    assert lines.count("wrdata split_steps.txt bp_gain") == 3
+
+
+def test_kit_coefficients_of_the_installed_kit():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    coefficients = split.kit_coefficients(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models"))
+    assert coefficients["nmos"]["delvto"] > 0 and coefficients["pmos"]["delvto"] > 0
+    assert 0 < coefficients["cmim"] < 0.1
+    assert set(coefficients["rppd"]) == {"rsh", "w", "l"}
