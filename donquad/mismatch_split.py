@@ -27,8 +27,9 @@ CLASSES = (
 # MOS parameters that the kit draws for every instance, and the step name
 PARAMETERS = ("delvto", "factuo", "l", "w")
 
-# rppd mismatch, in standard deviations of the kit's own sigmas
+# poly resistor mismatch, in standard deviations of the kit's own sigmas
 RESISTOR_PARAMETERS = ("nsmm_rsh", "nsmm_w", "nsmm_l")
+RESISTOR_MODELS = {"res_rppd": "rppd", "rmod_rhigh": "rhigh"}
 
 # A device below threshold carrying less than this is a switch that is off,
 # whose mismatch moves no bias. Switches that are on stay in even at zero
@@ -98,23 +99,25 @@ def kit_coefficients(models):
         raise MeasureError(f"{CAP_FILE} no longer scales the MIM mismatch with the square root of the area")
     coefficients["cmim"] = float(match.group(1))
 
-    # rppd draws whole standard deviations, scaled inside r3_cmc
-    rppd = re.search(r"(?ims)^\.subckt\s+rppd\s.*?^\.ends", text(RESISTOR_FILE))
-    if not rppd:
-        raise MeasureError(f"{RESISTOR_FILE} holds no rppd subcircuit")
-    body = re.sub(r"\s+", "", rppd.group(0))
-    for parameter in RESISTOR_PARAMETERS:
-        if f"{parameter}='gauss(1,1,(mm_ok!=1?0:1))'" not in body:
-            raise MeasureError(f"{RESISTOR_FILE} no longer draws {parameter} of rppd in unit standard deviations")
-    coefficients["rppd"] = {}
-    for parameter in ("rsh", "w", "l"):
-        match = re.search(rf"(?i)\+smm_{parameter}=([^;\s]+)", rppd.group(0).replace(" ", ""))
+    # rppd and rhigh draw whole standard deviations, scaled inside r3_cmc
+    coefficients["resistors"] = {}
+    for kind in RESISTOR_MODELS.values():
+        match = re.search(rf"(?ims)^\.subckt\s+{kind}\s.*?^\.ends", text(RESISTOR_FILE))
         if not match:
-            raise MeasureError(f"{RESISTOR_FILE} sets no smm_{parameter} for rppd")
-        try:
-            coefficients["rppd"][parameter] = float(match.group(1))
-        except ValueError:
-            raise MeasureError(f"{RESISTOR_FILE}: smm_{parameter} of rppd is {match.group(1)}") from None
+            raise MeasureError(f"{RESISTOR_FILE} holds no {kind} subcircuit")
+        body = match.group(0).replace(" ", "")
+        for parameter in RESISTOR_PARAMETERS:
+            if f"{parameter}='gauss(1,1,(mm_ok!=1?0:1))'" not in body:
+                raise MeasureError(f"{RESISTOR_FILE} no longer draws {parameter} of {kind} in unit standard deviations")
+        coefficients["resistors"][kind] = {}
+        for parameter in ("rsh", "w", "l"):
+            value = re.search(rf"(?i)\+smm_{parameter}=([^;\s]+)", body)
+            if not value:
+                raise MeasureError(f"{RESISTOR_FILE} sets no smm_{parameter} for {kind}")
+            try:
+                coefficients["resistors"][kind][parameter] = float(value.group(1))
+            except ValueError:
+                raise MeasureError(f"{RESISTOR_FILE}: smm_{parameter} of {kind} is {value.group(1)}") from None
     return coefficients
 
 
@@ -149,7 +152,7 @@ def number(key, line):
 
 
 def listing_devices(text):
-    """MOS instances, MIM capacitors and rppd resistors of an expanded ngspice listing (listing e)."""
+    """MOS instances, MIM capacitors and poly resistors of an expanded ngspice listing (listing e)."""
     mos, caps, resistors = [], [], []
     for line in text.splitlines():
         fields = line.split(":", 1)
@@ -169,8 +172,8 @@ def listing_devices(text):
                         "w": number("w", line), "l": number("l", line),
                         "mult": number("mult", line),
                         "delvto": number("delvto", line), "factuo": number("factuo", line)})
-        elif name.startswith("n.") and name.endswith(".nr1") and model == "res_rppd":
-            resistors.append({"name": name, "path": name[2:].rsplit(".", 1)[0],
+        elif name.startswith("n.") and name.endswith(".nr1") and model in RESISTOR_MODELS:
+            resistors.append({"name": name, "path": name[2:].rsplit(".", 1)[0], "kind": RESISTOR_MODELS[model],
                               "w": number("w", line), "l": number("l", line)})
         elif name.startswith("n."):
             raise MeasureError(f"{name} ({model or 'no model'}) is a kit device whose mismatch is not stepped")
@@ -284,7 +287,7 @@ def cap_group(path):
 
 
 def resistor_group(path):
-    """(class, group) of one rppd resistor, none of which sits in the filter's bias chain."""
+    """(class, group) of one poly resistor, none of which sits in the filter's bias chain."""
     block = path.split(".")[1] if path.startswith("xdut.") else ""
     if re.fullmatch(r"xdac|xbuf_\w+|xcap\d", block):
         return "other", f"{block} resistors"
@@ -410,7 +413,7 @@ def device_table(path, names):
 def steps_control(steps, window, prelude=()):
     """Sweeps of the nominal circuit, of every step and of the nominal circuit again, appended to one table.
 
-    prelude holds alter lines that leave the circuit as it is (the rppd
+    prelude holds alter lines that leave the circuit as it is (the resistor
     mismatch switched on at zero standard deviations) before the first sweep."""
     low, high = window
     sweep = f"ac lin {WINDOW_POINTS} {low:.9g} {high:.9g}"

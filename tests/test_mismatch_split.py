@@ -132,7 +132,7 @@ CAP_LAW = """.subckt cap_cmim PLUS MINUS
 """
 
 
-RESISTOR_LAW = """.subckt rppd 1 2 bn
+RPPD_LAW = """.subckt rppd 1 2 bn
 .param w=0.5e-6 l=0.5e-6 mm_ok=1 b=0 ps=0.18e-6 trise=0 m=1 sw_et=0
 NR1 1 bn 2 dt res_rppd L=leff W=weff m=m
 +sw_mman=1
@@ -146,6 +146,7 @@ NR1 1 bn 2 dt res_rppd L=leff W=weff m=m
 +smm_l=0.01  ; absolute standard deviation for l [um]
 .ends rppd
 """
+RESISTOR_LAW = RPPD_LAW + RPPD_LAW.replace("rppd", "rhigh").replace("smm_rsh=1.5", "smm_rsh=5")
 
 
 def write_kit(folder, values=MOS_VALUES, law=None, caps=CAP_LAW, resistors=RESISTOR_LAW):
@@ -162,7 +163,8 @@ def test_kit_coefficients_known_answer(tmp_path):
     assert coefficients["pmos"]["delvto"] == 0.0045
     assert coefficients["pmos"]["factuo"] == 0.004
     assert coefficients["cmim"] == 0.01
-    assert coefficients["rppd"] == {"rsh": 1.5, "w": 0.01, "l": 0.01}
+    assert coefficients["resistors"]["rppd"] == {"rsh": 1.5, "w": 0.01, "l": 0.01}
+    assert coefficients["resistors"]["rhigh"]["rsh"] == 5
 
 
 def test_kit_coefficients_missing_file_fails(tmp_path):
@@ -189,14 +191,14 @@ def test_kit_coefficients_other_area_law_fails(tmp_path):
 
 
 def test_kit_coefficients_other_resistor_law_fails(tmp_path):
-    resistors = RESISTOR_LAW.replace("nsmm_w='gauss(1, 1,", "nsmm_w='gauss(1, 0.5,")
+    resistors = RPPD_LAW + RPPD_LAW.replace("rppd", "rhigh").replace("nsmm_w='gauss(1, 1,", "nsmm_w='gauss(1, 0.5,")
     with pytest.raises(MeasureError, match="nsmm_w"):
         split.kit_coefficients(write_kit(tmp_path, resistors=resistors))
 
 
-def test_kit_coefficients_without_rppd_fails(tmp_path):
-    with pytest.raises(MeasureError, match="rppd"):
-        split.kit_coefficients(write_kit(tmp_path, resistors=".subckt rhigh 1 2 bn\n.ends rhigh\n"))
+def test_kit_coefficients_without_rhigh_fails(tmp_path):
+    with pytest.raises(MeasureError, match="rhigh"):
+        split.kit_coefficients(write_kit(tmp_path, resistors=RPPD_LAW))
 
 
 def test_sigmas_known_answer():
@@ -221,7 +223,7 @@ def test_listing_devices_reads_mos_mim_and_rppd():
     assert tail["mult"] == 1.0 and tail["delvto"] == 0.0 and tail["factuo"] == 1.0
     assert caps == [{"name": "c.xdut.xcap1.xfixed.c1", "path": "xdut.xcap1.xfixed",
                      "w": pytest.approx(50.84), "l": pytest.approx(50.84), "scale": 1.0}]
-    assert resistors == [{"name": "n.xdut.xbuf_bp.xr_sink.nr1", "path": "xdut.xbuf_bp.xr_sink",
+    assert resistors == [{"name": "n.xdut.xbuf_bp.xr_sink.nr1", "path": "xdut.xbuf_bp.xr_sink", "kind": "rppd",
                           "w": pytest.approx(40.006e-6), "l": pytest.approx(154e-6)}]
 
 
@@ -350,4 +352,4 @@ def test_kit_coefficients_of_the_installed_kit():
     coefficients = split.kit_coefficients(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models"))
     assert coefficients["nmos"]["delvto"] > 0 and coefficients["pmos"]["delvto"] > 0
     assert 0 < coefficients["cmim"] < 0.1
-    assert set(coefficients["rppd"]) == {"rsh", "w", "l"}
+    assert set(coefficients["resistors"]) == {"rppd", "rhigh"}
