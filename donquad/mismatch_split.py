@@ -534,20 +534,21 @@ def mismatch_split_bench(session):
     groups, _ = combine([(row["group"], *row["terms"][parameter]) for row in rows for parameter in row["terms"]])
     parameters, _ = combine([(parameter, *row["terms"][parameter]) for row in rows for parameter in row["terms"]])
 
+    # the class table first, because signoff sim shows only the first figures
     figure("code", trim.KNOWN_CODE)
     figure("fo_mhz", fo / 1e6)
-    figure("fo_wide_mhz", fo_wide / 1e6)
-    figure("q", q)
-    figure("devices", len(rows))
-    figure("devices_left_out", left_out)
-    figure("steps", len(steps))
+    figure("sigma_total_pct", total)
     for name, label in CLASSES:
         sigma, share, _ = split.get(name, (0.0, 0.0, 0.0))
         figure(f"sigma_{label}_pct", sigma)
         figure(f"share_{label}_pct", 100 * share)
     for group in ("IB reference", "IA reference", "IB legs", "IA legs"):
         figure("sigma_dac_" + group.lower().replace(" ", "_") + "_pct", groups.get(group, (0.0,))[0])
+    figure("mean_shift_pct", sum(value[2] for value in split.values()))
     for parameter in PARAMETERS + ("scale",) + RESISTOR_PARAMETERS:
         figure(f"sigma_{parameter}_pct", parameters.get(parameter, (0.0,))[0])
-    figure("mean_shift_pct", sum(value[2] for value in split.values()))
-    figure("sigma_total_pct", total)
+    figure("fo_wide_mhz", fo_wide / 1e6)
+    figure("q", q)
+    figure("devices", len(rows))
+    figure("devices_left_out", left_out)
+    figure("steps", len(steps))
