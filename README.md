@@ -192,6 +192,8 @@ Matplotlib draws the datasheet's plots.
 | `make plots` | the datasheet's plots in doc/plots, from the folders of the last `make check` and `make crossings-trim` |
 | `signoff sim signoff/donquad.toml noise --corner tt` | the lowpass noise at the 4.5 MHz code, split by device class |
 | `signoff sim signoff/donquad.toml settling --corner tt` | the step settling and the power-up tail of the switched bottom plates, outside CI |
+| `signoff sim signoff/donquad.toml mismatch_split --corner tt` | σ of the untrimmed fo at code 21 split by device class, outside CI (about 6 minutes) |
+| `signoff sim signoff/donquad.toml trim_fit --corner tt` | the trim law's constants refitted on typical process, outside CI (about 6 minutes) |
 | `python3 -m donquad.trim` | the trim code of one range from one measured peak |
 | `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 
