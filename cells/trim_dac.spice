@@ -126,12 +126,12 @@ xmp_s2_5   ds25   gp     vdd    vdd  sg13_hv_pmos w=32u   l=8u    ng=32  $ bit 5
 xmc_s2_5   ib_s2  sw5    ds25   vdd  sg13_hv_pmos w=64u   l=1u    ng=32  $ bit 5 switch and cascode
 
 * ------------------------------------------------------------------ buffer bias
-xmp_buf1   dbuf1  gp     vdd    vdd  sg13_hv_pmos w=20u   l=8u    ng=20  $ 20 units, 10 uA, same L as the master
-xmc_buf1   ibuf1  nb     dbuf1  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
-xmp_buf2   dbuf2  gp     vdd    vdd  sg13_hv_pmos w=20u   l=8u    ng=20  $ 20 units, 10 uA
-xmc_buf2   ibuf2  nb     dbuf2  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
-xmp_buf3   dbuf3  gp     vdd    vdd  sg13_hv_pmos w=20u   l=8u    ng=20  $ 20 units, 10 uA
-xmc_buf3   ibuf3  nb     dbuf3  vdd  sg13_hv_pmos w=40u   l=1u    ng=20  $ cascode
+xmp_buf1   dbuf1  gp     vdd    vdd  sg13_hv_pmos w=5u    l=8u    ng=5   $ 5 units, 2.5 uA, same L as the master
+xmc_buf1   ibuf1  nb     dbuf1  vdd  sg13_hv_pmos w=10u   l=1u    ng=5   $ cascode
+xmp_buf2   dbuf2  gp     vdd    vdd  sg13_hv_pmos w=5u    l=8u    ng=5   $ 5 units, 2.5 uA
+xmc_buf2   ibuf2  nb     dbuf2  vdd  sg13_hv_pmos w=10u   l=1u    ng=5   $ cascode
+xmp_buf3   dbuf3  gp     vdd    vdd  sg13_hv_pmos w=5u    l=8u    ng=5   $ 5 units, 2.5 uA
+xmc_buf3   ibuf3  nb     dbuf3  vdd  sg13_hv_pmos w=10u   l=1u    ng=5   $ cascode
 
 * ------------------------------------------------------------------ ia
 * No cascode fits with the pin at 2.65 V, so the IA units are wide (2u/4u) for Vdsat near 0.18 V.

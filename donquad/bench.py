@@ -101,7 +101,8 @@ def ac_block(code, range_bit, table):
         "reset",
         SWEEP,
         "let bp_gain = mag(v(bp)/v(in))",
-        f"wrdata {table} bp_gain",
+        "let core_gain = mag(v(xdut.bp_core)/v(in))",
+        f"wrdata {table} bp_gain core_gain",
     ])
 
 
@@ -118,6 +119,14 @@ def peaks(session, name, settings, temp=None, supply=None):
         fo, _, q = measure.bandpass_peak(data["frequency"], data["bp_gain"])
         result[setting] = (fo, q)
     return result
+
+
+def peak_reading_pct(session, table):
+    """Bandpass peak at the bp pin against bp_core, through the buffer into its load, in percent."""
+    data = session.table(table, ["frequency", "bp_gain", "core_gain"])
+    pin = measure.bandpass_peak(data["frequency"], data["bp_gain"])[0]
+    core = measure.bandpass_peak(data["frequency"], data["core_gain"])[0]
+    return 100 * (pin - core) / core
 
 
 def trimmed_codes(session, range_names, temp=None):
@@ -137,6 +146,14 @@ def trimmed_codes(session, range_names, temp=None):
 
 def trim_bench(session):
     codes = trimmed_codes(session, tuple(trim.TARGETS))
+
+    # the peak that the trim reads, at the pin against the core node
+    readings = {}
+    for name in codes:
+        readings[name] = peak_reading_pct(session, f"trim_measure_code{trim.KNOWN_CODE}_range{trim.RANGE_BITS[name]}.txt")
+        figure(f"bp_peak_reading_{name}_pct", readings[name])
+    figure("bp_peak_reading_pct", measure.largest_magnitude(readings)[1])
+
     settings = []
     for name, code in codes.items():
         settings += [(c, trim.RANGE_BITS[name]) for c in (code - 1, code, code + 1) if c in trim.CODES]

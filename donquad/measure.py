@@ -212,3 +212,14 @@ def lowest(values):
             raise MeasureError(f"{name} is not a number")
     name = min(values, key=values.get)
     return name, float(values[name])
+
+
+def largest_magnitude(values):
+    """The named value furthest from zero, with its name and sign."""
+    if not values:
+        raise MeasureError("no values")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, float(values[name])

@@ -217,3 +217,17 @@ def test_settling_time_without_step_or_unsettled_fails():
     ringing = 1.65 + 0.05 * (time > 1e-6) * (1 + 0.1 * np.sin(2 * np.pi * 3e6 * time))
     with pytest.raises(MeasureError, match="not settled"):
         measure.settling_time(time, ringing, 1e-6, 1e-3)
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert measure.largest_magnitude({"low": 0.04, "high": -0.07}) == ("high", -0.07)
+    assert measure.largest_magnitude({"high": -0.07, "low": 0.04}) == ("high", -0.07)
+    assert measure.largest_magnitude({"low": 0.09, "high": -0.02}) == ("low", 0.09)
+    assert measure.largest_magnitude({"high": -0.02, "low": 0.09}) == ("low", 0.09)
+
+
+def test_largest_magnitude_refuses_nothing_or_nan():
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude({})
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude({"low": float("nan"), "high": 0.0})
