@@ -26,13 +26,13 @@ xr_sink   ssink vss   vss        rppd         w={0.25u*fingers} l=154u $ 160 kOh
 
 * ------------------------------------------------------------------ cascode bias
 * The stack hangs from vdd on a PMOS copy, so vcas is a Vgs stack above vss and does not follow vdd.
-xm_copy   pbias gate  scopy  vss sg13_hv_nmos w=2.5u l=1u    ng=1  $ one reference finger, 1.25 uA
-xr_copy   scopy vss   vss        rppd         w=0.5u l=308u        $ 160 kOhm, twice xr_ref for half its current
-xm_pdio   pbias pbias vdd    vdd sg13_hv_pmos w=20u  l=2u    ng=4  $ Vdsat near 0.1 V at 1.25 uA
+xm_copy   pbias gate  scopy  vss sg13_hv_nmos w=5u   l=1u    ng=2  $ two reference fingers, 2.5 uA, charges xc_cas within 3 us at slow_hot
+xr_copy   scopy vss   vss        rppd         w=0.5u l=154u        $ 80 kOhm, same as xr_ref
+xm_pdio   pbias pbias vdd    vdd sg13_hv_pmos w=20u  l=2u    ng=4  $ Vdsat near 0.1 V at 2.5 uA
 xm_pcopy  vcas  pbias vdd    vdd sg13_hv_pmos w=20u  l=2u    ng=4  $ same as xm_pdio
 xc_cas    vcas  vss              cap_cmim     w=26u  l=26u         $ 1 pF, filters the copy's noise on vcas
-xm_stack  vcas  vcas  mid    vss sg13_hv_nmos w=4u   l=0.45u ng=1  $ 0.3 uA/um, within the cascodes' 0.25 to 0.7 uA/um
-xm_level  mid   mid   vss    vss sg13_hv_nmos w=1u   l=25u   ng=1  $ sets the follower drain near 1.5 V at 1.25 uA
+xm_stack  vcas  vcas  mid    vss sg13_hv_nmos w=4u   l=0.45u ng=1  $ 0.6 uA/um, within the cascodes' 0.25 to 0.7 uA/um
+xm_level  mid   mid   vss    vss sg13_hv_nmos w=1u   l=12u   ng=1  $ sets the follower drain near 1.45 V at 2.5 uA
 
 * ------------------------------------------------------------------ power-down
 * Pulling the gate low also stops the copy, so vcas falls and the follower's drain opens.

@@ -149,7 +149,8 @@ foreach name lp bp hp
 end
 
 * ------------------------------------------------------------------ settling and power-down current
-* The sink current is read as the voltage on its source resistor.
+* The sink current is read as the voltage on its source resistor, and the
+* cascode bias as the follower's drain.
 tran 10n 40u
 meas tran sink_final_v find v(xstart.ssink) at=39.9u
 meas tran sink_ramp_v  find v(xstart.ssink) at=4u
@@ -158,6 +159,13 @@ let x = 100*(sink_ramp_v - sink_final_v)/sink_final_v
 echo "startup_error_pct = $&x"
 let x = 100*(sink_wake_v - sink_final_v)/sink_final_v
 echo "wake_error_pct = $&x"
+meas tran drain_final_v find v(xstart.drain) at=39.9u
+meas tran drain_ramp_v  find v(xstart.drain) at=4u
+meas tran drain_wake_v  find v(xstart.drain) at=23u
+let x = 1000*(drain_ramp_v - drain_final_v)
+echo "drain_startup_error_mv = $&x"
+let x = 1000*(drain_wake_v - drain_final_v)
+echo "drain_wake_error_mv = $&x"
 meas tran supply_low_a avg i(voff_low) from=30u to=40u
 meas tran supply_mid_a avg i(voff_mid) from=30u to=40u
 let x = -supply_low_a*1e6
