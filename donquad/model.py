@@ -133,6 +133,8 @@ class Filter:
     r_source: float = 1e3
     buffer_gain: float = 1.0
     buffer_pole: float = math.inf   # Hz
+    bp_buffer_gain: float = 1.0     # bp has a faster follower of its own
+    bp_buffer_pole: float = math.inf
 
 
 def stage(gm, tau, s):
@@ -164,7 +166,9 @@ def node_matrix(s, f):
 NODES = {"hp": 1, "bp": 2, "lp": 3}
 
 
-def buffer(s, f):
+def buffer(s, f, output="lp"):
+    if output == "bp":
+        return f.bp_buffer_gain / (1 + s / (2 * math.pi * f.bp_buffer_pole))
     return f.buffer_gain / (1 + s / (2 * math.pi * f.buffer_pole))
 
 
@@ -175,7 +179,7 @@ def responses(freq, f):
         s = 2j * math.pi * frequency
         voltages = np.linalg.solve(node_matrix(s, f), [1 / f.r_source, 0, 0, 0])
         for name, node in NODES.items():
-            result[name][index] = buffer(s, f) * voltages[node]
+            result[name][index] = buffer(s, f, name) * voltages[node]
     return result
 
 

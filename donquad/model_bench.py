@@ -30,7 +30,8 @@ VDTA_DRIVES = {
 }
 FIXED_READINGS = (("bank_low", "-i(vbank_low)"), ("bank_high", "-i(vbank_high)"),
                   ("extra", "-i(vextra)"), ("buffer_in", "-i(vbuffer)"),
-                  ("buffer_gain", "v(buffer_out)"))
+                  ("buffer_gain", "v(buffer_out)"), ("bp_buffer_in", "-i(vbuffer_bp)"),
+                  ("bp_buffer_gain", "v(buffer_bp_out)"), ("hp_buffer_in", "-i(vbuffer_hp)"))
 NOISE_OUTPUTS = ("z", "xp", "xn", "sum")
 
 COARSE_SWEEP = "ac dec 10 1meg 40meg"
@@ -90,9 +91,10 @@ def block_control():
                       f"wrdata model_noise_{output}_{code}.txt onoise_spectrum", "destroy all"]
         lines += ["alter @vp[acmag] = 0"]
 
-    # capacitor banks, lp's own capacitor and the buffer, at code 32
+    # capacitor banks, lp's own capacitor and the three buffers, at code 32
     lines += ["alterparam code = 32", "reset"]
-    lines += [f"alter @{source}[acmag] = 1" for source in ("vbank_low", "vbank_high", "vextra", "vbuffer")]
+    lines += [f"alter @{source}[acmag] = 1" for source in ("vbank_low", "vbank_high", "vextra",
+                                                           "vbuffer", "vbuffer_bp", "vbuffer_hp")]
     lines += [BLOCK_AC]
     names = []
     for label, reading in FIXED_READINGS:
@@ -166,6 +168,11 @@ def delay(gm, frequency):
     return np.tan(-np.angle(gm)) / (2 * math.pi * frequency)
 
 
+def gain_and_pole(gain):
+    """Follower gain at 1 MHz and its pole from the phase at 10 MHz."""
+    return float(np.abs(gain[0])), float(HIGH_FREQUENCY / np.tan(-np.angle(gain[1])))
+
+
 def white_and_corner(freq, density):
     """S (1 + fc / f) through the densities at 1 and 10 MHz, the band that
     sets the integrated noise; 100 kHz is read only as a check."""
@@ -217,10 +224,11 @@ class Blocks:
             resistance = float(np.real(1 / y[1]))
             self.banks[range_bit] = (capacitance, resistance)
         self.extra = np.imag(fixed["extra"][0]) / (2 * math.pi * low)
-        self.buffer_in = np.imag(fixed["buffer_in"][0]) / (2 * math.pi * low)
-        gain = fixed["buffer_gain"]
-        self.buffer_gain = float(np.abs(gain[0]))
-        self.buffer_pole = float(HIGH_FREQUENCY / np.tan(-np.angle(gain[1])))
+        self.buffer_in = {output: np.imag(fixed[label][0]) / (2 * math.pi * low)
+                          for output, label in (("lp", "buffer_in"), ("bp", "bp_buffer_in"),
+                                                ("hp", "hp_buffer_in"))}
+        self.buffer_gain, self.buffer_pole = gain_and_pole(fixed["buffer_gain"])
+        self.bp_buffer_gain, self.bp_buffer_pole = gain_and_pole(fixed["bp_buffer_gain"])
 
     # IB by the DAC's design law, through the IB read at codes 0 and 63
     def ib(self, code):
@@ -242,14 +250,15 @@ class Blocks:
             tau_s_minus=at_s(self.delays["s_minus"]),
             c1=bank_c, c2=bank_c, r1=bank_r, r2=bank_r,
             # hp: F1 z, S1 x-, F2 p, S2 x-; bp: F2 z; lp: F1 n, S2 x+ and lp's own capacitor
-            c_hp=c["z"] + c["xn"] + c["p"] + c["xn"] + self.buffer_in + self.wires["hp"],
-            c_bp=c["z"] + self.buffer_in + self.wires["bp"],
-            c_lp=c["n"] + c["xp"] + self.extra + self.buffer_in + self.wires["lp"],
+            c_hp=c["z"] + c["xn"] + c["p"] + c["xn"] + self.buffer_in["hp"] + self.wires["hp"],
+            c_bp=c["z"] + self.buffer_in["bp"] + self.wires["bp"],
+            c_lp=c["n"] + c["xp"] + self.extra + self.buffer_in["lp"] + self.wires["lp"],
             g_hp=g["z"] + 2 * g["xn"] + g["p"],
             g_bp=g["z"],
             g_lp=g["n"] + g["xp"],
             c_in=c["p"] + self.wires["in"],
             buffer_gain=self.buffer_gain, buffer_pole=self.buffer_pole,
+            bp_buffer_gain=self.bp_buffer_gain, bp_buffer_pole=self.bp_buffer_pole,
         )
 
     def noise_sources(self, code):

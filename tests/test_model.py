@@ -52,6 +52,18 @@ def test_lowpass_gain_is_one_and_highpass_falls_at_low_frequency():
     assert abs(out["hp"][1]) == pytest.approx(1.0, rel=1e-3)
 
 
+def test_bp_reads_through_its_own_buffer():
+    fo = GM / C / (2 * math.pi)
+    slow_lp = ideal(buffer_gain=0.8, buffer_pole=fo)
+    out = model.responses([fo], slow_lp)
+    assert abs(out["bp"][0]) == pytest.approx(1.0, rel=1e-4)
+    assert abs(out["lp"][0]) == pytest.approx(0.8 / math.sqrt(2), rel=1e-4)
+
+    # a bp pole at 10 fo moves the Q = 1 peak down by about (1/10)^2 / 4
+    found, _ = model.peak(ideal(bp_buffer_pole=10 * fo))
+    assert (found - fo) / fo == pytest.approx(-0.0025, rel=0.1)
+
+
 def test_one_integrator_makes_kt_over_c():
     temp = 27.0
     kt = model.BOLTZMANN * (temp + 273.15)
