@@ -64,7 +64,7 @@ reads -74.3 dBc.
 
 The figures were taken with the extracted VDTA by
 `signoff sim signoff/donquad.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 1`,
-on commit cf9b47e for power, noise, psrr, thd, transient and power_down and on
+on commit cf9b47e for power, noise, psrr, thd, transient, step and power_down and on
 commit da0d566 (copy at 1.25 µA, same bias levels) for trim, response and range.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold |
@@ -84,12 +84,13 @@ commit da0d566 (copy at 1.25 µA, same bias levels) for trim, response and range
 | trimmed fo, high range (%) | 0.37 | 0.32 | -0.75 | 0.61 |
 | passband, lowest (dB) | -1.51 | -1.52 | -1.60 | -1.44 |
 | range ratio | 1.987 | 1.987 | 1.988 | 1.985 |
+| lowpass step overshoot (%) | 16.0 | 14.7 | 14.0 | 17.0 |
 
 In the filter's headroom listing at slow_cold and slow_hot (`headroom`
 bench, commit cf9b47e), every buffer device keeps at least 350 mV above
 saturation, the least being the PMOS cascode bias copy at slow_hot.
 
-With ten mismatch samples (seed 1) the trimmed fo stays within -1.60 to
+With ten mismatch samples (`trim --corner CORNER --seed 1`, begun on commit da0d566; the copy change of cf9b47e landed while the tt run was under way and moves no bias level) the trimmed fo stays within -1.60 to
 +1.39 % in the low range and -1.69 to +0.73 % in the high range at tt,
 fast_cold and slow_hot, and the bp peak reading within -0.084 %.
 
