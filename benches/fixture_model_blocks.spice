@@ -57,8 +57,8 @@ vbank_low  bank_low  0 dc 1.65 ac 0
 vbank_high bank_high 0 dc 1.65 ac 0
 vrange_low  range_low  0 dc 0
 vrange_high range_high 0 dc {vdd}
-xbank_low  vdd 0 bank_low  range_low  cap_bank
-xbank_high vdd 0 bank_high range_high cap_bank
+xbank_low  vdd 0 bank_low  range_low  vdd cap_bank
+xbank_high vdd 0 bank_high range_high vdd cap_bank
 
 * the top level's own capacitor on lp is added by the model bench as
 * xextra extra 0 ..., copied from the filter's netlist

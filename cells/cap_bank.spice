@@ -2,7 +2,7 @@
 * cap_bank.spice  two-range integrating capacitor with bottom-plate switch
 * ------------------------------------------------------------------
 
-.subckt cap_bank vdd vss top range
+.subckt cap_bank vdd vss top range released
 
 * ---------------------------------------------------------------- capacitors
 * The switched part is the fixed unit plus a trim unit, so the node
@@ -13,9 +13,12 @@ Xfixed  top    vss    cap_cmim w=50.84u l=50.84u  $ 3.88 pF, under the 5625 um2 
 Xswmain top    bottom cap_cmim w=50.84u l=50.84u  $ 3.88 pF, same unit as Xfixed for matching
 Xswtrim top    bottom cap_cmim w=18.91u l=18.91u  $ 0.54 pF, set by the range ratio at tt with the extracted VDTA
 
-* ---------------------------------------------------------------- range inverter
-Xinvn   gate   range  vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ drives about 40 fF of switch gate
-Xinvp   gate   range  vdd vdd sg13_hv_pmos w=2u   l=0.45u ng=1  $ twice Xinvn for a balanced edge
+* ---------------------------------------------------------------- range gate
+* The switch is closed unless range is high and the hold has released.
+Xnandn1 gate   range    series vss sg13_hv_nmos w=2u l=0.45u ng=1  $ two in series pull down like the 1u inverter
+Xnandn2 series released vss    vss sg13_hv_nmos w=2u l=0.45u ng=1  $ same as Xnandn1
+Xnandp1 gate   range    vdd    vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ either PMOS alone pulls up like the inverter
+Xnandp2 gate   released vdd    vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ same as Xnandp1
 
 * ---------------------------------------------------------------- switch and leaker
 Xswitch bottom gate   vss vss sg13_hv_nmos w=36u  l=0.45u ng=6  $ Ron 34 Ohm at slow_cold, scaled with the capacitors

@@ -13,15 +13,24 @@ xvdta1 vdd vss in lp_core hp_core x1p hp_core vcm ib_f1 ib_s1 ia1 ia2 pd vdta
 * VDTA2: p = hp, n = vcm, z = bp, x+ = lp, x- = hp
 xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 pd vdta
 
-* integrating capacitors, halved in the high range
+* integrating capacitors, halved in the high range once the hold releases
 * xcap_q makes C2 1.28 pF larger than C1 in both ranges, to cancel the rise
 * of Q from the transconductors' excess phase and the wiring of the drawn
 * VDTA. The phase acts as a fixed capacitance of about gm times the stage
 * delay, so one fixed offset centres Q in both ranges. Both are set on the
 * extracted VDTA.
-xcap1  vdd     vss bp_core range cap_bank
-xcap2  vdd     vss lp_core range cap_bank
+xcap1  vdd     vss bp_core range released cap_bank
+xcap2  vdd     vss lp_core range released cap_bank
 xcap_q lp_core vss cap_cmim w=29.17u l=29.17u  $ 1.28 pF, centres Q at 1.00 in both ranges
+
+* bottom-plate hold
+* Every range switch stays closed after the supply ramp and after pd falls
+* until bp and lp have reached vcm, so the switched bottom plates stay at vss
+* while the nodes rise. A bottom plate lifted with its node would otherwise
+* decay only through its leaker, and a range fall within tens of us would
+* dump it onto bp and lp. The block is placed between the banks, on the
+* routes of bp_core and lp_core.
+xhold  vdd vss vcm bp_core lp_core pd released range_hold
 
 * unused x+ of VDTA1
 * A diode pair near 1.65 V takes this current. It must never go to the vcm
@@ -44,6 +53,7 @@ cwire_in    in      vss 30f
 cwire_vcm   vcm     vss 60f
 cwire_x1p   x1p     vss 10f
 cwire_pd    pd      vss 60f
+cwire_rel   released vss 30f
 cwire_ib_f1 ib_f1   vss 20f
 cwire_ib_s1 ib_s1   vss 20f
 cwire_ib_f2 ib_f2   vss 20f

@@ -352,6 +352,99 @@ def power_down_bench(session):
     figure("wake_us", max(wake.values()))
 
 
+RANGE_CODE = 32
+RANGE_TONE = "sin(1.65 0.05 1meg 0 0 0)"
+RANGE_PD_RISE = 10e-6
+RANGE_PD_FALL = 10.5e-6
+RANGE_STOP = 20e-6
+RANGE_DELAY = 0.1e-6
+RANGE_WINDOW = 2.5e-6
+RANGE_TOLERANCE = 1e-3
+RANGE_EDGE = 1e-9
+RANGE_SAVED = "v(lp) v(xdut.released) v(xdut.xcap1.bottom) v(xdut.xcap2.bottom)"
+RANGE_COLUMNS = ["time", "v(lp)", "v(xdut.released)", "v(xdut.xcap1.bottom)", "v(xdut.xcap2.bottom)"]
+
+
+def range_source(start_bit, changes):
+    """Range pin from the supply ramp, toggled at each time in changes."""
+    points = ["0 0", f"{{ramp}} {{vdd*{start_bit}}}"]
+    bit = start_bit
+    for time in changes:
+        points += [f"{time:.9g} {{vdd*{bit}}}", f"{time + RANGE_EDGE:.9g} {{vdd*{1 - bit}}}"]
+        bit = 1 - bit
+    pd = (f"pwl(0 0 {RANGE_PD_RISE:g} 0 {RANGE_PD_RISE + RANGE_EDGE:g} {{vdd}} "
+          f"{RANGE_PD_FALL:g} {{vdd}} {RANGE_PD_FALL + RANGE_EDGE:g} 0)")
+    return (f"vinput in_source 0 {RANGE_TONE}\n"
+            f"vrange range_source 0 pwl({' '.join(points)})\n"
+            f"vpd    pd_source    0 {pd}\n")
+
+
+def range_run(session, name, start_bit, changes):
+    control = "\n".join([f"save {RANGE_SAVED}", f"tran 5n {RANGE_STOP:g} 0 5n",
+                         f"linearize {RANGE_SAVED}", f"wrdata {name}.txt {RANGE_SAVED}"])
+    session.run(name, {"code": RANGE_CODE}, control, fixture="fixture_tran",
+                extra=range_source(start_bit, changes))
+    return session.table(f"{name}.txt", RANGE_COLUMNS)
+
+
+def release_time(time, released, after, supply):
+    """First time after the given one at which the hold has released the banks."""
+    index = np.nonzero((time > after) & (released > supply / 2))[0]
+    if index.size == 0:
+        raise MeasureError(f"the hold has not released the banks after {after:g} s")
+    return float(time[index[0]])
+
+
+def range_change_bench(session):
+    """Range falls and rises right after the hold releases, after the supply ramp and after pd falls, against runs in one range."""
+    high = range_run(session, "range_change_high", 1, [])
+    time = high["time"]
+    released = high["v(xdut.released)"]
+    if np.any(released[(time > RANGE_PD_RISE + RANGE_EDGE) & (time < RANGE_PD_FALL)] > session.supply / 2):
+        raise MeasureError("the hold does not return in power-down")
+    releases = {"powerup": release_time(time, released, 0.0, session.supply),
+                "wake": release_time(time, released, RANGE_PD_FALL, session.supply)}
+    figure("release_powerup_us", 1e6 * releases["powerup"])
+    figure("release_wake_us", 1e6 * (releases["wake"] - RANGE_PD_FALL))
+
+    # fall, then rise one window later, after each release
+    events = {}
+    for label, release in releases.items():
+        events[f"fall_{label}"] = release + RANGE_DELAY
+        events[f"rise_{label}"] = release + RANGE_DELAY + RANGE_WINDOW
+    if events["rise_powerup"] + RANGE_WINDOW > RANGE_PD_RISE:
+        raise MeasureError(f"the hold releases too late after the ramp ({releases['powerup']:g} s)")
+    if events["rise_wake"] + RANGE_WINDOW > RANGE_STOP:
+        raise MeasureError(f"the hold releases too late after pd falls ({releases['wake']:g} s)")
+    changing = range_run(session, "range_change", 1, sorted(events.values()))
+    low = range_run(session, "range_change_low", 0, [])
+    references = {"fall": low, "rise": high}
+    for run in (changing, low):
+        if len(run["time"]) != len(time) or np.any(run["time"] != time):
+            raise MeasureError("the range-change runs are not on one time grid")
+
+    departures, recoveries = {}, {}
+    for name, start in events.items():
+        reference = references[name.split("_")[0]]
+        inside = (time >= start) & (time <= start + RANGE_WINDOW)
+        difference = np.abs(changing["v(lp)"] - reference["v(lp)"])[inside]
+        window = time[inside]
+        departures[name] = 1e3 * float(np.max(difference))
+        outside = np.nonzero(difference > RANGE_TOLERANCE)[0]
+        if outside.size and outside[-1] == len(window) - 1:
+            raise MeasureError(f"lp is still {1e3 * difference[-1]:.2f} mV away {RANGE_WINDOW:g} s after the {name}")
+        recoveries[name] = 1e6 * (float(window[outside[-1] + 1]) - start if outside.size else 0.0)
+        figure(f"departure_{name}_mv", departures[name])
+        figure(f"recovery_{name}_us", recoveries[name])
+        if name.startswith("fall"):
+            before = (time >= start - RANGE_DELAY) & (time <= start)
+            plates = np.abs(np.concatenate([changing["v(xdut.xcap1.bottom)"][before],
+                                            changing["v(xdut.xcap2.bottom)"][before]]))
+            figure(f"bottom_plate_{name}_mv", 1e3 * float(np.max(plates)))
+    figure("departure_mv", max(departures.values()))
+    figure("recovery_us", max(recoveries.values()))
+
+
 def drift_bench(session):
     code = trimmed_codes(session, ("low",), temp=27)["low"]
     fo = {temp: peaks(session, f"drift_{label}", [(code, 0)], temp=temp)[(code, 0)][0]
@@ -461,7 +554,8 @@ def noise_bench(session):
 BENCHES = {"trim": trim_bench, "thd": thd_bench, "drift": drift_bench, "headroom": headroom_bench,
            "model": model_bench.model_bench, "noise": noise_bench,
            "psrr": psrr_bench, "large_signal": large_signal_bench,
-           "settling": settling_bench, "power_down": power_down_bench}
+           "settling": settling_bench, "power_down": power_down_bench,
+           "range_change": range_change_bench}
 
 
 def main(argv):

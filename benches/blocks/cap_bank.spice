@@ -15,7 +15,7 @@ Vcm    cm     0     {vcm}
 Rbias  cm     top   1g
 Itop   0      top   dc 0 ac 1
 
-Xdut   vdd vss top range cap_bank
+Xdut   vdd vss top range vdd cap_bank
 
 * Reference copy of the fixed unit, to split the high-range value into
 * the fixed part and the residual of the switched-off half.
