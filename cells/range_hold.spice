@@ -16,14 +16,19 @@ xm_tail_off tail  released vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the
 
 * ---------------------------------------------------------------- comparator
 * bp and lp share one side, so that side follows the lower of the two.
-* The vcm side is four units against their two, so it wins until the lower
-* node comes within nUT ln 2 to nUT ln 3 (25 to 40 mV at 27 C) of vcm.
-xm_bp      low   bp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2 for 2 mV of offset, a few fF on bp
+* The vcm side is six times as wide, so it wins once both nodes are within
+* nUT ln 6 of vcm (about 60 mV at 27 C and 48 mV at -40 C), or the lower
+* one within about 45 mV at -40 C with the other at vcm. The window is kept
+* well above the offsets of bp and lp so that a part always releases. The
+* nodes cross it near the top of their fast rise, and what is left of the
+* rise when the latch turns over (up to about 45 mV on bp at slow_hot)
+* stays on the bottom plates and decays through the leakers.
+xm_bp      low   bp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2, a few fF on bp
 xm_lp      low   lp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ same unit as xm_bp
-xm_ref1    settled vcm tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ reference unit 1 of 4
-xm_ref2    settled vcm tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ reference unit 2 of 4
-xm_ref3    settled vcm tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ reference unit 3 of 4
-xm_ref4    settled vcm tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ reference unit 4 of 4
+xm_ref1    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 1 of 4, three node units wide
+xm_ref2    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 2 of 4
+xm_ref3    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 3 of 4
+xm_ref4    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 4 of 4
 xm_diode   low   low   vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ 32 um2 keeps the mirror's share of offset near 2 mV
 xm_mirror  settled low vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ same as xm_diode
 xm_pd_out  settled pd  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ no release while pd is high

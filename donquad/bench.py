@@ -354,12 +354,13 @@ def power_down_bench(session):
 
 RANGE_CODE = 32
 RANGE_TONE = "sin(1.65 0.05 1meg 0 0 0)"
-RANGE_PD_RISE = 10e-6
-RANGE_PD_FALL = 10.5e-6
-RANGE_STOP = 20e-6
+RANGE_PD_RISE = 9.5e-6
+RANGE_PD_FALL = 10e-6
+RANGE_STOP = 19e-6
 RANGE_DELAY = 0.1e-6
-RANGE_WINDOW = 2.5e-6
+RANGE_WINDOW = 2.2e-6
 RANGE_TOLERANCE = 1e-3
+RANGE_RESIDUAL_WINDOW = 2e-6
 RANGE_EDGE = 1e-9
 RANGE_SAVED = "v(lp) v(xdut.released) v(xdut.xcap1.bottom) v(xdut.xcap2.bottom)"
 RANGE_COLUMNS = ["time", "v(lp)", "v(xdut.released)", "v(xdut.xcap1.bottom)", "v(xdut.xcap2.bottom)"]
@@ -380,7 +381,7 @@ def range_source(start_bit, changes):
 
 
 def range_run(session, name, start_bit, changes):
-    control = "\n".join([f"save {RANGE_SAVED}", f"tran 5n {RANGE_STOP:g} 0 5n",
+    control = "\n".join([f"save {RANGE_SAVED}", f"tran 10n {RANGE_STOP:g} 0 10n",
                          f"linearize {RANGE_SAVED}", f"wrdata {name}.txt {RANGE_SAVED}"])
     session.run(name, {"code": RANGE_CODE}, control, fixture="fixture_tran",
                 extra=range_source(start_bit, changes))
@@ -406,6 +407,13 @@ def range_change_bench(session):
                 "wake": release_time(time, released, RANGE_PD_FALL, session.supply)}
     figure("release_powerup_us", 1e6 * releases["powerup"])
     figure("release_wake_us", 1e6 * (releases["wake"] - RANGE_PD_FALL))
+
+    # rise left on the open bottom plates, averaged over two periods of the tone
+    for label, release in releases.items():
+        start = release + RANGE_DELAY
+        left = [measure.window_mean(time, high[plate], start, start + RANGE_RESIDUAL_WINDOW)
+                for plate in ("v(xdut.xcap1.bottom)", "v(xdut.xcap2.bottom)")]
+        figure(f"plate_residual_{label}_mv", 1e3 * max(left, key=abs))
 
     # fall, then rise one window later, after each release
     events = {}
