@@ -237,7 +237,6 @@ def large_signal_bench(session):
 
 SETTLING_STEP_AT = 4e-6
 SETTLING_STOP = 40e-6
-SETTLING_TAU_WINDOW = (10e-6, 30e-6)
 
 
 def settling_bench(session):
@@ -262,15 +261,14 @@ def settling_bench(session):
     for label, tolerance in (("1pct", 1e-2), ("0p1pct", 1e-3)):
         figure(f"settling_{label}_us", 1e6 * measure.settling_time(time, step, SETTLING_STEP_AT, tolerance))
 
-    # power-up tail of the switched bottom plates through their leakers
+    # power-up tail: lp and the open bottom plate of its bank, 4 and 40 us after the ramp
     quiet = runs["without_step"]
-    lp_at = [measure.window_mean(time, quiet["v(lp)"], at - 0.1e-6, at) for at in (SETTLING_STEP_AT, SETTLING_STOP)]
+    ends = (SETTLING_STEP_AT, SETTLING_STOP)
+    lp_at = [measure.window_mean(time, quiet["v(lp)"], at - 0.1e-6, at) for at in ends]
     figure("lp_powerup_drift_mv", 1e3 * (lp_at[1] - lp_at[0]))
-    start, stop = SETTLING_TAU_WINDOW
-    bottom = [float(np.interp(at, time, quiet["v(xdut.xcap2.bottom)"])) for at in (start, stop)]
-    if not 0 < bottom[1] < bottom[0]:
-        raise MeasureError(f"the bottom plate does not decay between {start:g} and {stop:g} s")
-    figure("bottom_plate_tau_us", 1e6 * (stop - start) / np.log(bottom[0] / bottom[1]))
+    for at in ends:
+        plate = float(np.interp(at, time, quiet["v(xdut.xcap2.bottom)"]))
+        figure(f"bottom_plate_{1e6 * at:.0f}us_mv", 1e3 * plate)
 
 
 PD_RISE = 6e-6
