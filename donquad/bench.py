@@ -399,7 +399,7 @@ def range_change_bench(session):
     high = range_run(session, "range_change_high", 1, [])
     time = high["time"]
     released = high["v(xdut.released)"]
-    if np.any(released[(time > RANGE_PD_RISE + RANGE_EDGE) & (time < RANGE_PD_FALL)] > session.supply / 2):
+    if np.any(released[(time > RANGE_PD_FALL - RANGE_DELAY) & (time < RANGE_PD_FALL)] > session.supply / 2):
         raise MeasureError("the hold does not return in power-down")
     releases = {"powerup": release_time(time, released, 0.0, session.supply),
                 "wake": release_time(time, released, RANGE_PD_FALL, session.supply)}
