@@ -19,10 +19,7 @@ xm_tail_off tail  released vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the
 * The vcm side is six times as wide, so it wins once both nodes are within
 * nUT ln 6 of vcm (about 60 mV at 27 C and 48 mV at -40 C), or the lower
 * one within about 45 mV at -40 C with the other at vcm. The window is kept
-* well above the offsets of bp and lp so that a part always releases. The
-* nodes cross it near the top of their fast rise, and what is left of the
-* rise when the latch turns over (up to about 45 mV on bp at slow_hot)
-* stays on the bottom plates and decays through the leakers.
+* well above the offsets of bp and lp so that a part always releases.
 xm_bp      low   bp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2, a few fF on bp
 xm_lp      low   lp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ same unit as xm_bp
 xm_ref1    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 1 of 4, three node units wide
@@ -32,7 +29,11 @@ xm_ref4    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference u
 xm_diode   low   low   vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ 32 um2 keeps the mirror's share of offset near 2 mV
 xm_mirror  settled low vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ same as xm_diode
 xm_pd_out  settled pd  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ no release while pd is high
-xc_settled settled vss  cap_cmim w=7u l=7u                          $ 75 fF, holds settled near vss while the supply rises
+* xc_settled integrates the comparator current, so the lower node must stay
+* inside the window for about 1 us before the latch turns over. The
+* overshoot of bp and lp at the end of their rise lasts about 0.2 us and
+* would otherwise be taken for the settled level.
+xc_settled settled vss  cap_cmim w=16u l=16u                        $ 0.38 pF, also holds settled near vss while the supply rises
 
 * ---------------------------------------------------------------- latch
 * settled only sets the latch, so the hold never returns while the part
