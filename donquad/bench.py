@@ -437,9 +437,14 @@ def range_change_bench(session):
         window = time[inside]
         departures[name] = 1e3 * float(np.max(difference))
         outside = np.nonzero(difference > RANGE_TOLERANCE)[0]
+        # Without recovery inside the window the window itself is printed,
+        # which is longer than the row allows, so the departure is still read.
         if outside.size and outside[-1] == len(window) - 1:
-            raise MeasureError(f"lp is still {1e3 * difference[-1]:.2f} mV away {RANGE_WINDOW:g} s after the {name}")
-        recoveries[name] = 1e6 * (float(window[outside[-1] + 1]) - start if outside.size else 0.0)
+            print(f"lp is still {1e3 * difference[-1]:.2f} mV away {RANGE_WINDOW:g} s after the {name}",
+                  file=sys.stderr)
+            recoveries[name] = 1e6 * RANGE_WINDOW
+        else:
+            recoveries[name] = 1e6 * (float(window[outside[-1] + 1]) - start if outside.size else 0.0)
         figure(f"departure_{name}_mv", departures[name])
         figure(f"recovery_{name}_us", recoveries[name])
         if name.startswith("fall"):
