@@ -1,0 +1,83 @@
+# Capacitor bank: range hold after power-up and power-down
+
+## 1 Finding
+
+In the transient bench (code 32, 100 mVpp at 1 MHz, high range from the
+supply ramp, range falling at 10 µs), lp fell from the bottom of its swing
+(0.72 V at tt) to 0.18 V at tt, 0.11 V at slow_hot and 0.02 V at slow_cold
+when the range fell, 9 µs after the ramp, and recovered in about 0.5 µs. The
+settling bench showed the same cause as a creep of lp of 1.57 mV between 4
+and 40 µs after the ramp in the high range.
+
+## 2 Cause
+
+In the high range the switched half of each bank floats on its leaker. During
+the supply ramp, and again after pd falls, bp and lp rise to about 1.65 V and
+carry the open bottom plates up with them, to about 1.25 V. The leakers take
+the plates back to vss with a time constant of 14.6 µs, so a range fall
+within tens of µs connects a charged plate to vss and dumps about half of its
+voltage onto bp and lp.
+
+## 3 Fix
+
+Every range switch is now held closed, whatever the range pin says, until bp
+and lp have reached their DC level. The bottom plates then stay at vss while
+the nodes rise, and once the hold has released only the signal itself sits
+on an open plate. The hold ends on the nodes and not on a time, because how
+long the bias takes to arrive depends on the corner and on how the DAC is
+driven.
+
+The new block range_hold contains a PMOS comparator and a latch. The lower of
+bp and lp is compared against vcm, with the vcm side six times as wide, so
+the comparator turns over when both nodes are within about 60 mV of vcm at
+27 °C (48 mV at -40 °C). The window is several times the offsets of bp and lp
+(3.5 mV and 0.7 mV at slow_cold with the input at vcm), so an offset never
+keeps a part in the low range. The comparator current is integrated on
+0.38 pF, so the lower node must stay inside the window for about 1 µs before
+the latch turns over. The first version integrated on 75 fF and released at
+tt during the overshoot of bp at the end of its rise, which left 105 mV on an
+open plate. The comparator output sets a latch, which pd resets and which
+starts in the hold state as the supply rises. Once released, the comparator's
+tail is opened and tied to vss, so the signal on bp and lp no longer reaches
+vcm through its gates. Each bank's range inverter became a NAND of range and
+released, so the switch is closed while range is low or the hold is active.
+
+## 4 Results
+
+The range-change bench runs the filter at code 32 with 100 mVpp at 1 MHz on
+in, three times from the supply ramp with pd high from 9.5 to 10 µs: once in
+the high range throughout, once in the low range throughout, and once with
+the range falling 0.1 µs after each release of the hold and rising 2.2 µs
+later. Each change is judged against the run in its new range. The plate
+residual is the mean of the open bottom plates over the 2 µs after the
+release, in the run that stays in the high range, and holds the phase of the
+tone at the release as well as what is left of the rise. The figures below
+were printed on commit da04c4a by
+`signoff sim signoff/donquad.toml range_change --corner CORNER --samples 0`
+on the extracted VDTA and the cell schematics.
+
+| Corner | Release after ramp (µs) | Release after pd (µs) | Plate residual (mV) | Departure (mV) | Recovery (µs) |
+|---|---|---|---|---|---|
+| tt | 3.65 | 2.54 | 23.1 | 14.2 | 0.17 |
+| slow_cold | 4.35 | 3.34 | -50.5 | 9.3 | 0.17 |
+| slow_hot | 4.16 | 3.01 | -34.5 | 8.9 | 0.20 |
+| fast_cold | 3.25 | 2.35 | -51.9 | 12.5 | 0.13 |
+
+The departure and recovery rows allow 60 mV and 2 µs. With the hold bypassed
+(the planted fault), the same bench at slow_cold showed a departure of
+723 mV at the fall after the ramp.
+
+The transient bench (`signoff sim signoff/donquad.toml transient --corner
+CORNER --samples 0`, same commit) no longer shows the dip. The bottom of the
+lp swing after the range fall at 10 µs is within 1 mV of its level before it
+at every corner (0.717 V at tt, 0.640 V at slow_cold, 0.675 V at slow_hot and
+0.760 V at fast_cold), with a glitch of about 20 mV at the fall itself. The
+lowpass gain rows are unchanged (-1.64 to -1.52 dB).
+
+## 5 Remaining
+
+A range change with a signal present still steps bp and lp by up to about
+half the change of the signal since the hold released. With an input at fo
+much larger than the window, bp and lp leave the window for most of each
+period, so the release can come late or not at all while such a signal is
+present at power-up. This case was not simulated.
