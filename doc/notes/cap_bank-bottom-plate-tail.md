@@ -39,3 +39,6 @@ datasheet gives the step settling and the tail after power-up and after
 power-down in the high range. Shorting each open half to its top plate in the
 high range, which removes the tail, is left to the drawing of the banks, where
 the added residual capacitance can be measured.
+
+The tail was later removed by holding the range switches closed until bp and
+lp settle (note Capacitor bank: range hold after power-up and power-down).

@@ -74,6 +74,21 @@ at every corner (0.717 V at tt, 0.640 V at slow_cold, 0.675 V at slow_hot and
 0.760 V at fast_cold), with a glitch of about 20 mV at the fall itself. The
 lowpass gain rows are unchanged (-1.64 to -1.52 dB).
 
+The settling bench (`signoff sim signoff/donquad.toml settling --corner
+CORNER --samples 0`, same commit, code 63, high range, input at vcm) gives
+the change of lp's DC level between 4 and 40 µs after the ramp, which was
+1.57 mV at tt before the hold.
+
+| Corner | lp drift, 4 to 40 µs (mV) | Open bottom plate at 4 µs (mV) | Step settled to 0.1 % (µs) |
+|---|---|---|---|
+| tt | -0.09 | -6.1 | 0.51 |
+| slow_cold | -0.33 | -5.0 | 0.44 |
+| slow_hot | -0.61 | -6.0 | 0.65 |
+| fast_cold | -0.02 | -6.2 | 0.43 |
+
+The drift is printed as lp_powerup_drift_mv and judged by no row, because
+the settling bench takes about 5 minutes a corner.
+
 ## 5 Remaining
 
 A range change with a signal present still steps bp and lp by up to about
