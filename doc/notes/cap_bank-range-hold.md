@@ -92,7 +92,21 @@ the settling bench takes about 5 minutes a corner.
 ## 5 Remaining
 
 A range change with a signal present still steps bp and lp by up to about
-half the change of the signal since the hold released. With an input at fo
-much larger than the window, bp and lp leave the window for most of each
-period, so the release can come late or not at all while such a signal is
-present at power-up. This case was not simulated.
+half the change of the signal since the hold released, so the departure
+row holds only at the 100 mVpp of its bench.
+
+A large input at power-up was run on commit 7f4b712 at tt, with the tone of
+the range-change bench changed by hand in a scratch copy (not committed):
+
+| Input on in | Release after ramp (µs) | Release after pd (µs) | Departure (mV) |
+|---|---|---|---|
+| 500 mVpp at 5 MHz | 3.74 | 2.90 | 202 |
+| 1 Vpp at 1 MHz | 3.52 | 2.52 | 111 |
+
+The hold released in both, within 0.2 µs of its release with 100 mVpp,
+because the latch turns over as soon as the integrated comparator current
+first passes its threshold. The departure is the signal's own step on the
+plate. Other corners, other tones and a signal held at the edge of the
+window were not simulated, so a signal that keeps both nodes below vcm
+for longer than the integration (a large tone well below 1 MHz) may still
+delay the release; the hold has no time-out.
