@@ -10,9 +10,22 @@
 * released, the tail is opened and tied to vss, so the signal on bp and lp
 * no longer reaches vcm through the gates of the pair.
 xm_tail_pd  on    pd       vdd vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tail in power-down
-xm_tail_rel top   released on  vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tail once released
+xm_tail_rel top   kill     on  vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tail once released
 xr_tail     top   tail     vss     rhigh        w=0.5u l=200u        $ about 1 uA with the tail near 2.4 V
-xm_tail_off tail  released vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the common source at vss once released
+xm_tail_off tail  kill     vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the common source at vss once released
+
+* kill turns the comparator off only once released is near vdd. With the
+* tail taken from released itself, the latch had a DC solution with
+* released half way (1.4 V at fast_cold), the comparator already off and
+* the keepers balanced, and the operating point of an AC run found it for
+* some mismatch samples, which left the banks in the low range. With the
+* comparator alive up to two thirds of vdd, the settled nodes pull the latch
+* over at any released below that, so released at vdd is the only DC state
+* once bp and lp are settled.
+xm_kb_p     kill_b released vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1  $ strong, puts the trip near two thirds of vdd
+xm_kb_n     kill_b released vss vss sg13_hv_nmos w=1u l=4u    ng=1  $ weak, same reason
+xm_kill_p   kill   kill_b   vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ plain inverter
+xm_kill_n   kill   kill_b   vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ plain inverter
 
 * ---------------------------------------------------------------- comparator
 * bp and lp share one side, so that side follows the lower of the two.

@@ -94,11 +94,21 @@ def replace_line(header, pattern, line):
     return header
 
 
+HOLD_COLUMNS = ["v(xdut.released)", "v(vdd)"]
+
+
+def hold_table(table):
+    """Name of the operating-point table written beside an AC table."""
+    return table.rsplit(".", 1)[0] + "_op.txt"
+
+
 def ac_block(code, range_bit, table):
     return "\n".join([
         f"alterparam code = {code}",
         f"alterparam rng = {range_bit}",
         "reset",
+        "op",
+        f"wrdata {hold_table(table)} {' '.join(HOLD_COLUMNS)}",
         SWEEP,
         "let bp_gain = mag(v(bp)/v(in))",
         "let core_gain = mag(v(xdut.bp_core)/v(in))",
@@ -115,10 +125,21 @@ def peaks(session, name, settings, temp=None, supply=None):
     session.run(name, {"code": first[0], "rng": first[1]}, control, temp=temp, supply=supply)
     result = {}
     for setting, table in tables.items():
+        check_released(os.path.join(session.folder, hold_table(table)))
         data = session.table(table, ["frequency", "bp_gain"])
         fo, _, q = measure.bandpass_peak(data["frequency"], data["bp_gain"])
         result[setting] = (fo, q)
     return result
+
+
+def check_released(path):
+    """The range hold latch is a bistable circuit, so an operating point could
+    in principle hold it anywhere; an AC run is only read with it released."""
+    point = wrdata.read_point(path, HOLD_COLUMNS)
+    released, supply = point["v(xdut.released)"], point["v(vdd)"]
+    if not released > 0.9 * supply:
+        raise MeasureError(f"{path}: the range hold has not released in the operating point "
+                           f"(released at {released:.3g} V with vdd at {supply:.3g} V)")
 
 
 def peak_reading_pct(session, table):

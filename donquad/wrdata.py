@@ -39,6 +39,30 @@ def read(path, names):
     return columns
 
 
+def read_point(path, names):
+    """One operating point written by wrdata after op: a dict from each asked name to a number."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as table:
+        lines = [line.split() for line in table if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines) - 1} rows where one operating point was written")
+    header = [name.lower() for name in lines[0]]
+    if len(lines[1]) != len(header):
+        raise MeasureError(f"{path}:2: {len(lines[1])} fields, header has {len(header)}")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise MeasureError(f"{path}:2: not a number in {' '.join(lines[1])}") from None
+    if not all(np.isfinite(values)):
+        raise MeasureError(f"{path}:2: nan or inf in {' '.join(lines[1])}")
+    point = dict(zip(header, values))
+    missing = [name for name in names if name.lower() not in point]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    return {name: point[name.lower()] for name in names}
+
+
 def read_raw(path):
     """Real vectors of an ASCII rawfile (set filetype=ascii, write): names and a points x vectors array."""
     if not os.path.isfile(path):
