@@ -52,32 +52,39 @@ later. Each change is judged against the run in its new range. The plate
 residual is the mean of the open bottom plates over the 2 µs after the
 release, in the run that stays in the high range, and holds the phase of the
 tone at the release as well as what is left of the rise. The figures below
-were printed on commit da04c4a by
+were printed on commit d10ef23, after the change of section 6, by
 `signoff sim signoff/donquad.toml range_change --corner CORNER --samples 0`
 on the extracted VDTA and the cell schematics.
 
 | Corner | Release after ramp (µs) | Release after pd (µs) | Plate residual (mV) | Departure (mV) | Recovery (µs) |
 |---|---|---|---|---|---|
-| tt | 3.65 | 2.54 | 23.1 | 14.2 | 0.17 |
-| slow_cold | 4.35 | 3.34 | -50.5 | 9.3 | 0.17 |
-| slow_hot | 4.16 | 3.01 | -34.5 | 8.9 | 0.20 |
-| fast_cold | 3.25 | 2.35 | -51.9 | 12.5 | 0.13 |
+| tt | 3.51 | 2.52 | -16.4 | 14.4 | 0.18 |
+| slow_cold | 4.21 | 3.34 | -50.9 | 9.2 | 0.18 |
+| slow_hot | 4.05 | 2.94 | 24.0 | 9.8 | 0.19 |
+| fast_cold | 3.14 | 2.34 | -50.2 | 11.9 | 0.13 |
+
+With six mismatch samples of seed 1 at slow_cold and at fast_cold
+(`--samples 6 --seed 1`, same commit), where the window is narrowest, every
+sample released, 4.16 to 4.29 µs after the ramp at slow_cold and 3.13 to
+3.17 µs at fast_cold, with departures of 9.0 to 12.4 mV and recoveries of
+0.13 to 0.18 µs.
 
 The departure and recovery rows allow 60 mV and 2 µs. With the hold bypassed
 (the planted fault), the same bench at slow_cold showed a departure of
-723 mV at the fall after the ramp.
+723 mV at the fall after the ramp (commit da04c4a).
 
 The transient bench (`signoff sim signoff/donquad.toml transient --corner
-CORNER --samples 0`, same commit) no longer shows the dip. The bottom of the
+CORNER --samples 0`, commit da04c4a, before the change of section 6 and the
+power margin's smaller followers) no longer shows the dip. The bottom of the
 lp swing after the range fall at 10 µs is within 1 mV of its level before it
 at every corner (0.717 V at tt, 0.640 V at slow_cold, 0.675 V at slow_hot and
 0.760 V at fast_cold), with a glitch of about 20 mV at the fall itself. The
 lowpass gain rows are unchanged (-1.64 to -1.52 dB).
 
 The settling bench (`signoff sim signoff/donquad.toml settling --corner
-CORNER --samples 0`, same commit, code 63, high range, input at vcm) gives
+CORNER --samples 0`, code 63, high range, input at vcm) gives
 the change of lp's DC level between 4 and 40 µs after the ramp, which was
-1.57 mV at tt before the hold.
+1.57 mV at tt before the hold. The table was printed on commit d10ef23.
 
 | Corner | lp drift, 4 to 40 µs (mV) | Open bottom plate at 4 µs (mV) | Step settled to 0.1 % (µs) |
 |---|---|---|---|
@@ -110,3 +117,13 @@ plate. Other corners, other tones and a signal held at the edge of the
 window were not simulated, so a signal that keeps both nodes below vcm
 for longer than the integration (a large tone well below 1 MHz) may still
 delay the release; the hold has no time-out.
+
+## 6 The latch's operating point
+
+The release signal first switched the comparator's tail itself. That left
+the latch a DC solution half way, which the operating point of some AC runs
+found under mismatch, with the banks held in the low range. The tail is now
+switched by a buffered copy of released whose trip is near two thirds of
+vdd (note Range hold: the latch half way in the operating point of AC runs).
+The figures of section 4 were taken after this change.
+

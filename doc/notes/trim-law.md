@@ -234,3 +234,61 @@ figures below.
 | slow_cold | 25 / 25 | -0.24 / -0.49 | -0.81 to +1.07 | -0.61 to +1.03 |
 | slow_hot | 43 / 43 | +0.27 / +0.12 | -1.29 to +0.53 | -1.03 to +0.43 |
 | fast_cold | 10 / 10 | -0.14 / -0.51 | -1.45 to +0.90 | -1.41 to +1.22 |
+
+## 8 After the power margin and the range hold
+
+The smaller output followers and the range hold moved fo at the known code
+by about -0.7 % at tt (4.262 to 4.232 MHz in the low range), and the
+constants were fitted again by `trim_fit --corner tt` on commit d10ef23. A
+first refit, on commit 6ba3b93, had a residual of 5.5 % at 27 C and 3.0 V in
+the high range, because the operating point of one fit run held the banks in
+the low range (note Range hold: the latch half way in the operating point of
+AC runs); the fit of d10ef23 has residuals of 0.04 to 0.20 % at all nine
+conditions of both ranges.
+
+The trim bench (`signoff sim signoff/donquad.toml trim --corner CORNER`,
+10 mismatch samples of seed 1) and `make crossings-trim` on commit d10ef23
+gave the figures below. The last column gives the error of the neighbouring
+code on the other side of the target, from the bench's below and above
+figures.
+
+| Condition | Code low / high | fo error low / high (%) | Other side, low / high (%) |
+|---|---|---|---|
+| tt | 24 / 25 | -0.83 / -0.03 | +0.87 / -1.72 |
+| slow_cold | 26 / 26 | +0.82 / -0.03 | -0.87 / -1.70 |
+| slow_hot | 43 / 44 | -0.36 / +0.05 | +0.79 / -1.09 |
+| fast_cold | 10 / 11 | -0.95 / +0.15 | +1.29 / -2.07 |
+| fast_hot_low | 24 / 24 | +0.67 / -0.35 | -1.04 / +1.34 |
+| slow_cold_bcs | 15 / 15 | +0.63 / -0.49 | -1.42 / +1.54 |
+| fast_cold_wcs | 20 / 21 | -0.54 / +0.46 | +1.31 / -1.39 |
+| fast_hot_wcs | 37 / 38 | +0.14 / +0.72 | -1.20 / -0.60 |
+
+The law takes the nearest code at every condition but fast_hot_wcs in the
+high range, where it takes code 38 (+0.72 %) and code 37 (-0.60 %) is
+nearest, both within ±0.75 %. Every crossing and the high range at every
+corner are within ±0.75 %. Three points of the low range are not: tt
+(-0.83 %), slow_cold (+0.82 %) and fast_cold (-0.95 %). At each of them the
+target lies near the middle between two codes, one step of the DAC is 1.7 %
+(codes 24 and 26) and 2.2 % (code 10) of fo there, and the law already takes
+the nearer code, so no law can bring them within ±0.75 %. The aim stands in
+the pending list with these figures. Before the followers changed, the same
+law had left these three points at -0.13, -0.24 and -0.14 % (section 7): the
+position of the target between two codes moves with any change of fo
+against code, which the law cannot control.
+
+Trimmed fo under mismatch on the same commit, 10 samples a seed:
+
+| Corner | Seed | fo_low_mismatch (%) | fo_high_mismatch (%) |
+|---|---|---|---|
+| tt | 1 | -0.70 to +1.07 | -0.73 to +0.80 |
+| slow_cold | 1 | -0.82 to +0.72 | -0.65 to +1.06 |
+| slow_hot | 1 | -0.80 to +1.05 | -1.06 to +1.36 |
+| slow_hot | 2 | -0.96 to +0.94 | -0.67 to +0.64 |
+| slow_hot | 3 | -0.83 to +0.99 | -0.91 to +0.63 |
+| fast_cold | 1 | -1.58 to +1.15 | -1.02 to +1.18 |
+| fast_cold | 2 | -1.58 to +1.18 | -0.92 to +0.52 |
+| fast_cold | 3 | -1.28 to +0.85 | -1.37 to +1.41 |
+
+The worst of the 80 values at slow_hot and fast_cold is -1.58 %, against
+-1.94 % before section 7, so the mismatch rows keep 0.42 % of margin where
+they kept 0.06 %.
