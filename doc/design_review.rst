@@ -249,8 +249,9 @@ drawn VDTA, by reading and hand calculation. The table below lists its cases.
    * - U5
      - Once the DAC and the banks are simulated extracted, the patches that
        drop the range inverter and exchange bits 4 and 5 reach only LVS and
-       the block testbenches, so range_ratio and model_fo pass in the fault
-       copies.
+       the block testbenches, so range_ratio and the row that the DAC fault
+       fails (model_fo in the second cut, fo_trimmed_low since the repairs
+       before drawing) pass in the fault copies.
      - serious
      - Both faults patch the layout script and the schematic together, with
        a build step that draws and extracts again, when those blocks are
