@@ -88,10 +88,10 @@ the change of lp's DC level between 4 and 40 µs after the ramp, which was
 
 | Corner | lp drift, 4 to 40 µs (mV) | Open bottom plate at 4 µs (mV) | Step settled to 0.1 % (µs) |
 |---|---|---|---|
-| tt | -0.09 | -6.1 | 0.51 |
-| slow_cold | -0.33 | -5.0 | 0.44 |
-| slow_hot | -0.61 | -6.0 | 0.65 |
-| fast_cold | -0.02 | -6.2 | 0.43 |
+| tt | +0.05 | -8.1 | 0.29 |
+| slow_cold | +0.57 | -6.0 | 0.19 |
+| slow_hot | +0.64 | -7.8 | 0.43 |
+| fast_cold | -0.02 | -9.1 | 0.23 |
 
 The drift is printed as lp_powerup_drift_mv and judged by no row, because
 the settling bench takes about 5 minutes a corner.
