@@ -40,10 +40,11 @@ donquad/trim_constants.py in about six minutes on two cores:
 
     signoff sim signoff/donquad.toml trim_fit --corner tt --samples 0
 
-The fit gave c = 0.01169 per µA² (low range) and 0.01129 (high range), an
-inversion coefficient of about 32 at code 63. The largest residual of ln fo is
-0.20 % at -40 C and 0.11 % or less elsewhere. The compression k fitted at each
-condition is listed below (low range, the high range is within 0.002).
+The fit on commit d10ef23 (section 8) gave c = 0.01165 per µA² (low range)
+and 0.01122 (high range), an inversion coefficient of about 32 at code 63. The
+largest residual of ln fo is 0.20 % at -40 C and 0.10 % or less elsewhere.
+The compression k fitted at each condition is listed below (low range, the
+high range is within 0.002).
 
 | Supply | -40 C | 27 C | 85 C |
 |---|---|---|---|
@@ -56,9 +57,9 @@ at the known code 21.
 
 ## 2 Production command
 
-`python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27`
+`python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.2323 --temp 27`
 prints the stored code for that range (24 for this reading, which is the
-typical corner's). `--supply` (3.0 to 3.6 V, default 3.3)
+typical corner's on commit d10ef23). `--supply` (3.0 to 3.6 V, default 3.3)
 is optional. The command refuses a missing or garbled argument, a code outside
 0 to 63, a temperature outside -40 to 85 C, a peak more than a factor of 2 from
 the range's target and a target that no code reaches within 2 %, with a
