@@ -29,69 +29,80 @@ IB, and a range pin halves both integrating capacitors to double fo.
 ## 1 Results
 
 The datasheet, "Donquad tunable biquad, IHP SG13G2" in doc/, describes the
-design, its pins and operating conditions, power-down, supply rejection,
-large signals, the trim procedure and the model, with its main curves. The
-table below is taken from the CI run of commit c9a41cc (2026-12-25, `.ci/run`
-on a fresh clone, `signoff run signoff/donquad.toml`, verdict SIGNOFF PASS), the
-same run as the datasheet. Every filter bench simulates the VDTA as extracted
-from its layout, with the trim DAC, the capacitor banks and the buffers as
-schematics. The sign-off table labels these figures "on the schematic"
-because the configuration is of kind models, which the extracted VDTA inside
-it does not change. Model figures come from the model bench of the same run.
-Mismatch rows give the range over 10 samples.
+design, its pins and operating conditions, power-down, range change, supply
+rejection, large signals, the trim procedure and the model, with its main
+curves. The table below is taken from the CI run of commit b0720ff
+(2026-12-25, `.ci/run` on a fresh clone with an empty HOME, `signoff run
+signoff/donquad.toml`, verdict SIGNOFF PASS), the same run as the datasheet.
+Every filter bench simulates the VDTA as extracted from its layout, with the
+trim DAC, the capacitor banks, the range hold and the buffers as schematics.
+The sign-off table labels these figures "on the schematic" because the
+configuration is of kind models, which the extracted VDTA inside it does not
+change. Model figures come from the model bench of the same run. Mismatch
+rows give the range over 10 samples of seed 1.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
 | gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | -0.129 | -0.243 | -0.901 | -0.141 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.357 | -0.492 | -1.04 | -0.508 | extracted VDTA | met |
+| fo_trimmed_low (%) | ±2 | -0.832 | 0.817 | -0.357 | -0.950 | extracted VDTA | met |
+| fo_trimmed_high (%) | ±2 | -0.0300 | -0.0305 | 0.0480 | 0.147 | extracted VDTA | met |
 | q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 1.00 | 0.983 | 0.990 | 1.02 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 2.00 | 2.00 | 2.00 | 2.00 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -67.6 | -67.9 | -71.5 | -65.8 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 11.7 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.255 | 0.322 | 1.01 | 0.301 | model against extracted VDTA | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.65 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.41 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.27 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.8 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.59 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.59 | -1.58 | -1.65 | -1.53 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.56 | -1.56 | -1.64 | -1.49 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 16.3 | 16.4 | 16.6 | 17.0 | extracted VDTA | met |
+| q_high | 0.85 to 1.15 | 1.00 | 0.984 | 0.991 | 1.02 | extracted VDTA | met |
+| range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
+| thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
+| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.587 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.6 |  |  |  | extracted VDTA | met |
+| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted VDTA | met |
+| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted VDTA | met |
+| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted VDTA | met |
+| stability (%) | ≤ 30 | 16.5 | 14.9 | 14.5 | 17.6 | extracted VDTA | met |
 | q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.11 | 5.02 | 3.91 | 6.76 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.2 | 10.0 | 7.81 | 13.5 | extracted VDTA | reported |
+| q_high_mismatch | 0.85 to 1.15 | 0.977 to 1.03 |  |  |  | extracted VDTA | met |
+| fo_untrimmed_low (MHz) | reported | 5.07 | 4.99 | 3.89 | 6.70 | extracted VDTA | reported |
+| fo_untrimmed_high (MHz) | reported | 10.1 | 9.90 | 7.72 | 13.3 | extracted VDTA | reported |
 | drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.1 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 51.3 | 52.7 | 50.5 | 52.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.61 | 2.50 | 2.55 | 4.00 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.766 to 0.864 |  | -1.94 to -0.582 | -0.776 to 1.62 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.574 to 0.992 |  | -1.57 to -0.696 | -1.41 to 1.22 | extracted VDTA | met |
+| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
+| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.705 to 1.07 |  | -0.797 to 1.05 | -1.58 to 1.15 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.733 to 0.799 |  | -1.06 to 1.36 | -1.02 to 1.18 | extracted VDTA | met |
 | leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.980 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.976 to 1.01 | 0.976 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 0.00007 | 0.00095 | -0.0001 | 0.00002 | extracted VDTA | met |
-| power_settled (%), own row | ±0.5 | -0.0007 |  |  |  | extracted VDTA | met |
-| psrr_1mhz (dB), own row | ≥ 40 | 56.9 | 54.1 | 52.4 | 58.8 | extracted VDTA | met |
-| large_signal_input (mVpp), own row | reported | 1221 | 1079 | 1138 | 941 | extracted VDTA | reported |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.977 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 2.2e-05 | 1.6e-05 | 2.2e-05 | 6.6e-06 | extracted VDTA | met |
+| power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
+| bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
+| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
+| psrr_1mhz (dB), own row | ≥ 40 | 54.9 | 53.4 | 52.0 | 55.9 | extracted VDTA | met |
+| large_signal_input (mVpp), own row | reported | 1280 | 1294 | 1300 | 928 | extracted VDTA | reported |
 | power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
-| power_down_current_corners (µA), own row | reported | 0.122 | 0.0891 | 0.144 | 0.0944 | extracted VDTA | reported |
+| power_down_current_corners (µA), own row | reported | 0.122 | 0.0896 | 0.146 | 0.0947 | extracted VDTA | reported |
 | power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
-| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.0050 | 0.0075 | 0.0041 | extracted VDTA | met |
-| wake_up (µs), own row | ≤ 5 | 3.79 | 3.69 | 3.79 | 4.14 | extracted VDTA | met |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
+| wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
+| range_change_departure (mV), own row | ≤ 60 | 14.4 | 9.21 | 9.84 | 11.9 | extracted VDTA | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.180 | 0.190 | 0.130 | extracted VDTA | met |
 
 All 19 binding rows of the specification and every row of the project's own
-are met at every corner. The stretch row dynamic_range reads 50.5 to 52.7 dB
+are met at every corner. The stretch row dynamic_range reads 50.4 to 52.6 dB
 in the model against 55 dB after three attempts (the note Noise: dynamic
-range short of the stretch row, in doc/notes) and is printed unmet.
+range short of the stretch row, in doc/notes) and is printed unmet. The power
+at code 63 and tt is 10.27 mW, under the 10.4 mW that "Donquad architecture",
+section 7.3, sets to leave room for the tracking loop, and the dynamic range
+on the transistors at tt is 51.62 dB (model bench). The power is largest at
+fast_cold, 11.67 mW at 3.6 V.
 
 The planted faults were caught in the same run: with bits 4 and 5 of the trim
-DAC exchanged model_fo reads 30.9 to 32.5 %, with the range inverter left out
-range_ratio reads 0.50, and with the buffer sink's power-down switch on the wrong rail
-power_down_current fails (178 µA). With one tail unit of the transconductor
-left unconnected in the layout script, LVS of the VDTA fails.
+DAC exchanged fo_trimmed_low reads down to -23.1 % (outside ±2 % at three
+corners of four), with the range inverter left out range_ratio reads 0.50,
+with the buffer sink's power-down switch on the wrong rail
+power_down_current reads 101 µA, and with the range hold bypassed
+range_change_departure reads 812 to 909 mV. With one tail unit of the transconductor left
+unconnected in the layout script, LVS of the VDTA fails.
 
 The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
 SIGNOFF PASS in the same run. It is DRC clean in the PDK's KLayout deck and
@@ -105,18 +116,22 @@ below.
 | tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
-The whole CI run took 24 min 53 s of wall time and 91 CPU minutes on 8 cores.
-The model bench, the longest job, took the times below on one core in that
-run, and the DAC fault runs it again at every corner.
+The whole CI run took 19 min 12 s of wall time and 114 CPU minutes on 8
+cores, of which the four faults of the filter took 221 s. The model bench,
+the longest job, took the times below on one core in that run (file times of
+its run folder).
 
 | Corner | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| model bench (s) | 217 | 591 | 189 | 411 |
+| model bench (s) | 286 | 825 | 273 | 562 |
 
 The open items, with their reasons, are listed in signoff/pending, which
-`make check` prints at its end. It holds one row, outside CI: the residual
-capacitance of the switched-off bank half at the crossings, 64.9 fF against
-the crossing configuration's 60 fF (the note Crossing runs, section 6).
+`make check` prints at its end. It holds two rows. One runs outside CI: the
+residual capacitance of the switched-off bank half at the crossings, 64.9 fF
+against the crossing configuration's 60 fF (the note Crossing runs, section
+6). The other is the aim of ±0.75 % for the nominal trimmed fo, which three
+corners of the low range miss by up to 0.2 % because one DAC step there is
+1.7 to 2.2 % of fo (the note Trim law and known code, section 8).
 
 ## 2 Pins
 
@@ -142,7 +157,7 @@ frequency is measured at bp, and the command below gives the code that is
 stored for that range and applied together with the range pin. One code cannot
 serve both ranges, because the range ratio and the trim error add.
 
-    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.2323 --temp 27
     24
 
 The command takes the range, the known code, the measured peak in MHz, the test
@@ -191,9 +206,10 @@ Matplotlib draws the datasheet's plots.
 | `make crossings-trim` | the trim bench at the four crossings, outside CI |
 | `make plots` | the datasheet's plots in doc/plots, from the folders of the last `make check` and `make crossings-trim` |
 | `signoff sim signoff/donquad.toml noise --corner tt` | the lowpass noise at the 4.5 MHz code, split by device class |
-| `signoff sim signoff/donquad.toml settling --corner tt` | the step settling and the power-up tail of the switched bottom plates, outside CI |
+| `signoff sim signoff/donquad.toml settling --corner tt` | the step settling and the drift of lp between 4 and 40 µs after the supply ramp in the high range, outside CI (about 5 minutes) |
+| `signoff sim signoff/donquad.toml range_change --corner tt` | a fall and a rise of range right after the hold releases, after the ramp and after pd falls, against runs in one range (a CI row) |
 | `signoff sim signoff/donquad.toml mismatch_split --corner tt` | σ of the untrimmed fo at code 21 split by device class, outside CI (about 6 minutes) |
-| `signoff sim signoff/donquad.toml trim_fit --corner tt` | the trim law's constants refitted on typical process, outside CI (about 6 minutes) |
+| `signoff sim signoff/donquad.toml trim_fit --corner tt` | the trim law's constants refitted on typical process, outside CI (about 7 to 11 minutes) |
 | `python3 -m donquad.trim` | the trim code of one range from one measured peak |
 | `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 

@@ -76,7 +76,7 @@ those of every testbench.
 The sign-off corners are listed below. Passives (resistors, MIM capacitors)
 follow the transistors at each corner. The four crossings of the passives
 against the transistors, supply and temperature were run outside CI
-(section 9).
+(section 10).
 
 | Corner | Process | vdd (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ filter with both VDTAs as extracted from their layout and the trim DAC,
 capacitor banks, buffers and top level from their schematics. The sign-off
 tool's own table labels these figures "on the schematic", because the
 configuration is of kind models. "Model" figures come from the model of
-section 10, fitted in the same run. Mismatch rows give the range over 10
+section 11, fitted in the same run. Mismatch rows give the range over 10
 samples at each corner, and leaker_fast_hot is taken at 85 C and 3.0 V on the
 fast_cold process and passives, power_down_current_fast_hot at 85 C on the
 fast_cold process, passives and supply. Rows marked "own row" are the
@@ -143,8 +143,8 @@ project's additions to the specification's limits.
 
 The specification's 19 binding rows and every own row are met at every
 corner. The stretch row dynamic_range reads 50.5 to 52.7 dB against 55 dB and
-is printed unmet (section 12). The planted faults were caught in the same run
-(section 11).
+is printed unmet (section 13). The planted faults were caught in the same run
+(section 12).
 
 The drawn VDTA has its own configuration (signoff/vdta.toml), which gave
 SIGNOFF PASS in the same run, with the rows below on its extracted netlist.
@@ -184,13 +184,45 @@ The wake-up is set by the trim DAC's gates, which settle 2.3 to 2.8 µs after
 pd falls, and the squarers' IA inputs, which hold about 13,500 µm² of gate.
 
 A pin held by the next stage sees the pull-down of about 30 kΩ in
-power-down. In the high range the integrating nodes rise from vss again after
-pd falls, so the switched bottom plates of the capacitor banks are expected
-to show the same slow tail through their leakers as after the supply ramp
-(section 8). That tail was measured after the ramp only. It moves the DC level
-of lp, not fo.
+power-down. After pd falls the filter is held in the low range until bp and
+lp have settled, as after the supply ramp (section 6).
 
-## 6 Supply rejection
+## 6 Range change
+
+The range pin switches the bottom plates of part of each capacitor bank. In
+the high range those plates are open, and if they were open while the
+integrating nodes rise, after the supply ramp or after pd falls, they would
+rise with them and decay only through their leakers (14.6 µs at tt), so a
+later fall of range would dump about half a volt onto bp and lp. The filter
+therefore holds every range switch closed, whatever the range pin says, until
+the lower of bp and lp has stayed within about 60 mV of vcm (48 mV at
+-40 C) for about 1 µs. The hold starts with the supply ramp and again with
+every rise of pd, and it ends on the nodes themselves, not on a time. Until
+it ends the filter runs in the low range. Once released, the comparator that
+senses the nodes is switched off, and only the signal itself sits on an open
+plate, so a range change steps bp and lp by up to about half the change of
+the signal since the release.
+
+The range-change bench runs the filter at code 32 with 100 mVpp at 1 MHz on
+in, from the supply ramp with pd high from 9.5 to 10 µs, three times: in the
+high range throughout, in the low range throughout, and with range falling
+0.1 µs after each release of the hold and rising 2.2 µs later. Each change is
+compared with the run that sits in its new range: the departure is the
+largest difference of lp, the recovery the time after which lp stays within
+1 mV of it. The figures of the run of section 4 are listed below.
+
+{RANGE_TABLE}
+
+With the hold removed (the planted fault of section 12) the departure at a
+range fall after the ramp was 723 mV at slow_cold in the note on the range
+hold. With 500 mVpp at 5 MHz or 1 Vpp at 1 MHz on in at power-up (tt, run
+outside CI) the hold released within 0.2 µs of its release with 100 mVpp,
+and the departure was that of the larger signal itself, 111 to 202 mV. A
+large tone well below 1 MHz that keeps both nodes out of the window was not
+simulated and may delay the release (section 13).
+
+
+## 7 Supply rejection
 
 The supply rejection bench trims the low range to 4.5 MHz and drives vdd with
 a small signal. The table gives the gain from vdd to each output and the
@@ -211,7 +243,7 @@ bandpass.
 The cascode on each follower's drain holds the follower's own gain from vdd
 near 1 mV/V, so the rejection is that of the filter core.
 
-## 7 Large signals
+## 8 Large signals
 
 The specification's rows hold at 100 mVpp. The large-signal bench trims the
 low range to 4.5 MHz and steps a 1 MHz tone at in from 100 mVpp to 1.6 Vpp,
@@ -232,7 +264,7 @@ rather than of the specification's row.
 
 ![Lowpass THD against input](plots/large_signal.png)
 
-## 8 Typical curves
+## 9 Typical curves
 
 The curves below were drawn by the plot script of `make plots` from the run
 folders of the run named in section 4 and of `make crossings-trim`. Each
@@ -260,7 +292,7 @@ the damping, so the gain that the excess phase added stays. The excess phase
 grows with fo, so the high range keeps about 0.9 dB more than the low range.
 
 fo against code at each corner is shown below, on the transistors and in the
-model of section 10.
+model of section 11.
 
 ![fo against code](plots/fo_code.png)
 
@@ -311,7 +343,7 @@ device class as below (tt, code 24).
 The three steps that brought the noise down from 143.5 µV are recorded in the
 note Noise: dynamic range short of the stretch row.
 
-## 9 Trim procedure
+## 10 Trim procedure
 
 Each range is trimmed on its own, once, at the test condition, and its code is
 stored for use with that range.
@@ -326,7 +358,7 @@ stored for use with that range.
 
 An example for the low range at tt:
 
-    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.262 --temp 27 --supply 3.3
+    python3 -m donquad.trim --range low --known-code 21 --peak-mhz 4.2323 --temp 27 --supply 3.3
     24
 
 The command refuses a missing, garbled or out-of-range value (temperature
@@ -367,7 +399,7 @@ A trim at 27 C leaves fo +13.6 % at -40 C and -11.1 % at 85 C (tt), so the
 part must be trimmed at the temperature at which it will be used, or trimmed
 again when that changes.
 
-## 10 Model
+## 11 Model
 
 The model (Python package donquad, module model) predicts fo, Q, the passband
 gains and the output noise of every setting from block simulations made at
@@ -406,7 +438,7 @@ model read 3.18 % at code 63 (CI run of a53f234). The loss term θ, 0.0080/µA
 at slow_hot and 0.0013/µA or less at the other corners, takes the error to
 1.0 %. The cold corners take about twice as long as the others.
 
-## 11 Layout
+## 12 Layout
 
 The VDTA is drawn in Magic from the PDK's device generators and is DRC clean
 in the PDK's KLayout deck and LVS clean against its schematic. Its input pairs
@@ -431,7 +463,7 @@ range_ratio fails, with the buffer sink's power-down switch on the wrong rail
 the power-down current fails, and with one tail unit of the transconductor
 left unconnected in the layout LVS of the VDTA fails.
 
-## 12 Limitations
+## 13 Limitations
 
 The following points are open or reported.
 
@@ -442,6 +474,6 @@ The following points are open or reported.
 | trim at slow_hot | The trim law alone leaves -0.9 % (low range) and -1.0 % (high range) at slow_hot, so mismatch there has about 1 % of margin. The worst of 30 samples over three seeds is -1.94 % (note Trimmed fo under mismatch at slow_hot). |
 | temperature drift | +13.6 % at -40 C and -11.1 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
 | untrimmed spread | fo at code 32 spans 3.91 to 6.76 MHz over the corners, so every part must be trimmed. |
-| bottom-plate tail | In the high range the DC level of lp settles with a time constant of about 15 µs after power-up (section 8), and the same is expected after pd falls. fo and the wake-up are not affected. |
+| bottom-plate tail | In the high range the DC level of lp settles with a time constant of about 15 µs after power-up (section 9), and the same is expected after pd falls. fo and the wake-up are not affected. |
 | bank residual | The switched-off half of each bank leaves 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank. The range ratio stays at 1.994 to 1.997. |
 | layout | Only the VDTA is drawn. The trim DAC, capacitor banks, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |
