@@ -4,15 +4,17 @@
 
 .subckt range_hold vdd vss vcm bp lp pd released
 
-* ---------------------------------------------------------------- tail
-* A resistor is tail enough, because the decision is a ratio of the two
-* pair currents and does not depend on their sum. Once the hold has
-* released, the tail is opened and tied to vss, so the signal on bp and lp
-* no longer reaches vcm through the gates of the pair.
-xm_tail_pd  on    pd       vdd vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tail in power-down
-xm_tail_rel top   kill     on  vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tail once released
-xr_tail     top   tail     vss     rhigh        w=0.5u l=200u        $ about 1 uA with the tail near 2.4 V
-xm_tail_off tail  kill     vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the common source at vss once released
+* ---------------------------------------------------------------- tails
+* A resistor is tail enough, because each decision is a ratio of two pair
+* currents and does not depend on their sum. Once the hold has released,
+* the tails are opened and tied to vss, so the signal on bp and lp no
+* longer reaches vcm through the gates of the pairs.
+xm_tail_pd  on      pd   vdd vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tails in power-down
+xm_tail_rel top     kill on  vdd sg13_hv_pmos w=1u   l=0.45u ng=1  $ opens the tails once released
+xr_tail_bp  top     tail_bp vss  rhigh        w=0.5u l=400u        $ about 0.5 uA with the tail near 2.4 V
+xr_tail_lp  top     tail_lp vss  rhigh        w=0.5u l=400u        $ same as xr_tail_bp
+xm_off_bp   tail_bp kill vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ holds the common source at vss once released
+xm_off_lp   tail_lp kill vss vss sg13_hv_nmos w=1u   l=0.45u ng=1  $ same as xm_off_bp
 
 * kill turns the comparator off only once released is near vdd. With the
 * tail taken from released itself, the latch had a DC solution with
@@ -27,22 +29,34 @@ xm_kb_n     kill_b released vss vss sg13_hv_nmos w=1u l=4u    ng=1  $ weak, same
 xm_kill_p   kill   kill_b   vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ plain inverter
 xm_kill_n   kill   kill_b   vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ plain inverter
 
-* ---------------------------------------------------------------- comparator
-* bp and lp share one side, so that side follows the lower of the two.
-* The vcm side is six times as wide, so it wins once both nodes are within
-* nUT ln 6 of vcm (about 60 mV at 27 C and 48 mV at -40 C), or the lower
-* one within about 45 mV at -40 C with the other at vcm. The window is kept
-* well above the offsets of bp and lp so that a part always releases.
-xm_bp      low   bp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2, a few fF on bp
-xm_lp      low   lp    tail tail sg13_hv_pmos w=2u   l=2u    ng=1  $ same unit as xm_bp
-xm_ref1    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 1 of 4, three node units wide
-xm_ref2    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 2 of 4
-xm_ref3    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 3 of 4
-xm_ref4    settled vcm tail tail sg13_hv_pmos w=6u   l=2u    ng=1  $ reference unit 4 of 4
-xm_diode   low   low   vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ 32 um2 keeps the mirror's share of offset near 2 mV
-xm_mirror  settled low vss  vss  sg13_hv_nmos w=4u   l=8u    ng=1  $ same as xm_diode
+* ---------------------------------------------------------------- comparators
+* One comparator for each node, both into settled. The vcm side of each is
+* six times as wide as its node side, so it takes the larger share of its
+* tail once its node is within nUT ln 6 of vcm (about 60 mV at 27 C and
+* 48 mV at -40 C). The window is kept well above the offsets of bp and lp
+* (3.5 mV and 0.7 mV at slow_cold) so that a part always releases. Each
+* comparator sources its vcm-side current into settled and sinks its node
+* side's through its mirror, so settled integrates twice the fraction of
+* time that the node spends above vcm less the window, less one. While the
+* nodes rise that is negative. Once they have settled it is positive, and it
+* stays positive with any signal symmetric about vcm on them, because a
+* node then spends more than half of each period above vcm less the window.
+* The first version had bp and lp on one side of one pair, which followed
+* the lower of the two; with 1 Vpp at 1 MHz on in the lower one was outside
+* the window for most of each period and the hold never released at
+* slow_cold.
+xm_bp      low_bp  bp  tail_bp tail_bp sg13_hv_pmos w=2u l=2u ng=1  $ 4 um2, a few fF on bp
+xm_ref_bp1 settled vcm tail_bp tail_bp sg13_hv_pmos w=6u l=2u ng=1  $ reference unit 1 of 2, three node units wide
+xm_ref_bp2 settled vcm tail_bp tail_bp sg13_hv_pmos w=6u l=2u ng=1  $ reference unit 2 of 2
+xm_dio_bp  low_bp  low_bp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ 32 um2 keeps the mirror's share of offset near 2 mV
+xm_mir_bp  settled low_bp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ same as xm_dio_bp
+xm_lp      low_lp  lp  tail_lp tail_lp sg13_hv_pmos w=2u l=2u ng=1  $ same unit as xm_bp, on lp
+xm_ref_lp1 settled vcm tail_lp tail_lp sg13_hv_pmos w=6u l=2u ng=1  $ reference unit 1 of 2
+xm_ref_lp2 settled vcm tail_lp tail_lp sg13_hv_pmos w=6u l=2u ng=1  $ reference unit 2 of 2
+xm_dio_lp  low_lp  low_lp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ same as xm_dio_bp
+xm_mir_lp  settled low_lp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ same as xm_dio_bp
 xm_pd_out  settled pd  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ no release while pd is high
-* xc_settled integrates the comparator current, so the lower node must stay
+* xc_settled integrates the comparator currents, so the nodes must stay
 * inside the window for about 1 us before the latch turns over. The
 * overshoot of bp and lp at the end of their rise lasts about 0.2 us and
 * would otherwise be taken for the settled level.

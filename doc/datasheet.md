@@ -55,7 +55,7 @@ The top level (subcircuit donquad) has the pins below.
 | in | input | signal, DC level at vcm |
 | lp, bp, hp | output | buffered outputs, DC level near 0.8 V at tt, held near vss in power-down |
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels of the vdd domain |
-| range | input | 0 low range, 1 high range (half the capacitance), static CMOS level |
+| range | input | 0 low range, 1 high range (half the capacitance), static CMOS level; read once the hold after the supply ramp or pd has ended (section 6) |
 | pd | input | 1 power-down, 0 operation, static CMOS level |
 
 ## 3 Operating conditions
@@ -87,10 +87,11 @@ against the transistors, supply and temperature were run outside CI
 
 ## 4 Electrical characteristics
 
-The table below is taken from the CI run of commit c9a41cc (`.ci/run` on a
-fresh clone, `signoff run signoff/donquad.toml`). "Extracted VDTA" means the
-filter with both VDTAs as extracted from their layout and the trim DAC,
-capacitor banks, buffers and top level from their schematics. The sign-off
+The table below is taken from the CI run of commit b0720ff (`.ci/run` on a
+fresh clone, `signoff run signoff/donquad.toml`, 2026-12-25). "Extracted
+VDTA" means the filter with both VDTAs as extracted from their layout and the
+trim DAC, capacitor banks, range hold, buffers and top level from their
+schematics. The sign-off
 tool's own table labels these figures "on the schematic", because the
 configuration is of kind models. "Model" figures come from the model of
 section 11, fitted in the same run. Mismatch rows give the range over 10
@@ -102,48 +103,61 @@ project's additions to the specification's limits.
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
 | gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | -0.129 | -0.243 | -0.901 | -0.141 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.357 | -0.492 | -1.04 | -0.508 | extracted VDTA | met |
+| fo_trimmed_low (%) | ±2 | -0.832 | 0.817 | -0.357 | -0.950 | extracted VDTA | met |
+| fo_trimmed_high (%) | ±2 | -0.0300 | -0.0305 | 0.0480 | 0.147 | extracted VDTA | met |
 | q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 1.00 | 0.983 | 0.990 | 1.02 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 2.00 | 2.00 | 2.00 | 2.00 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -67.6 | -67.9 | -71.5 | -65.8 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 11.7 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.255 | 0.322 | 1.01 | 0.301 | model against extracted VDTA | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.65 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.41 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.27 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.8 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.59 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.59 | -1.58 | -1.65 | -1.53 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.56 | -1.56 | -1.64 | -1.49 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 16.3 | 16.4 | 16.6 | 17.0 | extracted VDTA | met |
+| q_high | 0.85 to 1.15 | 1.00 | 0.984 | 0.991 | 1.02 | extracted VDTA | met |
+| range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
+| thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
+| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.587 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.6 |  |  |  | extracted VDTA | met |
+| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted VDTA | met |
+| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted VDTA | met |
+| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted VDTA | met |
+| stability (%) | ≤ 30 | 16.5 | 14.9 | 14.5 | 17.6 | extracted VDTA | met |
 | q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.11 | 5.02 | 3.91 | 6.76 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.2 | 10.0 | 7.81 | 13.5 | extracted VDTA | reported |
+| q_high_mismatch | 0.85 to 1.15 | 0.977 to 1.03 |  |  |  | extracted VDTA | met |
+| fo_untrimmed_low (MHz) | reported | 5.07 | 4.99 | 3.89 | 6.70 | extracted VDTA | reported |
+| fo_untrimmed_high (MHz) | reported | 10.1 | 9.90 | 7.72 | 13.3 | extracted VDTA | reported |
 | drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.1 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 51.3 | 52.7 | 50.5 | 52.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.61 | 2.50 | 2.55 | 4.00 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.766 to 0.864 |  | -1.94 to -0.582 | -0.776 to 1.62 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.574 to 0.992 |  | -1.57 to -0.696 | -1.41 to 1.22 | extracted VDTA | met |
+| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
+| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.705 to 1.07 |  | -0.797 to 1.05 | -1.58 to 1.15 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.733 to 0.799 |  | -1.06 to 1.36 | -1.02 to 1.18 | extracted VDTA | met |
 | leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.980 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.976 to 1.01 | 0.976 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 0.00007 | 0.00095 | -0.0001 | 0.00002 | extracted VDTA | met |
-| power_settled (%), own row | ±0.5 | -0.0007 |  |  |  | extracted VDTA | met |
-| psrr_1mhz (dB), own row | ≥ 40 | 56.9 | 54.1 | 52.4 | 58.8 | extracted VDTA | met |
-| large_signal_input (mVpp), own row | reported | 1221 | 1079 | 1138 | 941 | extracted VDTA | reported |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.977 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 2.2e-05 | 1.6e-05 | 2.2e-05 | 6.6e-06 | extracted VDTA | met |
+| power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
+| bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
+| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
+| psrr_1mhz (dB), own row | ≥ 40 | 54.9 | 53.4 | 52.0 | 55.9 | extracted VDTA | met |
+| large_signal_input (mVpp), own row | reported | 1280 | 1294 | 1300 | 928 | extracted VDTA | reported |
 | power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
-| power_down_current_corners (µA), own row | reported | 0.122 | 0.0891 | 0.144 | 0.0944 | extracted VDTA | reported |
+| power_down_current_corners (µA), own row | reported | 0.122 | 0.0896 | 0.146 | 0.0947 | extracted VDTA | reported |
 | power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
-| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.0050 | 0.0075 | 0.0041 | extracted VDTA | met |
-| wake_up (µs), own row | ≤ 5 | 3.79 | 3.69 | 3.79 | 4.14 | extracted VDTA | met |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
+| wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
+| range_change_departure (mV), own row | ≤ 60 | 14.4 | 9.21 | 9.84 | 11.9 | extracted VDTA | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.180 | 0.190 | 0.130 | extracted VDTA | met |
 
 The specification's 19 binding rows and every own row are met at every
-corner. The stretch row dynamic_range reads 50.5 to 52.7 dB against 55 dB and
-is printed unmet (section 13). The planted faults were caught in the same run
+corner. The stretch row dynamic_range reads 50.4 to 52.6 dB against 55 dB and
+is printed unmet (section 13).
+
+The supply power at code 63, the largest, is printed at every corner by the
+row power_corners. It is 10.27 mW at tt and largest at fast_cold, 11.67 mW at
+3.6 V, against the specification's 12 mW at tt. The three output followers
+draw 40 µA (lp), 110 µA (bp) and 40 µA (hp). The bp follower's pole (172 MHz
+at tt and 151 MHz at slow_hot in the buffer's block testbench, note Power
+margin: output followers sized per output) moves the bandpass peak that the trim reads at the
+bp pin by -0.048 to -0.073 % against the peak at the filter's own node, the
+row bp_peak_reading, in the worse range at each corner. The planted faults were caught in the same run
 (section 12).
 
 The drawn VDTA has its own configuration (signoff/vdta.toml), which gave
@@ -168,16 +182,17 @@ averaged 8 to 10 µs after pd rises, without the reference current. The wake-up
 is the time after pd falls from which the phase of bp against in at the
 trimmed fo stays within 1° of its value before power-down, about 0.9 % of fo.
 
-The power-down figures of the run are listed below. The pins sit below 1 µV
+The power-down figures of the run are listed below. The pins sit below 2 µV
 at every corner 8 µs into power-down, and the current is the larger of the two
-ranges' (they agree within 0.1 nA).
+ranges' (they agree within 1.1 nA). In the high range the wake-up includes the
+hold of section 6, which ends 2.3 to 3.3 µs after pd falls.
 
 | Corner | Supply current (µA) | iref (mV) | Wake-up, low range (µs) | Wake-up, high range (µs) |
 |---|---|---|---|---|
-| tt | 0.122 | 5.6 | 3.79 | 3.62 |
-| slow_cold | 0.089 | 5.0 | 3.69 | 3.52 |
-| slow_hot | 0.144 | 7.5 | 3.79 | 3.57 |
-| fast_cold | 0.094 | 4.1 | 4.14 | 3.87 |
+| tt | 0.122 | 5.6 | 3.79 | 3.57 |
+| slow_cold | 0.090 | 5.0 | 3.94 | 3.72 |
+| slow_hot | 0.146 | 7.5 | 3.89 | 3.67 |
+| fast_cold | 0.095 | 4.1 | 4.04 | 3.87 |
 | ff, 3.6 V, 85 C | 0.168 | | | |
 
 The wake-up is set by the trim DAC's gates, which settle 2.3 to 2.8 µs after
@@ -211,7 +226,19 @@ compared with the run that sits in its new range: the departure is the
 largest difference of lp, the recovery the time after which lp stays within
 1 mV of it. The figures of the run of section 4 are listed below.
 
-{RANGE_TABLE}
+| Corner | Release after the ramp (µs) | Release after pd falls (µs) | Departure, largest (mV) | Recovery, longest (µs) |
+|---|---|---|---|---|
+| tt | 3.51 | 2.52 | 14.4 | 0.18 |
+| slow_cold | 4.21 | 3.34 | 9.2 | 0.18 |
+| slow_hot | 4.05 | 2.94 | 9.8 | 0.19 |
+| fast_cold | 3.14 | 2.34 | 11.9 | 0.13 |
+
+The release times count from the start of the 1 µs supply ramp and from the
+fall of pd. The rows range_change_departure and range_change_recovery allow
+60 mV and 2 µs. With six mismatch samples at slow_cold and at fast_cold
+(outside CI, same circuits) every sample released, within 0.1 µs of the
+nominal time, with departures of 9.0 to 12.4 mV (note Capacitor bank: range
+hold after power-up and power-down).
 
 With the hold removed (the planted fault of section 12) the departure at a
 range fall after the ramp was 723 mV at slow_cold in the note on the range
@@ -231,12 +258,12 @@ bandpass peak and highpass passband).
 
 | Corner | Code | lp at 10 kHz / 1 MHz / 4.5 MHz (dB) | bp (dB) | hp (dB) |
 |---|---|---|---|---|
-| tt | 24 | 59.2 / 56.9 / 48.4 | 76.0 / 61.8 / 46.0 | 79.0 / 69.7 / 49.1 |
-| slow_cold | 25 | 71.2 / 54.1 / 49.2 | 58.5 / 58.7 / 46.6 | 60.6 / 65.1 / 49.8 |
-| slow_hot | 42 | 56.6 / 52.4 / 48.3 | 60.1 / 57.7 / 45.9 | 61.9 / 65.2 / 48.9 |
-| fast_cold | 10 | 60.7 / 58.8 / 47.4 | 66.9 / 64.4 / 45.2 | 70.0 / 73.8 / 48.2 |
+| tt | 24 | 57.4 / 54.9 / 49.3 | 69.1 / 61.5 / 46.0 | 69.5 / 77.9 / 48.2 |
+| slow_cold | 26 | 58.2 / 53.4 / 49.6 | 66.2 / 58.8 / 46.6 | 69.2 / 68.4 / 50.0 |
+| slow_hot | 43 | 53.6 / 52.0 / 49.1 | 65.5 / 58.0 / 46.2 | 67.7 / 67.9 / 48.9 |
+| fast_cold | 10 | 59.2 / 55.9 / 48.6 | 64.5 / 62.7 / 45.2 | 65.3 / 74.0 / 46.9 |
 
-The gain from vdd to the pins is 0.1 to 2.3 mV/V up to 1 MHz and 3.3 to 5.2
+The gain from vdd to the pins is 0.1 to 2.4 mV/V up to 1 MHz and 3.2 to 5.1
 mV/V at 4.5 MHz, where the filter core's own supply paths peak with the
 bandpass.
 
@@ -252,10 +279,10 @@ THD reaches -40 dBc is interpolated between the steps.
 
 | Corner | THD at 100 mVpp (dBc) | at 400 mVpp | at 1 Vpp | Input for -40 dBc (mVpp) | Dynamic range at that input (dB) |
 |---|---|---|---|---|---|
-| tt | -67.5 | -55.1 | -44.2 | 1221 | 73.0 |
-| slow_cold | -66.8 | -55.2 | -42.3 | 1079 | 73.3 |
-| slow_hot | -71.5 | -59.1 | -44.7 | 1138 | 71.6 |
-| fast_cold | -65.9 | -52.5 | -38.9 | 941 | 71.6 |
+| tt | -68.0 | -55.3 | -44.6 | 1280 | 73.3 |
+| slow_cold | -68.7 | -56.0 | -44.8 | 1294 | 74.9 |
+| slow_hot | -73.6 | -62.4 | -50.0 | 1300 | 72.7 |
+| fast_cold | -65.6 | -52.3 | -38.6 | 928 | 71.4 |
 
 The dynamic range of the specification is taken at 100 mVpp (section 4). The
 last column takes the input at -40 dBc over the same model noise (lp,
@@ -271,7 +298,7 @@ folders of the run named in section 4 and of `make crossings-trim`. Each
 picture names its run and corner in its footer.
 
 The responses of the three outputs at code 32 in both ranges at tt are shown
-below. The passband gain of about -1.56 dB is that of the source followers.
+below. The passband gain of about -1.5 dB is that of the source followers.
 
 ![Lowpass, bandpass and highpass responses](plots/responses.png)
 
@@ -280,16 +307,21 @@ The lowpass gain is read at fo/10 and the highpass gain at 4·fo.
 
 | Range | fo (MHz) | Q | lp (dB) | bp peak (dB) | hp (dB) |
 |---|---|---|---|---|---|
-| low | 5.111 | 1.001 | -1.56 | -0.76 | -0.76 |
-| high | 10.202 | 1.005 | -1.57 | +0.13 | +0.15 |
+| low | 5.075 | 1.001 | -1.51 | -0.75 | -0.97 |
+| high | 10.062 | 1.005 | -1.53 | +0.13 | -0.68 |
 
 The bandpass peak and the highpass passband lie above the lowpass gain, and
-more so in the high range. The transconductors' excess phase removes part of
+the bandpass peak more so in the high range. The transconductors' excess phase removes part of
 the damping term of D(s), which raises Q and, by the same factor, the
 bandpass peak and the highpass gain near fo. Q is centred by making lp's
 capacitance larger than bp's, which lowers Q through ωo but does not restore
 the damping, so the gain that the excess phase added stays. The excess phase
-grows with fo, so the high range keeps about 0.9 dB more than the low range.
+grows with fo, so the bandpass peak of the high range keeps about 0.9 dB more
+than that of the low range. The highpass gain at 4·fo is also lowered by the
+hp follower's pole, near 72 MHz at tt (note Power margin: output followers
+sized per output), by about 0.3 dB at the 20 MHz of the low range and 1.2 dB
+at the 40 MHz of the high range, so the hp gains of the two ranges lie closer
+together.
 
 fo against code at each corner is shown below, on the transistors and in the
 model of section 11.
@@ -308,14 +340,13 @@ and the lowpass step response (50 mV at code 63 in the high range) at tt:
 ![Step response](plots/step.png)
 
 The step settles to 1 % of its height 0.10 µs after the edge and to 0.1 % after
-0.54 µs, measured against the same run without the step
-(`signoff sim signoff/donquad.toml settling --corner tt`, commit 6f9c295). In
-the high range the switched bottom plates of the capacitor banks follow their
-top plates at power-up and then discharge through their leakers with a time
-constant of 14.6 µs at tt, which moves the DC level of lp by 1.57 mV between
-4 and 40 µs after the supply ramp. This tail, not the step, is the creep seen
-after the step in the plot (note Capacitor bank: slow tail of the switched
-bottom plates). The same tail follows a release of pd in the high range.
+0.29 µs, measured against the same run without the step
+(`signoff sim signoff/donquad.toml settling --corner tt`, on the circuits of
+commit b0720ff). The DC level of lp moves by +0.05 mV between 4 and 40 µs
+after the supply ramp in the high range (+0.57 mV at slow_cold, +0.64 mV at
+slow_hot and -0.02 mV at fast_cold, same command), against 1.57 mV before the
+range hold of section 6, which keeps the switched bottom plates at vss while
+the nodes rise.
 
 The output noise density at lp, trimmed to 4.5 MHz at tt, on the transistors
 and in the model, with its integral from 10 kHz:
@@ -323,22 +354,22 @@ and in the model, with its integral from 10 kHz:
 ![Noise density at lp](plots/noise.png)
 
 The noise at lp, trimmed to 4.5 MHz and integrated from 10 kHz to 20 MHz,
-is 92.3 µV rms on the transistors at tt (96.8 µV in the model), without the
-1 kΩ source resistance, which adds 8.9 µV. Against 100 mVpp this is a dynamic
-range of 51.7 dB. The transistor .noise run of the model bench splits it by
+is 92.8 µV rms on the transistors at tt (97.5 µV in the model), without the
+1 kΩ source resistance, which adds 9.0 µV. Against 100 mVpp this is a dynamic
+range of 51.6 dB. The transistor .noise run of the model bench splits it by
 device class as below (tt, code 24).
 
 | Devices | Noise at lp (µV rms) |
 |---|---|
-| PMOS loads and their copies | 57.2 |
-| input pairs | 56.8 |
+| PMOS loads and their copies | 57.4 |
+| input pairs | 57.0 |
 | NMOS output mirrors | 40.4 |
-| lp output buffer | 15.1 |
-| squarers | 9.5 |
-| trim DAC | 6.9 |
+| lp output buffer | 17.1 |
+| squarers | 9.4 |
+| trim DAC | 6.3 |
 | tail mirrors | 3.7 |
-| range switches | 1.8 |
-| bp and hp buffers | 0.3 |
+| range switches | 1.7 |
+| bp and hp buffers | 0.4 |
 
 The three steps that brought the noise down from 143.5 µV are recorded in the
 note Noise: dynamic range short of the stretch row.
@@ -378,24 +409,35 @@ crossings and the mismatch samples judge the law. The stored code is the one
 whose predicted fo lies nearest the target, 4.5 MHz in the low range and
 9 MHz in the high range.
 
-The codes chosen and the trimmed errors at the corners (CI run of c9a41cc)
+The codes chosen and the trimmed errors at the corners (CI run of b0720ff)
 and at the crossings (`make crossings-trim` on the same circuits) are listed
-below, each range trimmed on its own.
+below, each range trimmed on its own. The last column gives the error of the
+neighbouring code on the other side of the target.
 
-| Condition | Process | vdd (V) | Temperature (C) | Passives | Code low / high | fo error low / high (%) |
-|---|---|---|---|---|---|---|
-| tt | tt | 3.3 | 27 | typical | 24 / 24 | -0.13 / -0.36 |
-| slow_cold | ss | 3.0 | -40 | wcs | 25 / 25 | -0.24 / -0.49 |
-| slow_hot | ss | 3.0 | 85 | wcs | 42 / 42 | -0.90 / -1.04 |
-| fast_cold | ff | 3.6 | -40 | bcs | 10 / 10 | -0.14 / -0.51 |
-| fast_hot_low | ff | 3.0 | 85 | bcs | 23 / 23 | -0.23 / -0.48 |
-| slow_cold_bcs | ss | 3.0 | -40 | bcs | 14 / 14 | -0.65 / -1.05 |
-| fast_cold_wcs | ff | 3.6 | -40 | wcs | 20 / 20 | +0.12 / -0.11 |
-| fast_hot_wcs | ff | 3.0 | 85 | wcs | 36 / 36 | -0.55 / -0.66 |
+| Condition | Process | vdd (V) | Temperature (C) | Passives | Code low / high | fo error low / high (%) | Other side, low / high (%) |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical | 24 / 25 | -0.83 / -0.03 | +0.87 / -1.72 |
+| slow_cold | ss | 3.0 | -40 | wcs | 26 / 26 | +0.82 / -0.03 | -0.87 / -1.70 |
+| slow_hot | ss | 3.0 | 85 | wcs | 43 / 44 | -0.36 / +0.05 | +0.79 / -1.09 |
+| fast_cold | ff | 3.6 | -40 | bcs | 10 / 11 | -0.95 / +0.15 | +1.29 / -2.07 |
+| fast_hot_low | ff | 3.0 | 85 | bcs | 24 / 24 | +0.67 / -0.35 | -1.04 / +1.34 |
+| slow_cold_bcs | ss | 3.0 | -40 | bcs | 15 / 15 | +0.63 / -0.49 | -1.42 / +1.54 |
+| fast_cold_wcs | ff | 3.6 | -40 | wcs | 20 / 21 | -0.54 / +0.46 | +1.31 / -1.39 |
+| fast_hot_wcs | ff | 3.0 | 85 | wcs | 37 / 38 | +0.14 / +0.72 | -1.20 / -0.60 |
+
+The law takes the nearest code everywhere except fast_hot_wcs in the high
+range (+0.72 % where -0.60 % was one code lower). The errors lie within
+±0.75 % except in the low range at tt, slow_cold and fast_cold, where the
+target falls near the middle between two codes and one DAC step is 1.7 to
+2.2 % of fo, so no choice of code does better (the note Trim law and known
+code, section 8). Over 10 mismatch samples at each corner the trimmed fo
+stays within -1.58 to +1.15 % (low range) and -1.06 to +1.36 % (high range),
+section 4, and within -1.58 to +1.42 % over seeds 1 to 3 at slow_hot and
+fast_cold (outside CI, same note).
 
 ![Trimmed fo error](plots/trim_error.png)
 
-A trim at 27 C leaves fo +13.6 % at -40 C and -11.1 % at 85 C (tt), so the
+A trim at 27 C leaves fo +13.6 % at -40 C and -11.2 % at 85 C (tt), so the
 part must be trimmed at the temperature at which it will be used, or trimmed
 again when that changes.
 
@@ -420,23 +462,27 @@ are wired wrongly. The model bench fits these parameters, runs the transistor
 filter at all 64 codes in both ranges (a coarse sweep and a fine one around
 each peak), and runs a transistor .noise analysis at the 4.5 MHz setting.
 
-The model's figures against the transistors in the CI run of c9a41cc are
+The model's figures against the transistors in the CI run of b0720ff are
 listed below. The fo error is the largest over all 64 codes in both ranges,
 the noise that of the 4.5 MHz setting in the low range. The last column is the
-model bench's time on one core, taken from its run folder.
+model bench's time on one core, taken from the file times of its run folder.
 
 | Corner | fo error, largest (%) | Q error, largest (%) | Noise, model / transistors (µV) | Model against transistors (dB) | Time (s) |
 |---|---|---|---|---|---|
-| tt | 0.25 | 0.37 | 96.8 / 92.3 | +0.41 | 217 |
-| slow_cold | 0.32 | 0.38 | 82.1 / 78.5 | +0.39 | 591 |
-| slow_hot | 1.01 | 0.36 | 105.2 / 100.6 | +0.39 | 189 |
-| fast_cold | 0.30 | 0.42 | 87.8 / 83.7 | +0.42 | 411 |
+| tt | 0.59 | 0.37 | 97.5 / 92.8 | +0.43 | 286 |
+| slow_cold | 0.63 | 0.35 | 82.7 / 78.9 | +0.40 | 825 |
+| slow_hot | 1.24 | 0.35 | 106.2 / 101.3 | +0.41 | 273 |
+| fast_cold | 0.64 | 0.42 | 88.3 / 84.0 | +0.43 | 562 |
 
 At slow_hot gm/IB of the VDTA falls by about 2.7 % from code 48 to code 63,
 which the trim law's shape alone cannot follow. With that shape alone the
 model read 3.18 % at code 63 (CI run of a53f234). The loss term θ, 0.0080/µA
 at slow_hot and 0.0013/µA or less at the other corners, takes the error to
-1.0 %. The cold corners take about twice as long as the others.
+1.2 %. At the other corners the model reads fo 0.1 to 0.6 % high, most near
+codes 8 to 16 and at code 63, against 0.25 to 0.32 % in the second cut (CI
+run of c9a41cc); the rise came with the smaller output followers and the range
+hold, and its cause was not isolated. The cold corners take about twice as
+long as the others.
 
 ## 12 Layout
 

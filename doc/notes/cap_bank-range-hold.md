@@ -27,18 +27,18 @@ on an open plate. The hold ends on the nodes and not on a time, because how
 long the bias takes to arrive depends on the corner and on how the DAC is
 driven.
 
-The new block range_hold contains a PMOS comparator and a latch. The lower of
-bp and lp is compared against vcm, with the vcm side six times as wide, so
-the comparator turns over when both nodes are within about 60 mV of vcm at
-27 °C (48 mV at -40 °C). The window is several times the offsets of bp and lp
+The new block range_hold contains two PMOS comparators and a latch. Each of
+bp and lp is compared against vcm, with the vcm side six times as wide, so a
+comparator turns over when its node is within about 60 mV of vcm at 27 °C
+(48 mV at -40 °C); section 7 gives why there are two. The window is several times the offsets of bp and lp
 (3.5 mV and 0.7 mV at slow_cold with the input at vcm), so an offset never
-keeps a part in the low range. The comparator current is integrated on
-0.38 pF, so the lower node must stay inside the window for about 1 µs before
-the latch turns over. The first version integrated on 75 fF and released at
+keeps a part in the low range. The comparator currents are integrated on
+0.38 pF, so the nodes must stay inside the window for about 1 µs before the
+latch turns over. The first version integrated on 75 fF and released at
 tt during the overshoot of bp at the end of its rise, which left 105 mV on an
 open plate. The comparator output sets a latch, which pd resets and which
-starts in the hold state as the supply rises. Once released, the comparator's
-tail is opened and tied to vss, so the signal on bp and lp no longer reaches
+starts in the hold state as the supply rises. Once released, the comparators'
+tails are opened and tied to vss, so the signal on bp and lp no longer reaches
 vcm through its gates. Each bank's range inverter became a NAND of range and
 released, so the switch is closed while range is low or the hold is active.
 
@@ -52,22 +52,23 @@ later. Each change is judged against the run in its new range. The plate
 residual is the mean of the open bottom plates over the 2 µs after the
 release, in the run that stays in the high range, and holds the phase of the
 tone at the release as well as what is left of the rise. The figures below
-were printed on commit d10ef23, after the change of section 6, by
+were printed after the change of section 7 (the commit that adds that
+section) by
 `signoff sim signoff/donquad.toml range_change --corner CORNER --samples 0`
 on the extracted VDTA and the cell schematics.
 
 | Corner | Release after ramp (µs) | Release after pd (µs) | Plate residual (mV) | Departure (mV) | Recovery (µs) |
 |---|---|---|---|---|---|
-| tt | 3.51 | 2.52 | -16.4 | 14.4 | 0.18 |
-| slow_cold | 4.21 | 3.34 | -50.9 | 9.2 | 0.18 |
-| slow_hot | 4.05 | 2.94 | 24.0 | 9.8 | 0.19 |
-| fast_cold | 3.14 | 2.34 | -50.2 | 11.9 | 0.13 |
+| tt | 3.47 | 2.50 | -28.7 | 15.2 | 0.18 |
+| slow_cold | 4.14 | 3.33 | -51.8 | 9.1 | 0.18 |
+| slow_hot | 3.99 | 2.88 | 35.0 | 9.1 | 0.20 |
+| fast_cold | 3.11 | 2.32 | -53.6 | 11.8 | 0.13 |
 
 With six mismatch samples of seed 1 at slow_cold and at fast_cold
-(`--samples 6 --seed 1`, same commit), where the window is narrowest, every
-sample released, 4.16 to 4.29 µs after the ramp at slow_cold and 3.13 to
-3.17 µs at fast_cold, with departures of 9.0 to 12.4 mV and recoveries of
-0.13 to 0.18 µs.
+(`--samples 6 --seed 1`, commit d10ef23, the single comparator of section
+6), where the window is narrowest, every sample released, 4.16 to 4.29 µs
+after the ramp at slow_cold and 3.13 to 3.17 µs at fast_cold, with
+departures of 9.0 to 12.4 mV and recoveries of 0.13 to 0.18 µs.
 
 The departure and recovery rows allow 60 mV and 2 µs. With the hold bypassed
 (the planted fault), the same bench at slow_cold showed a departure of
@@ -100,23 +101,9 @@ the settling bench takes about 5 minutes a corner.
 
 A range change with a signal present still steps bp and lp by up to about
 half the change of the signal since the hold released, so the departure
-row holds only at the 100 mVpp of its bench.
-
-A large input at power-up was run on commit 7f4b712 at tt, with the tone of
-the range-change bench changed by hand in a scratch copy (not committed):
-
-| Input on in | Release after ramp (µs) | Release after pd (µs) | Departure (mV) |
-|---|---|---|---|
-| 500 mVpp at 5 MHz | 3.74 | 2.90 | 202 |
-| 1 Vpp at 1 MHz | 3.52 | 2.52 | 111 |
-
-The hold released in both, within 0.2 µs of its release with 100 mVpp,
-because the latch turns over as soon as the integrated comparator current
-first passes its threshold. The departure is the signal's own step on the
-plate. Other corners, other tones and a signal held at the edge of the
-window were not simulated, so a signal that keeps both nodes below vcm
-for longer than the integration (a large tone well below 1 MHz) may still
-delay the release; the hold has no time-out.
+row holds only at the 100 mVpp of its bench. A signal that is not
+symmetric about vcm, or a node whose DC level sits outside the window, can
+still keep the hold closed; the hold has no time-out.
 
 ## 6 The latch's operating point
 
@@ -126,4 +113,38 @@ found under mismatch, with the banks held in the low range. The tail is now
 switched by a buffered copy of released whose trip is near two thirds of
 vdd (note Range hold: the latch half way in the operating point of AC runs).
 The figures of section 4 were taken after this change.
+
+## 7 A large input at power-up
+
+The first hold compared the lower of bp and lp against vcm. With a large
+input at power-up the lower node is outside the window for most of each
+period, and the range-change bench with its tone changed by hand to 1 Vpp at
+1 MHz in a scratch copy (not committed) showed no release within 19 µs at
+slow_cold on commit 316266c (it released at tt, 3.52 µs after the ramp).
+The filter stayed in the low range for as long as the signal lasted.
+
+Each node now has its own comparator, and both feed the integrating
+capacitor. A comparator sources its vcm-side current into it and sinks its
+node side's, so the capacitor charges when the node spends more than half of
+each period above vcm less the window, which any signal symmetric about vcm
+does once the node has settled, and discharges while the node is still
+rising. Each tail takes half the former current, so the integration time is
+unchanged.
+
+The same scratch runs with the two comparators gave the releases below
+(after the ramp / after pd falls, µs). The bench's own schedule needs a
+release within about 5 µs of the ramp, so at slow_cold with the two faster
+tones it stopped after printing the release times.
+
+| Input on in | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| 100 mVpp at 1 MHz (the bench) | 3.47 / 2.50 | 4.14 / 3.33 | 3.99 / 2.88 | 3.11 / 2.32 |
+| 1 Vpp at 100 kHz | 3.45 / 2.47 | 3.96 / 3.13 | 3.88 / 2.77 | 3.09 / 2.31 |
+| 1 Vpp at 1 MHz | 3.46 / 2.49 | 5.46 / 4.55 | 4.44 / 3.40 | 3.14 / 2.30 |
+| 500 mVpp at 5 MHz | 3.58 / 2.70 | 5.57 / 5.16 | 4.10 / 3.00 | 3.27 / 2.49 |
+
+With the two faster tones the departure at a range change is the signal's
+own step on the plate, 56 to 217 mV where the bench could read it; with
+1 Vpp at 100 kHz the signal changes little within the bench's 0.1 µs
+delay, and the departure was 12 to 15 mV.
 
