@@ -52,8 +52,7 @@ later. Each change is judged against the run in its new range. The plate
 residual is the mean of the open bottom plates over the 2 µs after the
 release, in the run that stays in the high range, and holds the phase of the
 tone at the release as well as what is left of the rise. The figures below
-were printed after the change of section 7 (the commit that adds that
-section) by
+were printed on commit 055eae7, after the change of section 7, by
 `signoff sim signoff/donquad.toml range_change --corner CORNER --samples 0`
 on the extracted VDTA and the cell schematics.
 
