@@ -210,11 +210,15 @@ integrating nodes rise, after the supply ramp or after pd falls, they would
 rise with them and decay only through their leakers (14.6 µs at tt), so a
 later fall of range would dump about half a volt onto bp and lp. The filter
 therefore holds every range switch closed, whatever the range pin says, until
-the lower of bp and lp has stayed within about 60 mV of vcm (48 mV at
--40 C) for about 1 µs. The hold starts with the supply ramp and again with
+bp and lp have settled near vcm. One comparator for each node, with a window
+of about 60 mV below vcm (48 mV at -40 C), charges an integrating capacitor
+while its node lies above vcm less the window and discharges it while the
+node lies below, so the hold ends once both nodes have stayed in the window
+for about 1 µs, or, with a signal on them, once each spends more than half of
+its period there. The hold starts with the supply ramp and again with
 every rise of pd, and it ends on the nodes themselves, not on a time. Until
-it ends the filter runs in the low range. Once released, the comparator that
-senses the nodes is switched off, and only the signal itself sits on an open
+it ends the filter runs in the low range. Once released, the comparators that
+sense the nodes are switched off, and only the signal itself sits on an open
 plate, so a range change steps bp and lp by up to about half the change of
 the signal since the release.
 
@@ -240,13 +244,22 @@ fall of pd. The rows range_change_departure and range_change_recovery allow
 nominal time, with departures of 9.0 to 12.4 mV (note Capacitor bank: range
 hold after power-up and power-down).
 
-With the hold removed (the planted fault of section 12) the departure at a
-range fall after the ramp was 723 mV at slow_cold in the note on the range
-hold. With 500 mVpp at 5 MHz or 1 Vpp at 1 MHz on in at power-up (tt, run
-outside CI) the hold released within 0.2 µs of its release with 100 mVpp,
-and the departure was that of the larger signal itself, 111 to 202 mV. A
-large tone well below 1 MHz that keeps both nodes out of the window was not
-simulated and may delay the release (section 13).
+With the hold removed (the planted fault of section 12) the departure is
+{FAULT_DEPARTURE}. With larger tones on in from power-up (the same bench with
+its tone changed in a scratch copy, outside CI, commit 055eae7) the hold
+released at every corner, at the times below (after the ramp / after pd
+falls, µs).
+
+| Input on in | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| 1 Vpp at 100 kHz | 3.45 / 2.47 | 3.96 / 3.13 | 3.88 / 2.77 | 3.09 / 2.31 |
+| 1 Vpp at 1 MHz | 3.46 / 2.49 | 5.46 / 4.55 | 4.44 / 3.40 | 3.14 / 2.30 |
+| 500 mVpp at 5 MHz | 3.58 / 2.70 | 5.57 / 5.16 | 4.10 / 3.00 | 3.27 / 2.49 |
+
+With such a tone the departure at a range change is the tone's own step on
+the open plate, up to 217 mV with 500 mVpp at 5 MHz. A signal that is not
+symmetric about vcm, or a node held outside the window, can keep the filter
+in the low range; the hold has no time-out (section 13).
 
 
 ## 7 Supply rejection
@@ -500,13 +513,15 @@ extracted netlist, with Magic's parallel fingers merged into one device each
 The VDTA measures 150,674 µm² (415 µm by 363 µm). Magic extracts 355 MOS and
 9,878 fF of wiring capacitance from it, most of it on the squarers' own
 nodes, and the merged netlist holds 78 MOS with the same wiring. The trim DAC,
-the capacitor banks, the output buffers and the top level are simulated from
-their schematics, with estimated wire loads on the top-level nets.
+the capacitor banks, the range hold, the output buffers and the top level are
+simulated from their schematics, with estimated wire loads on the top-level
+nets.
 
 The planted faults were caught in the run of section 4. With bits 4 and 5 of
-the trim DAC exchanged model_fo fails, with the range inverter left out
+the trim DAC exchanged fo_trimmed_low fails, with the range inverter left out
 range_ratio fails, with the buffer sink's power-down switch on the wrong rail
-the power-down current fails, and with one tail unit of the transconductor
+the power-down current fails, with the range hold bypassed
+range_change_departure fails, and with one tail unit of the transconductor
 left unconnected in the layout LVS of the VDTA fails.
 
 ## 13 Limitations
@@ -515,11 +530,12 @@ The following points are open or reported.
 
 | Item | State |
 |---|---|
-| dynamic range | 50.5 to 52.7 dB in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
-| power | 11.73 mW at tt and code 63 against 12 mW, after the transconductors and capacitors were scaled for noise. |
-| trim at slow_hot | The trim law alone leaves -0.9 % (low range) and -1.0 % (high range) at slow_hot, so mismatch there has about 1 % of margin. The worst of 30 samples over three seeds is -1.94 % (note Trimmed fo under mismatch at slow_hot). |
-| temperature drift | +13.6 % at -40 C and -11.1 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
-| untrimmed spread | fo at code 32 spans 3.91 to 6.76 MHz over the corners, so every part must be trimmed. |
-| bottom-plate tail | In the high range the DC level of lp settles with a time constant of about 15 µs after power-up (section 9), and the same is expected after pd falls. fo and the wake-up are not affected. |
-| bank residual | The switched-off half of each bank leaves 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank. The range ratio stays at 1.994 to 1.997. |
-| layout | Only the VDTA is drawn. The trim DAC, capacitor banks, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |
+| dynamic range | {DR_RANGE} in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
+| power | {POWER_TT} at tt and code 63 against 12 mW, and {POWER_FC} at fast_cold and 3.6 V. The tracking loop planned next adds about 1.35 mW. |
+| nominal trimmed fo | Within ±0.75 % at every crossing and in the high range at every corner, but -0.83 % (tt), +0.82 % (slow_cold) and -0.95 % (fast_cold) in the low range, where the target falls near the middle between two codes and one DAC step is 1.7 to 2.2 % of fo (section 10). The worst mismatch sample over seeds 1 to 3 at slow_hot and fast_cold is -1.58 %. |
+| temperature drift | {DRIFT} after a trim at 27 C. An IA that tracks mobility would shrink it. |
+| untrimmed spread | fo at code 32 spans {SPREAD} over the corners, so every part must be trimmed. |
+| range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. |
+| model | The model reads fo {MODEL_FO} above the transistors, against 0.25 to 1.01 % in the second cut; the rise came with the smaller followers and the range hold and was not isolated. |
+| bank residual | The switched-off half of each bank left 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank (`signoff sim signoff/crossings/crossings.toml cap_bank_block`, commit e749b6f). The range ratio there is 1.979 to 1.985 (range bench, same commit). |
+| layout | Only the VDTA is drawn. The trim DAC, capacitor banks, range hold, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |

@@ -156,3 +156,23 @@ for the 6 pF bank, so against the 9 pF bank the same share of the capacitance
 would be 90 fF, but the row is kept as it is and the miss stands in
 signoff/pending until the banks are drawn, where the bottom-plate parasitic
 is extracted rather than estimated.
+
+## 7. After the repairs before drawing
+
+After the output followers were resized and the range hold was added, three
+benches were run again at the four crossings, outside CI. The range ratio
+fell from about 1.996 to about 1.98, at the crossings as at the corners,
+because fo at code 32 and tt fell by about 0.7 % in the low range and 1.4 %
+in the high range (response bench, CI runs of c9a41cc and b0720ff), as about
+60 fF more of fixed capacitance on each node would give; which device adds
+it was not isolated.
+
+| Figure | fast_hot_low | slow_cold_bcs | fast_cold_wcs | fast_hot_wcs | Command, commit |
+|---|---|---|---|---|---|
+| cap_bank_residual (fF) | 64.9 | 64.3 | 63.7 | 64.1 | `cap_bank_block`, e749b6f |
+| range_ratio | 1.980 | 1.979 | 1.984 | 1.985 | `range`, e749b6f |
+| trim code low / high | 24 / 24 | 15 / 15 | 20 / 21 | 37 / 38 | `make crossings-trim`, d10ef23 |
+| fo error low / high (%) | +0.67 / -0.35 | +0.63 / -0.49 | -0.54 / +0.46 | +0.14 / +0.72 | same |
+
+The residual is unchanged, so the pending row on it stands. The range-change
+rows of the crossing configuration were not run at the crossings.
