@@ -21,8 +21,8 @@ IB, and a range pin halves both integrating capacitors to double fo.
    lp --> n  |  VDTA1  |  x- --+        vcm --> n  |  VDTA2  |  x- --+--> hp
              +---------+  x+ --> dummy             +---------+  x+ ------> lp
 
-   bp and lp each carry a capacitor bank of 8.3 pF, halved by range,
-   and lp 1.28 pF more to centre Q
+   bp and lp each carry a capacitor bank of 8.3 pF, halved by range once
+   the range hold has seen both settle, and lp 1.28 pF more to centre Q
    lp, bp, hp --> source followers --> output pins, 2 pF each
 ```
 
@@ -31,7 +31,7 @@ IB, and a range pin halves both integrating capacitors to double fo.
 The datasheet, "Donquad tunable biquad, IHP SG13G2" in doc/, describes the
 design, its pins and operating conditions, power-down, range change, supply
 rejection, large signals, the trim procedure and the model, with its main
-curves. The table below is taken from the CI run of commit b0720ff
+curves. The table below is taken from the CI run of commit e749b6f
 (2026-12-25, `.ci/run` on a fresh clone with an empty HOME, `signoff run
 signoff/donquad.toml`, verdict SIGNOFF PASS), the same run as the datasheet.
 Every filter bench simulates the VDTA as extracted from its layout, with the
@@ -51,7 +51,7 @@ rows give the range over 10 samples of seed 1.
 | range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
 | thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
 | power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.587 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.586 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
 | span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
 | span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
 | span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
@@ -68,12 +68,12 @@ rows give the range over 10 samples of seed 1.
 | drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
 | dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
 | q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.705 to 1.07 |  | -0.797 to 1.05 | -1.58 to 1.15 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.733 to 0.799 |  | -1.06 to 1.36 | -1.02 to 1.18 | extracted VDTA | met |
+| fo_low_mismatch (%), own row | ±2 | -0.701 to 1.06 |  | -0.805 to 1.05 | -1.57 to 1.16 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.753 to 0.797 |  | -1.08 to 1.36 | -1.02 to 1.15 | extracted VDTA | met |
 | leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
 | q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.977 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 2.2e-05 | 1.6e-05 | 2.2e-05 | 6.6e-06 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.978 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 2.1e-05 | 1.5e-05 | 2.2e-05 | 6e-06 | extracted VDTA | met |
 | power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
 | bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
 | power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
@@ -84,8 +84,8 @@ rows give the range over 10 samples of seed 1.
 | power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
 | power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
 | wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
-| range_change_departure (mV), own row | ≤ 60 | 14.4 | 9.21 | 9.84 | 11.9 | extracted VDTA | met |
-| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.180 | 0.190 | 0.130 | extracted VDTA | met |
+| range_change_departure (mV), own row | ≤ 60 | 15.2 | 9.14 | 10.9 | 11.8 | extracted VDTA | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.170 | 0.200 | 0.130 | extracted VDTA | met |
 
 All 19 binding rows of the specification and every row of the project's own
 are met at every corner. The stretch row dynamic_range reads 50.4 to 52.6 dB
@@ -101,7 +101,7 @@ DAC exchanged fo_trimmed_low reads down to -23.1 % (outside ±2 % at three
 corners of four), with the range inverter left out range_ratio reads 0.50,
 with the buffer sink's power-down switch on the wrong rail
 power_down_current reads 101 µA, and with the range hold bypassed
-range_change_departure reads 812 to 909 mV. With one tail unit of the transconductor left
+range_change_departure reads 810 to 908 mV. With one tail unit of the transconductor left
 unconnected in the layout script, LVS of the VDTA fails.
 
 The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
@@ -116,14 +116,14 @@ below.
 | tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
 | wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
 
-The whole CI run took 19 min 12 s of wall time and 114 CPU minutes on 8
-cores, of which the four faults of the filter took 221 s. The model bench,
+The whole CI run took 20 min 57 s of wall time and 118 CPU minutes on 8
+cores, of which the four faults of the filter took 214 s. The model bench,
 the longest job, took the times below on one core in that run (file times of
 its run folder).
 
 | Corner | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| model bench (s) | 286 | 825 | 273 | 562 |
+| model bench (s) | 260 | 919 | 255 | 572 |
 
 The open items, with their reasons, are listed in signoff/pending, which
 `make check` prints at its end. It holds two rows. One runs outside CI: the
@@ -145,7 +145,7 @@ The top level (cells/donquad.spice) has the pins below.
 | in | input | signal, DC level at vcm, driven through 1 kΩ |
 | lp, bp, hp | output | buffered outputs, each loaded with 2 pF, DC level near 0.8 V at tt |
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels |
-| range | input | 0 low range (8.3 pF a bank), 1 high range (3.9 pF) |
+| range | input | 0 low range (8.3 pF a bank), 1 high range (3.9 pF); the filter stays in the low range after the supply ramp and after pd falls until bp and lp settle |
 | pd | input | 1 power-down, 0 operation, static CMOS level |
 
 

@@ -25,8 +25,8 @@ current.
    lp --> n  |  VDTA1  |  x- --+        vcm --> n  |  VDTA2  |  x- --+--> hp
              +---------+  x+ --> dummy             +---------+  x+ ------> lp
 
-   bp and lp each carry a capacitor bank of 8.3 pF, halved by range,
-   and lp 1.28 pF more to centre Q
+   bp and lp each carry a capacitor bank of 8.3 pF, halved by range once
+   the range hold has seen both settle, and lp 1.28 pF more to centre Q
    lp, bp, hp --> cascoded source followers --> output pins, 2 pF each
 ```
 
@@ -87,7 +87,7 @@ against the transistors, supply and temperature were run outside CI
 
 ## 4 Electrical characteristics
 
-The table below is taken from the CI run of commit b0720ff (`.ci/run` on a
+The table below is taken from the CI run of commit e749b6f (`.ci/run` on a
 fresh clone, `signoff run signoff/donquad.toml`, 2026-12-25). "Extracted
 VDTA" means the filter with both VDTAs as extracted from their layout and the
 trim DAC, capacitor banks, range hold, buffers and top level from their
@@ -110,7 +110,7 @@ project's additions to the specification's limits.
 | range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
 | thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
 | power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.587 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
+| model_fo (%) | ≤ 3 | 0.586 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
 | span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
 | span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
 | span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
@@ -127,12 +127,12 @@ project's additions to the specification's limits.
 | drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
 | dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
 | q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.705 to 1.07 |  | -0.797 to 1.05 | -1.58 to 1.15 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.733 to 0.799 |  | -1.06 to 1.36 | -1.02 to 1.18 | extracted VDTA | met |
+| fo_low_mismatch (%), own row | ±2 | -0.701 to 1.06 |  | -0.805 to 1.05 | -1.57 to 1.16 | extracted VDTA | met |
+| fo_high_mismatch (%), own row | ±2 | -0.753 to 0.797 |  | -1.08 to 1.36 | -1.02 to 1.15 | extracted VDTA | met |
 | leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
 | q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.977 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 2.2e-05 | 1.6e-05 | 2.2e-05 | 6.6e-06 | extracted VDTA | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.978 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
+| thd_settled (mV), own row | ±1 | 2.1e-05 | 1.5e-05 | 2.2e-05 | 6e-06 | extracted VDTA | met |
 | power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
 | bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
 | power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
@@ -143,8 +143,8 @@ project's additions to the specification's limits.
 | power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
 | power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
 | wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
-| range_change_departure (mV), own row | ≤ 60 | 14.4 | 9.21 | 9.84 | 11.9 | extracted VDTA | met |
-| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.180 | 0.190 | 0.130 | extracted VDTA | met |
+| range_change_departure (mV), own row | ≤ 60 | 15.2 | 9.14 | 10.9 | 11.8 | extracted VDTA | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.170 | 0.200 | 0.130 | extracted VDTA | met |
 
 The specification's 19 binding rows and every own row are met at every
 corner. The stretch row dynamic_range reads 50.4 to 52.6 dB against 55 dB and
@@ -232,20 +232,20 @@ largest difference of lp, the recovery the time after which lp stays within
 
 | Corner | Release after the ramp (µs) | Release after pd falls (µs) | Departure, largest (mV) | Recovery, longest (µs) |
 |---|---|---|---|---|
-| tt | 3.51 | 2.52 | 14.4 | 0.18 |
-| slow_cold | 4.21 | 3.34 | 9.2 | 0.18 |
-| slow_hot | 4.05 | 2.94 | 9.8 | 0.19 |
-| fast_cold | 3.14 | 2.34 | 11.9 | 0.13 |
+| tt | 3.47 | 2.50 | 15.2 | 0.18 |
+| slow_cold | 4.14 | 3.33 | 9.1 | 0.17 |
+| slow_hot | 3.99 | 2.88 | 10.9 | 0.20 |
+| fast_cold | 3.11 | 2.32 | 11.8 | 0.13 |
 
 The release times count from the start of the 1 µs supply ramp and from the
 fall of pd. The rows range_change_departure and range_change_recovery allow
 60 mV and 2 µs. With six mismatch samples at slow_cold and at fast_cold
-(outside CI, same circuits) every sample released, within 0.1 µs of the
-nominal time, with departures of 9.0 to 12.4 mV (note Capacitor bank: range
-hold after power-up and power-down).
+(outside CI, commit d10ef23, with one comparator for both nodes) every sample
+released, within 0.1 µs of the nominal time, with departures of 9.0 to
+12.4 mV (note Capacitor bank: range hold after power-up and power-down).
 
 With the hold removed (the planted fault of section 12) the departure is
-{FAULT_DEPARTURE}. With larger tones on in from power-up (the same bench with
+810 to 908 mV in the same run. With larger tones on in from power-up (the same bench with
 its tone changed in a scratch copy, outside CI, commit 055eae7) the hold
 released at every corner, at the times below (after the ramp / after pd
 falls, µs).
@@ -355,7 +355,7 @@ and the lowpass step response (50 mV at code 63 in the high range) at tt:
 The step settles to 1 % of its height 0.10 µs after the edge and to 0.1 % after
 0.29 µs, measured against the same run without the step
 (`signoff sim signoff/donquad.toml settling --corner tt`, on the circuits of
-commit b0720ff). The DC level of lp moves by +0.05 mV between 4 and 40 µs
+commit e749b6f). The DC level of lp moves by +0.05 mV between 4 and 40 µs
 after the supply ramp in the high range (+0.57 mV at slow_cold, +0.64 mV at
 slow_hot and -0.02 mV at fast_cold, same command), against 1.57 mV before the
 range hold of section 6, which keeps the switched bottom plates at vss while
@@ -422,7 +422,7 @@ crossings and the mismatch samples judge the law. The stored code is the one
 whose predicted fo lies nearest the target, 4.5 MHz in the low range and
 9 MHz in the high range.
 
-The codes chosen and the trimmed errors at the corners (CI run of b0720ff)
+The codes chosen and the trimmed errors at the corners (CI run of e749b6f)
 and at the crossings (`make crossings-trim` on the same circuits) are listed
 below, each range trimmed on its own. The last column gives the error of the
 neighbouring code on the other side of the target.
@@ -444,9 +444,10 @@ range (+0.72 % where -0.60 % was one code lower). The errors lie within
 target falls near the middle between two codes and one DAC step is 1.7 to
 2.2 % of fo, so no choice of code does better (the note Trim law and known
 code, section 8). Over 10 mismatch samples at each corner the trimmed fo
-stays within -1.58 to +1.15 % (low range) and -1.06 to +1.36 % (high range),
-section 4, and within -1.58 to +1.42 % over seeds 1 to 3 at slow_hot and
-fast_cold (outside CI, same note).
+stays within -1.57 to +1.16 % (low range) and -1.08 to +1.36 % (high range),
+section 4, and was within -1.58 to +1.42 % over seeds 1 to 3 at slow_hot and
+fast_cold on commit d10ef23, before the range hold took its two comparators
+(outside CI, same note).
 
 ![Trimmed fo error](plots/trim_error.png)
 
@@ -475,17 +476,17 @@ are wired wrongly. The model bench fits these parameters, runs the transistor
 filter at all 64 codes in both ranges (a coarse sweep and a fine one around
 each peak), and runs a transistor .noise analysis at the 4.5 MHz setting.
 
-The model's figures against the transistors in the CI run of b0720ff are
+The model's figures against the transistors in the CI run of e749b6f are
 listed below. The fo error is the largest over all 64 codes in both ranges,
 the noise that of the 4.5 MHz setting in the low range. The last column is the
 model bench's time on one core, taken from the file times of its run folder.
 
 | Corner | fo error, largest (%) | Q error, largest (%) | Noise, model / transistors (µV) | Model against transistors (dB) | Time (s) |
 |---|---|---|---|---|---|
-| tt | 0.59 | 0.37 | 97.5 / 92.8 | +0.43 | 286 |
-| slow_cold | 0.63 | 0.35 | 82.7 / 78.9 | +0.40 | 825 |
-| slow_hot | 1.24 | 0.35 | 106.2 / 101.3 | +0.41 | 273 |
-| fast_cold | 0.64 | 0.42 | 88.3 / 84.0 | +0.43 | 562 |
+| tt | 0.59 | 0.37 | 97.5 / 92.8 | +0.43 | 260 |
+| slow_cold | 0.63 | 0.36 | 82.7 / 78.9 | +0.40 | 919 |
+| slow_hot | 1.24 | 0.35 | 106.2 / 101.3 | +0.41 | 255 |
+| fast_cold | 0.64 | 0.42 | 88.3 / 84.0 | +0.43 | 572 |
 
 At slow_hot gm/IB of the VDTA falls by about 2.7 % from code 48 to code 63,
 which the trim law's shape alone cannot follow. With that shape alone the
@@ -530,12 +531,12 @@ The following points are open or reported.
 
 | Item | State |
 |---|---|
-| dynamic range | {DR_RANGE} in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
-| power | {POWER_TT} at tt and code 63 against 12 mW, and {POWER_FC} at fast_cold and 3.6 V. The tracking loop planned next adds about 1.35 mW. |
-| nominal trimmed fo | Within ±0.75 % at every crossing and in the high range at every corner, but -0.83 % (tt), +0.82 % (slow_cold) and -0.95 % (fast_cold) in the low range, where the target falls near the middle between two codes and one DAC step is 1.7 to 2.2 % of fo (section 10). The worst mismatch sample over seeds 1 to 3 at slow_hot and fast_cold is -1.58 %. |
-| temperature drift | {DRIFT} after a trim at 27 C. An IA that tracks mobility would shrink it. |
-| untrimmed spread | fo at code 32 spans {SPREAD} over the corners, so every part must be trimmed. |
+| dynamic range | 50.4 to 52.6 dB in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
+| power | 10.27 mW at tt and code 63 against 12 mW, and 11.67 mW at fast_cold and 3.6 V. The tracking loop planned next adds about 1.35 mW. |
+| nominal trimmed fo | Within ±0.75 % at every crossing and in the high range at every corner, but -0.83 % (tt), +0.82 % (slow_cold) and -0.95 % (fast_cold) in the low range, where the target falls near the middle between two codes and one DAC step is 1.7 to 2.2 % of fo (section 10). The worst mismatch sample is -1.57 % in the run of section 4 and was -1.58 % over seeds 1 to 3 at slow_hot and fast_cold on commit d10ef23. |
+| temperature drift | +13.6 % at -40 C and -11.2 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
+| untrimmed spread | fo at code 32 spans 3.89 to 6.70 MHz over the corners, so every part must be trimmed. |
 | range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. |
-| model | The model reads fo {MODEL_FO} above the transistors, against 0.25 to 1.01 % in the second cut; the rise came with the smaller followers and the range hold and was not isolated. |
+| model | The model's largest fo error over all codes is 0.59 to 1.24 % over the corners, the model reading high, against 0.25 to 1.01 % in the second cut; the rise came with the smaller followers and the range hold and was not isolated. |
 | bank residual | The switched-off half of each bank left 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank (`signoff sim signoff/crossings/crossings.toml cap_bank_block`, commit e749b6f). The range ratio there is 1.979 to 1.985 (range bench, same commit). |
 | layout | Only the VDTA is drawn. The trim DAC, capacitor banks, range hold, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |

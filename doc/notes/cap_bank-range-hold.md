@@ -84,14 +84,14 @@ lowpass gain rows are unchanged (-1.64 to -1.52 dB).
 The settling bench (`signoff sim signoff/donquad.toml settling --corner
 CORNER --samples 0`, code 63, high range, input at vcm) gives
 the change of lp's DC level between 4 and 40 µs after the ramp, which was
-1.57 mV at tt before the hold. The table was printed on commit d10ef23.
+1.57 mV at tt before the hold. The table was printed on commit e749b6f.
 
 | Corner | lp drift, 4 to 40 µs (mV) | Open bottom plate at 4 µs (mV) | Step settled to 0.1 % (µs) |
 |---|---|---|---|
-| tt | +0.05 | -8.1 | 0.29 |
+| tt | +0.05 | -8.4 | 0.29 |
 | slow_cold | +0.57 | -6.0 | 0.19 |
-| slow_hot | +0.64 | -7.8 | 0.43 |
-| fast_cold | -0.02 | -9.1 | 0.23 |
+| slow_hot | +0.64 | -8.3 | 0.43 |
+| fast_cold | -0.02 | -9.2 | 0.23 |
 
 The drift is printed as lp_powerup_drift_mv and judged by no row, because
 the settling bench takes about 5 minutes a corner.
