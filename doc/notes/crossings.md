@@ -173,6 +173,9 @@ it was not isolated.
 | range_ratio | 1.980 | 1.979 | 1.984 | 1.985 | `range`, e749b6f |
 | trim code low / high | 24 / 24 | 15 / 15 | 20 / 21 | 37 / 38 | `make crossings-trim`, d10ef23 |
 | fo error low / high (%) | +0.67 / -0.35 | +0.63 / -0.49 | -0.54 / +0.46 | +0.14 / +0.72 | same |
+| release after ramp / pd (µs) | 3.36 / 2.40 | 3.48 / 2.67 | 3.39 / 2.62 | 3.70 / 2.71 | `range_change`, 6b22e04 |
+| range_change_departure (mV) | 15.2 | 13.3 | 13.4 | 13.8 | same |
+| range_change_recovery (µs) | 0.18 | 0.15 | 0.16 | 0.18 | same |
 
 The residual is unchanged, so the pending row on it stands. The range-change
-rows of the crossing configuration were not run at the crossings.
+rows are met at every crossing.
