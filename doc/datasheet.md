@@ -239,7 +239,10 @@ largest difference of lp, the recovery the time after which lp stays within
 
 The release times count from the start of the 1 µs supply ramp and from the
 fall of pd. The rows range_change_departure and range_change_recovery allow
-60 mV and 2 µs. With six mismatch samples at slow_cold and at fast_cold
+60 mV and 2 µs. At the four crossings of section 3 (`signoff sim
+signoff/crossings/crossings.toml range_change`, outside CI, same circuits as
+commit e749b6f) the departure was 13.3 to 15.2 mV and the recovery 0.15 to
+0.18 µs. With six mismatch samples at slow_cold and at fast_cold
 (outside CI, commit d10ef23, with one comparator for both nodes) every sample
 released, within 0.1 µs of the nominal time, with departures of 9.0 to
 12.4 mV (note Capacitor bank: range hold after power-up and power-down).
