@@ -203,23 +203,22 @@ def ratio_drop_pct(current, gm):
     return float(100.0 * (ratio[-1] - ratio[0]) / ratio[-1])
 
 
-def lowest(values):
-    """The lowest of named values, with its name."""
+def _finite(values):
     if not values:
         raise MeasureError("no values")
     for name, value in values.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not a number")
-    name = min(values, key=values.get)
+    return values
+
+
+def lowest(values):
+    """The lowest of named values, with its name."""
+    name = min(_finite(values), key=values.get)
     return name, float(values[name])
 
 
 def largest_magnitude(values):
     """The named value furthest from zero, with its name and sign."""
-    if not values:
-        raise MeasureError("no values")
-    for name, value in values.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{name} is not a number")
-    name = max(values, key=lambda key: abs(values[key]))
+    name = max(_finite(values), key=lambda key: abs(values[key]))
     return name, float(values[name])

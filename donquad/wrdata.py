@@ -8,17 +8,15 @@ import numpy as np
 from .measure import MeasureError
 
 
-def read(path, names):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames.
-
-    Returns a dict from each asked name (and the scale, under its own name) to a vector.
-    """
+def _table(path, names):
+    """Header and rows of a wrdata table, every field a finite number and
+    every asked name among the columns."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such table")
     with open(path) as table:
         lines = [line.split() for line in table if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: table is empty or cut short")
+    if not lines:
+        raise MeasureError(f"{path}: table is empty")
     header = [name.lower() for name in lines[0]]
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
@@ -31,35 +29,30 @@ def read(path, names):
         if not all(np.isfinite(values)):
             raise MeasureError(f"{path}:{number}: nan or inf in {' '.join(fields)}")
         rows.append(values)
-    data = np.array(rows)
-    columns = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
+    missing = [name for name in names if name.lower() not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
-    return columns
+    return header, rows
+
+
+def read(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from each asked name (and the scale, under its own name) to a vector.
+    """
+    header, rows = _table(path, names)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: table is empty or cut short")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(header)}
 
 
 def read_point(path, names):
     """One operating point written by wrdata after op: a dict from each asked name to a number."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such table")
-    with open(path) as table:
-        lines = [line.split() for line in table if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: {len(lines) - 1} rows where one operating point was written")
-    header = [name.lower() for name in lines[0]]
-    if len(lines[1]) != len(header):
-        raise MeasureError(f"{path}:2: {len(lines[1])} fields, header has {len(header)}")
-    try:
-        values = [float(field) for field in lines[1]]
-    except ValueError:
-        raise MeasureError(f"{path}:2: not a number in {' '.join(lines[1])}") from None
-    if not all(np.isfinite(values)):
-        raise MeasureError(f"{path}:2: nan or inf in {' '.join(lines[1])}")
-    point = dict(zip(header, values))
-    missing = [name for name in names if name.lower() not in point]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    header, rows = _table(path, names)
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} rows where one operating point was written")
+    point = dict(zip(header, rows[0]))
     return {name: point[name.lower()] for name in names}
 
 
