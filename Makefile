@@ -14,28 +14,34 @@ sim: extract
 test:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-# VDTA layout into build/gds
+# drawn blocks, one Magic script each in layout/, into build/gds
+# Each block has its own configuration signoff/BLOCK.toml, and make extract
+# writes its merged netlist build/merged/BLOCK.spice, which every filter
+# bench simulates.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := squarer gm_cell vdta
+DRAWN   := vdta
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/gds
-	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vdta.tcl < /dev/null > build/magic.log 2>&1 \
-	  || { tail -20 build/magic.log >&2; exit 1; }
-	@for cell in $(LAYOUT_CELLS); do \
-	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; \
+	@for block in $(DRAWN); do \
+	  rm -f build/gds/$$block.gds; \
+	  echo "magic layout/$$block.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/magic-$$block.log 2>&1 \
+	    || { tail -20 build/magic-$$block.log >&2; exit 1; }; \
+	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds" >&2; exit 1; }; \
+	  $(PYTHON) layout/resistor_layers.py build/gds/$$block.gds || exit 1; \
 	done
 
-# extracted VDTA with its parallel fingers merged, the netlist that every
-# filter bench simulates
+# extracted blocks with their parallel fingers merged
 # Emptying merged makes signoff extract write Magic's netlist rather than
 # the merged one that the configurations name.
 extract: layout
-	$(SIGNOFF) extract -D merged= --to build/magic signoff/vdta.toml vdta
 	mkdir -p build/merged
-	$(PYTHON) -m donquad.merge_fingers build/magic/vdta.spice build/merged/vdta.spice
+	@for block in $(DRAWN); do \
+	  $(SIGNOFF) extract -D merged= --to build/magic signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) -m donquad.merge_fingers build/magic/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 
 # picture of the drawn VDTA for the datasheet
 layout-plot: layout
