@@ -16,21 +16,25 @@ test:
 
 # drawn blocks, one Magic script each in layout/, into build/gds
 # Each block has its own configuration signoff/BLOCK.toml, and make extract
-# writes its merged netlist build/merged/BLOCK.spice, which every filter
-# bench simulates.
+# writes the merged netlist build/merged/CELL.spice of each of its cells,
+# which every filter bench simulates. A script may draw more than one cell
+# (sf_buffer draws one for each output), so the cells are listed apart.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := vdta
+DRAWN   := vdta sf_buffer
+CELLS   := vdta sf_buffer_lp sf_buffer_bp sf_buffer_hp
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/gds
+	rm -f $(CELLS:%=build/gds/%.gds)
 	@for block in $(DRAWN); do \
-	  rm -f build/gds/$$block.gds; \
 	  echo "magic layout/$$block.tcl"; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/magic-$$block.log 2>&1 \
 	    || { tail -20 build/magic-$$block.log >&2; exit 1; }; \
-	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds" >&2; exit 1; }; \
-	  $(PYTHON) layout/resistor_layers.py build/gds/$$block.gds || exit 1; \
+	done
+	@for cell in $(CELLS); do \
+	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds" >&2; exit 1; }; \
+	  $(PYTHON) layout/resistor_layers.py build/gds/$$cell.gds || exit 1; \
 	done
 
 # extracted blocks with their parallel fingers merged
@@ -39,8 +43,10 @@ layout:
 extract: layout
 	mkdir -p build/merged
 	@for block in $(DRAWN); do \
-	  $(SIGNOFF) extract -D merged= --to build/magic signoff/$$block.toml $$block || exit 1; \
-	  $(PYTHON) -m donquad.merge_fingers build/magic/$$block.spice build/merged/$$block.spice || exit 1; \
+	  $(SIGNOFF) extract -D merged= --to build/magic signoff/$$block.toml || exit 1; \
+	done
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m donquad.merge_fingers build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # picture of the drawn VDTA for the datasheet

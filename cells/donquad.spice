@@ -40,9 +40,10 @@ xdummy_p  x1p   x1p dummy vdd sg13_hv_pmos w=6u l=4u    ng=1  $ 3x the NMOS widt
 xdummy_pd dummy pd  vdd   vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ opens the stack in power-down, 0.1 V drop at 10 uA
 
 * ---------------------------------------------------------------- outputs
-xbuf_lp vdd vss lp_core lp ibuf1 pd sf_buffer fingers=32 follower=16  $ 40 uA, wide for the follower noise that the dynamic range needs
-xbuf_bp vdd vss bp_core bp ibuf2 pd sf_buffer fingers=88 follower=16  $ 110 uA, keeps the trim's peak reading within 0.1 %
-xbuf_hp vdd vss hp_core hp ibuf3 pd sf_buffer fingers=32 follower=8   $ 40 uA, pole near 70 MHz, 5 times the top fo
+* one drawn cell for each output, sizes in buffers.spice
+xbuf_lp vdd vss lp_core lp ibuf1 pd sf_buffer_lp
+xbuf_bp vdd vss bp_core bp ibuf2 pd sf_buffer_bp
+xbuf_hp vdd vss hp_core hp ibuf3 pd sf_buffer_hp
 
 * ---------------------------------------------------------------- wire loads
 * Estimated at about 0.1 fF/um of Metal2 to Metal4 over the planned routes.
