@@ -20,8 +20,8 @@ test:
 # which every filter bench simulates. A script may draw more than one cell
 # (sf_buffer draws one for each output), so the cells are listed apart.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := vdta sf_buffer
-CELLS   := vdta sf_buffer_lp sf_buffer_bp sf_buffer_hp
+DRAWN   := vdta sf_buffer range_hold
+CELLS   := vdta sf_buffer_lp sf_buffer_bp sf_buffer_hp range_hold
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
