@@ -47,9 +47,9 @@ xload_ia2 ia_spare2 ia_spare2 0 0 sg13_hv_nmos w=4u l=2u ng=1
 vbuffer    buffer_in    0 dc 1.65 ac 0
 vbuffer_bp buffer_bp_in 0 dc 1.65 ac 0
 vbuffer_hp buffer_hp_in 0 dc 1.65 ac 0
-xbuf1 vdd 0 buffer_in    buffer_out    ibuf1 0 sf_buffer fingers=32 follower=16
-xbuf2 vdd 0 buffer_bp_in buffer_bp_out ibuf2 0 sf_buffer fingers=88 follower=16
-xbuf3 vdd 0 buffer_hp_in buf3          ibuf3 0 sf_buffer fingers=32 follower=8
+xbuf1 vdd 0 buffer_in    buffer_out    ibuf1 0 sf_buffer_lp
+xbuf2 vdd 0 buffer_bp_in buffer_bp_out ibuf2 0 sf_buffer_bp
+xbuf3 vdd 0 buffer_hp_in buf3          ibuf3 0 sf_buffer_hp
 cbuf1 buffer_out    0 2p
 cbuf2 buffer_bp_out 0 2p
 cbuf3 buf3          0 2p
