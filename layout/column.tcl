@@ -104,7 +104,6 @@ proc unit {type name w l nf xcol cy gate rails ties {bulk ""}} {
     if {$type eq "sg13_hv_pmos"} {
         rect nwell [expr {$xcol - 0.8}] [expr {$yt - 0.85}] [expr {$x1 + 0.8}] [expr {$cy + $h + 0.8}]
     }
-    return $x1
 }
 
 proc strips {first last} {

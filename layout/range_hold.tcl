@@ -84,7 +84,6 @@ proc range_hold_cell {} {
     # A new well gets 1.8 um of p-well from the last (NW.b1), and the first
     # PMOS more room from the NMOS below it.
     set y 4.5
-    set xright $xcol
     set well ""
     foreach row $rows {
         lassign $row type device w l nf gate rails ties bulk
@@ -95,12 +94,10 @@ proc range_hold_cell {} {
             set well $row_well
         }
         set cy [expr {$y + 1.5 + $h}]
-        set x1 [unit $type $device $w $l $nf $xcol $cy $gate $rails $ties $bulk]
-        set xright [expr {max($xright, $x1)}]
+        unit $type $device $w $l $nf $xcol $cy $gate $rails $ties $bulk
         set y [expr {$cy + $h + 1.5 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
     }
     set height [expr {max($y, 157.0) + 1.0}]
-    set ::cell_size(range_hold) [list [expr {$xright + 2.0}] $height]
 
     draw_trunks $ports $height
     flush_cuts
@@ -114,7 +111,6 @@ proc range_hold_cell {} {
 if {[catch {
     range_hold_cell
     write_cell range_hold
-    puts "range_hold.tcl: range_hold is [format {%.1f x %.1f} {*}$cell_size(range_hold)] um"
 } message]} {
     puts stderr "range_hold.tcl: $message"
     exit 1

@@ -52,7 +52,6 @@ proc buffer_cell {name fingers follower sink_rows} {
 
     # device column, bottom to top
     set y 4.5
-    set xright $xcol
     set rows {}
     lappend rows [list sg13_hv_nmos xm_pdout  0.5 4    1 pd    {out -0.2 {0}} {1}]
     lappend rows [list sg13_hv_nmos xm_pdgate 2   0.45 1 pd    {gate 0.0 {0}} {1}]
@@ -78,13 +77,11 @@ proc buffer_cell {name fingers follower sink_rows} {
         set h [expr {$w / 2.0}]
         if {$type eq "sg13_hv_pmos" && $previous ne "pmos"} {set y [expr {$y + 2.5}]}
         set cy [expr {$y + 1.5 + $h}]
-        set x1 [unit $type $device $w $l $nf $xcol $cy $gate $rails $ties]
-        set xright [expr {max($xright, $x1)}]
+        unit $type $device $w $l $nf $xcol $cy $gate $rails $ties
         set y [expr {$cy + $h + 1.5 + ($type eq "sg13_hv_pmos" ? 1.0 : 0.0)}]
         set previous [expr {$type eq "sg13_hv_pmos" ? "pmos" : "nmos"}]
     }
     if {$y > $height} {error "$name: the device column is $y um high"}
-    set ::cell_size($name) [list [expr {$xright + 2.0}] $height]
 
     set ports {vdd vss in out ibias pd}
     draw_trunks $ports $height
@@ -97,14 +94,9 @@ proc buffer_cell {name fingers follower sink_rows} {
 }
 
 if {[catch {
-    buffer_cell sf_buffer_lp 32 16 2
-    write_cell sf_buffer_lp
-    buffer_cell sf_buffer_bp 88 16 4
-    write_cell sf_buffer_bp
-    buffer_cell sf_buffer_hp 32 8 2
-    write_cell sf_buffer_hp
-    foreach name [array names cell_size] {
-        puts "sf_buffer.tcl: $name is [format {%.1f x %.1f} {*}$cell_size($name)] um"
+    foreach {name fingers follower sink_rows} {sf_buffer_lp 32 16 2 sf_buffer_bp 88 16 4 sf_buffer_hp 32 8 2} {
+        buffer_cell $name $fingers $follower $sink_rows
+        write_cell $name
     }
 } message]} {
     puts stderr "sf_buffer.tcl: $message"
