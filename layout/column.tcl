@@ -34,7 +34,9 @@ proc draw_trunks {ports top} {
     }
 }
 
-# A terminal at (x, y) on metal $from, carried to its trunk on metal 3
+# A terminal at (x, y) on metal $from, carried to its trunk on metal 3.
+# Stubs from the passives run right and those from the column run left, so
+# two of them at one height short where their spans overlap; LVS shows it.
 proc terminal {net x y from} {
     stack $x $y $from 3
     set tx $::trunk($net)
