@@ -81,6 +81,6 @@ The filter benches below were run on the drawn buffers, each at one corner, with
 | psrr | slow_hot | b46ff94 | psrr_1mhz | 51.5 dB |
 | model | tt | b46ff94 | dynamic_range (stretch) | 51.19 dB in the model, 51.62 dB on the transistors |
 
-The trimmed fo read 0.80 % (low range) and -0.16 % (high range) at tt and -0.48 % and -0.19 % at slow_hot with the trim constants unchanged. The model fixture now simulates the three drawn buffers, and model_fo read 0.71 % at tt.
+The trimmed fo read 0.80 % (low range) and -0.16 % (high range) at tt and -0.48 % and -0.19 % at slow_hot with the trim constants unchanged. On commit e3aab19, with the range hold drawn too, trim at tt read 0.74 % and -0.29 % with bp_peak_reading at -0.061 %, and power_down at tt read 0.124 µA. The model fixture now simulates the three drawn buffers, and model_fo read 0.71 % at tt.
 
 With tests/faults/buffer_sink_on_in_power_down.patch applied to a copy of commit 7b42cec and built by make extract, LVS matched and power_down_current read 101 µA at tt.
