@@ -32,8 +32,11 @@ xm_kill_n   kill   kill_b   vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ plain inve
 * ---------------------------------------------------------------- comparators
 * One comparator for each node, both into settled. The vcm side of each is
 * six times as wide as its node side, so it takes the larger share of its
-* tail once its node is within nUT ln 6 of vcm (about 60 mV at 27 C and
-* 48 mV at -40 C). The window is kept well above the offsets of bp and lp
+* tail while its node is near vcm. In weak inversion the window would be
+* nUT ln 6 (about 60 mV at 27 C), but each tail carries about 1.1 uA and the
+* pairs run in moderate inversion, so it is wider: a node held 100 mV below
+* vcm still released the hold at tt and fast_cold (note Range hold: the
+* drawn cell, section 3.3). The window is kept well above the offsets of bp and lp
 * (3.5 mV and 0.7 mV at slow_cold) so that a part always releases. Each
 * comparator sources its vcm-side current into settled and sinks its node
 * side's through its mirror, so settled integrates twice the fraction of
@@ -57,9 +60,11 @@ xm_dio_lp  low_lp  low_lp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ same as xm_
 xm_mir_lp  settled low_lp vss vss     sg13_hv_nmos w=4u l=8u ng=1  $ same as xm_dio_bp
 xm_pd_out  settled pd  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ no release while pd is high
 * xc_settled integrates the comparator currents, so the nodes must stay
-* inside the window for about 1 us before the latch turns over. The
-* overshoot of bp and lp at the end of their rise lasts about 0.2 us and
-* would otherwise be taken for the settled level.
+* inside the window for a while before the latch turns over, so that the
+* overshoot of bp and lp at the end of their rise (about 0.2 us) is not
+* taken for the settled level. It was sized for about 1 us; the drawn block
+* turns over 0.37 us after a clean arrival at tt, 1.05 us at slow_cold and
+* 0.22 us at fast_cold (same note, section 4).
 xc_settled settled vss  cap_cmim w=16u l=16u                        $ 0.38 pF, also holds settled near vss while the supply rises
 
 * ---------------------------------------------------------------- latch

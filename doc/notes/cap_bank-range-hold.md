@@ -29,12 +29,15 @@ driven.
 
 The new block range_hold contains two PMOS comparators and a latch. Each of
 bp and lp is compared against vcm, with the vcm side six times as wide, so a
-comparator turns over when its node is within about 60 mV of vcm at 27 °C
-(48 mV at -40 °C); section 7 gives why there are two. The window is several times the offsets of bp and lp
+comparator turns over when its node comes near vcm. The window was planned as
+nUT ln 6 (about 60 mV at 27 °C), but the pairs run in moderate inversion and
+it is wider, more than 100 mV at tt and fast_cold (note Range hold: the drawn
+cell, section 3.3); section 7 gives why there are two comparators. The window is several times the offsets of bp and lp
 (3.5 mV and 0.7 mV at slow_cold with the input at vcm), so an offset never
 keeps a part in the low range. The comparator currents are integrated on
-0.38 pF, so the nodes must stay inside the window for about 1 µs before the
-latch turns over. The first version integrated on 75 fF and released at
+0.38 pF, so the nodes must stay inside the window for a while before the
+latch turns over (planned as about 1 µs; 0.22 to 1.05 µs on the drawn block
+after a clean arrival, same note, section 4). The first version integrated on 75 fF and released at
 tt during the overshoot of bp at the end of its rise, which left 105 mV on an
 open plate. The comparator output sets a latch, which pd resets and which
 starts in the hold state as the supply rises. Once released, the comparators'
