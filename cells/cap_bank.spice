@@ -5,13 +5,20 @@
 .subckt cap_bank vdd vss top range released
 
 * ---------------------------------------------------------------- capacitors
-* The switched part is the fixed unit plus a trim unit, so the node
+* The switched part is the fixed part plus a trim unit, so the node
 * capacitance halves in the high range. The trim unit covers the outside
 * parasitic at top and the lift of fo by the transconductors' excess phase,
-* and is set by the range ratio at tt.
-Xfixed  top    vss    cap_cmim w=50.84u l=50.84u  $ 3.88 pF, under the 5625 um2 MIM.g limit
-Xswmain top    bottom cap_cmim w=50.84u l=50.84u  $ 3.88 pF, same unit as Xfixed for matching
-Xswtrim top    bottom cap_cmim w=18.91u l=18.91u  $ 0.54 pF, set by the range ratio at tt with the extracted VDTA
+* and is set by the range ratio at tt. Each part is two equal units, as
+* drawn in the array of cells/cap_pair.spice, which places both banks and
+* must keep the same units and devices. The switched units turn their top
+* plate (first terminal) to the switch, because the Metal5 bottom plate
+* carries far more capacitance to the substrate.
+Xfixeda  top    vss    cap_cmim w=35.95u l=35.95u  $ 1.94 pF, under the 5625 um2 MIM.g limit
+Xfixedb  top    vss    cap_cmim w=35.95u l=35.95u
+Xswmaina bottom top    cap_cmim w=35.95u l=35.95u  $ same unit as Xfixeda for matching
+Xswmainb bottom top    cap_cmim w=35.95u l=35.95u
+Xswtrima bottom top    cap_cmim w=13.37u l=13.37u  $ 0.27 pF each, set by the range ratio at tt with the extracted VDTA
+Xswtrimb bottom top    cap_cmim w=13.37u l=13.37u
 
 * ---------------------------------------------------------------- range gate
 * The switch is closed unless range is high and the hold has released.
@@ -24,6 +31,13 @@ Xnandp2 gate   released vdd    vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ same as Xna
 Xswitch bottom gate   vss vss sg13_hv_nmos w=36u  l=0.45u ng=6  $ Ron 34 Ohm at slow_cold, scaled with the capacitors
 * The leaker is a kit resistor because a MOS channel of 2 MOhm with its
 * gate at vdd loads the bottom plate with about 140 fF of gate capacitance.
-Xleak   bottom vss    vss rhigh        w=0.5u l=1000u       $ above 2 MOhm with bcs passives at 85 C, 47 fF of end capacitance
+* It is drawn as four resistors in series, because the kit's model puts
+* half the body capacitance of each resistor at its ends, and one 1000u
+* body would load the bottom plate with 47 fF where the distributed line
+* loads it with about 32 fF at 1 MHz.
+Xleaka  bottom leaka  vss rhigh w=0.5u l=250u  $ 1000u in all, above 2 MOhm with bcs passives at 85 C
+Xleakb  leaka  leakb  vss rhigh w=0.5u l=250u
+Xleakc  leakb  leakc  vss rhigh w=0.5u l=250u
+Xleakd  leakc  vss    vss rhigh w=0.5u l=250u
 
 .ends cap_bank

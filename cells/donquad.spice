@@ -19,8 +19,7 @@ xvdta2 vdd vss hp_core vcm bp_core lp_core hp_core vcm ib_f2 ib_s2 ia3 ia4 pd vd
 * VDTA. The phase acts as a fixed capacitance of about gm times the stage
 * delay, so one fixed offset centres Q in both ranges. Both are set on the
 * extracted VDTA.
-xcap1  vdd     vss bp_core range released cap_bank
-xcap2  vdd     vss lp_core range released cap_bank
+xbanks vdd     vss bp_core lp_core range released cap_pair
 xcap_q lp_core vss cap_cmim w=29.17u l=29.17u  $ 1.28 pF, centres Q at 1.00 in both ranges
 
 * bottom-plate hold

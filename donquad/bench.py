@@ -286,11 +286,11 @@ def settling_bench(session):
         extra = (f"vinput in_source 0 {source}\n"
                  "vrange range_source 0 pwl(0 0 {ramp} {vdd})\n"
                  "vpd    pd_source    0 dc 0\n")
-        control = "\n".join(["save v(lp) v(xdut.xcap2.bottom)", f"tran 1n {SETTLING_STOP:g} 0 1n",
-                             "linearize v(lp) v(xdut.xcap2.bottom)",
-                             f"wrdata settling_{name}.txt v(lp) v(xdut.xcap2.bottom)"])
+        control = "\n".join(["save v(lp) v(xdut.xbanks.bottom2)", f"tran 1n {SETTLING_STOP:g} 0 1n",
+                             "linearize v(lp) v(xdut.xbanks.bottom2)",
+                             f"wrdata settling_{name}.txt v(lp) v(xdut.xbanks.bottom2)"])
         session.run(f"settling_{name}", {"code": 63}, control, fixture="fixture_tran", extra=extra)
-        runs[name] = session.table(f"settling_{name}.txt", ["time", "v(lp)", "v(xdut.xcap2.bottom)"])
+        runs[name] = session.table(f"settling_{name}.txt", ["time", "v(lp)", "v(xdut.xbanks.bottom2)"])
     time = runs["with_step"]["time"]
     if len(time) != len(runs["without_step"]["time"]) or np.any(time != runs["without_step"]["time"]):
         raise MeasureError("the runs with and without the step are not on one time grid")
@@ -305,7 +305,7 @@ def settling_bench(session):
     lp_at = [measure.window_mean(time, quiet["v(lp)"], at - 0.1e-6, at) for at in ends]
     figure("lp_powerup_drift_mv", 1e3 * (lp_at[1] - lp_at[0]))
     for at in ends:
-        plate = float(np.interp(at, time, quiet["v(xdut.xcap2.bottom)"]))
+        plate = float(np.interp(at, time, quiet["v(xdut.xbanks.bottom2)"]))
         figure(f"bottom_plate_{1e6 * at:.0f}us_mv", 1e3 * plate)
 
 
@@ -398,8 +398,8 @@ RANGE_WINDOW = 2.2e-6
 RANGE_TOLERANCE = 1e-3
 RANGE_RESIDUAL_WINDOW = 2e-6
 RANGE_EDGE = 1e-9
-RANGE_SAVED = "v(lp) v(xdut.released) v(xdut.xcap1.bottom) v(xdut.xcap2.bottom)"
-RANGE_COLUMNS = ["time", "v(lp)", "v(xdut.released)", "v(xdut.xcap1.bottom)", "v(xdut.xcap2.bottom)"]
+RANGE_SAVED = "v(lp) v(xdut.released) v(xdut.xbanks.bottom1) v(xdut.xbanks.bottom2)"
+RANGE_COLUMNS = ["time", "v(lp)", "v(xdut.released)", "v(xdut.xbanks.bottom1)", "v(xdut.xbanks.bottom2)"]
 
 
 def range_source(start_bit, changes):
@@ -448,7 +448,7 @@ def range_change_bench(session):
     for label, release in releases.items():
         start = release + RANGE_DELAY
         left = [measure.window_mean(time, high[plate], start, start + RANGE_RESIDUAL_WINDOW)
-                for plate in ("v(xdut.xcap1.bottom)", "v(xdut.xcap2.bottom)")]
+                for plate in ("v(xdut.xbanks.bottom1)", "v(xdut.xbanks.bottom2)")]
         figure(f"plate_residual_{label}_mv", 1e3 * max(left, key=abs))
 
     # fall, then rise one window later, after each release
@@ -487,8 +487,8 @@ def range_change_bench(session):
         figure(f"recovery_{name}_us", recoveries[name])
         if name.startswith("fall"):
             before = (time >= start - RANGE_DELAY) & (time <= start)
-            plates = np.abs(np.concatenate([changing["v(xdut.xcap1.bottom)"][before],
-                                            changing["v(xdut.xcap2.bottom)"][before]]))
+            plates = np.abs(np.concatenate([changing["v(xdut.xbanks.bottom1)"][before],
+                                            changing["v(xdut.xbanks.bottom2)"][before]]))
             figure(f"bottom_plate_{name}_mv", 1e3 * float(np.max(plates)))
     figure("departure_mv", max(departures.values()))
     figure("recovery_us", max(recoveries.values()))

@@ -271,7 +271,7 @@ def device_group(path, nets, kind, vdta):
             if re.fullmatch(pattern, parts[2]):
                 return name, group
         raise MeasureError(f"{path} is no known device of the trim DAC")
-    if re.fullmatch(r"xcap\d|xbuf_\w+|xdummy_\w+", block):
+    if re.fullmatch(r"xbanks|xbuf_\w+|xdummy_\w+", block):
         return "other", block
     raise MeasureError(f"{path} belongs to no known block")
 
@@ -279,7 +279,7 @@ def device_group(path, nets, kind, vdta):
 def cap_group(path):
     """(class, group) of one MIM capacitor."""
     block = path.split(".")[1] if path.startswith("xdut.") else ""
-    if re.fullmatch(r"xcap\d|xcap_q", block):
+    if re.fullmatch(r"xbanks|xcap_q", block):
         return "capacitors", block
     if re.fullmatch(r"xdac|xbuf_\w+", block):
         return "other", f"{block} capacitors"
@@ -289,7 +289,7 @@ def cap_group(path):
 def resistor_group(path):
     """(class, group) of one poly resistor, none of which sits in the filter's bias chain."""
     block = path.split(".")[1] if path.startswith("xdut.") else ""
-    if re.fullmatch(r"xdac|xbuf_\w+|xcap\d", block):
+    if re.fullmatch(r"xdac|xbuf_\w+|xbanks", block):
         return "other", f"{block} resistors"
     raise MeasureError(f"{path} is no known resistor of the filter")
 

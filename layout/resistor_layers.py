@@ -6,6 +6,8 @@ import sys
 
 import klayout.db as db
 
+GAT_POLY  = (5, 0)
+POLY_RES  = (128, 0)
 PSD       = (14, 0)
 SAL_BLOCK = (28, 0)
 NSD       = (7, 0)
@@ -15,8 +17,13 @@ EXT_BLOCK = (111, 0)
 # Magic draws rppd and rhigh without EXTBlock, and rhigh without nSD, which
 # the kit's LVS deck needs to see the resistor. The kit's own PCells put
 # EXTBlock over the salicide block and the end implants, and nSD over the
-# pSD of rhigh, so the same shapes are copied here.
+# pSD of rhigh, so the same shapes are copied here. Magic also writes the
+# resistor body as PolyRes alone, where the kit's PCells have GatPoly
+# under it, and the KLayout deck finds the body and its contacts (Rhi.d,
+# Rppd.c) only on GatPoly, so GatPoly is added under PolyRes.
 def mend(layout):
+    gat_poly = layout.layer(*GAT_POLY)
+    poly_res = layout.layer(*POLY_RES)
     psd = layout.layer(*PSD)
     sal = layout.layer(*SAL_BLOCK)
     nsd = layout.layer(*NSD)
@@ -29,6 +36,12 @@ def mend(layout):
         region = db.Region(cell.shapes(psd)) + db.Region(cell.shapes(sal))
         if region.is_empty():
             raise RuntimeError(f"{cell.name} has neither pSD nor SalBlock")
+        body = db.Region(cell.shapes(poly_res))
+        if body.is_empty():
+            raise RuntimeError(f"{cell.name} has no PolyRes body")
+        poly = (db.Region(cell.shapes(gat_poly)) + body).merged()
+        cell.shapes(gat_poly).clear()
+        cell.shapes(gat_poly).insert(poly)
         cell.shapes(ext).clear()
         cell.shapes(ext).insert(region.merged())
         if kind == "rhigh":

@@ -279,7 +279,7 @@ def test_device_group_by_block():
     assert split.cap_group("xdut.xcap_q") == ("capacitors", "xcap_q")
     assert split.cap_group("xdut.xdac.xc_gp") == ("other", "xdac capacitors")
     assert split.resistor_group("xdut.xdac.xr_gn") == ("other", "xdac resistors")
-    assert split.resistor_group("xdut.xcap2.xleak") == ("other", "xcap2 resistors")
+    assert split.resistor_group("xdut.xbanks.xleak2a") == ("other", "xbanks resistors")
     with pytest.raises(MeasureError):
         split.resistor_group("xdut.xvdta1.xr_new")
 
