@@ -12,7 +12,7 @@ set rim       0.6
 set big       [expr {$unit + 2 * $rim}]
 set small     [expr {$trim + 2 * $rim}]
 set side_gap  4.0
-set centre_gap 14.0
+set centre_gap 22.0
 set edge      5.0
 set tm1       1.64
 
@@ -30,19 +30,20 @@ set y_leak     15.5
 set y_pad      [expr {$y_leak + 12.74}]
 set y_range    29.6
 set y_released 30.8
+set switch_w   4.0
 set y_tap      32.4
-set y_switch   [expr {$y_tap + 3.7}]
+set y_switch   [expr {$y_tap + $switch_w / 2.0 + 0.7}]
 set y_drain    [expr {$y_switch + 1.0}]
-set y_gate     [expr {$y_switch + 3.22}]
-set y_nmos     [expr {$y_switch - 2.0}]
+set y_gate     [expr {$y_switch + $switch_w / 2.0 + 0.22}]
+set y_nmos     [expr {$y_tap + 1.7}]
 set y_pmos     [expr {$y_nmos + 4.6}]
 set y_ntap     [expr {$y_pmos + 1.9}]
 set y_vdd      41.4
 set y_vdd_top  43.0
 set y_low_top1 45.0
-set y_low_vss  46.2
-set y_low_top2 47.4
-set y_trim     49.0
+set y_low_vss  47.0
+set y_low_top2 49.0
+set y_trim     50.6
 set y_row0     66.0
 set y_mid_top1 [expr {$y_row0 + $big + 1.85}]
 set y_mid_vss  [expr {$y_mid_top1 + 2.0}]
@@ -50,9 +51,11 @@ set y_mid_top2 [expr {$y_mid_top1 + 4.0}]
 set y_row1     [expr {$y_mid_top2 + 2.2}]
 set height     [expr {$y_row1 + $big + 1.65}]
 
-# bottom-plate lines in the centre gap
-set x_line2 [expr {$xc - 1.65}]
-set x_line1 [expr {$xc + 1.65}]
+# bottom-plate lines in the centre gap, far enough apart that C1 and C2
+# barely couple through them
+set line_offset 4.0
+set x_line2 [expr {$xc - $line_offset}]
+set x_line1 [expr {$xc + $line_offset}]
 
 # ---------------------------------------------------------------- primitives
 
@@ -147,30 +150,30 @@ proc tap {kind x1 x2 y} {
 
 # Range switch of one node and its NAND gate. dir is +1 on the right
 # half and -1 on the left half. The sources are even strips, so only the
-# three odd strips carry the bottom plate.
+# two odd strips carry the bottom plate.
 proc switch_and_gate {node dir} {
-    global xc y_switch y_drain y_gate y_nmos y_pmos y_tap y_ntap y_range y_released y_vdd
+    global xc line_offset switch_w y_switch y_drain y_gate y_nmos y_pmos y_tap y_ntap y_range y_released y_vdd
     set xs [expr {$xc + $dir * 6.0}]
-    set xn [expr {$xc + $dir * 52.0}]
-    set x_line [expr {$xc + $dir * 1.65}]
+    set xn [expr {$xc + $dir * 56.0}]
+    set x_line [expr {$xc + $dir * $line_offset}]
 
-    device sg13_hv_nmos xswitch$node 6 0.45 6 $xs $y_switch
+    device sg13_hv_nmos xswitch$node $switch_w 0.45 4 $xs $y_switch
     set strips {}
-    for {set i 0} {$i <= 6} {incr i} {lappend strips [strip_x $xs 0.45 6 $i]}
-    foreach i {0 2 4 6} {
+    for {set i 0} {$i <= 4} {incr i} {lappend strips [strip_x $xs 0.45 4 $i]}
+    foreach i {0 2 4} {
         set x [lindex $strips $i]
-        rect m1 [expr {$x - 0.15}] [expr {$y_tap - 0.13}] [expr {$x + 0.15}] [expr {$y_switch - 2.8}]
+        rect m1 [expr {$x - 0.15}] [expr {$y_tap - 0.13}] [expr {$x + 0.15}] [expr {$y_switch - $switch_w / 2.0 + 0.1}]
     }
-    foreach i {1 3 5} {
+    foreach i {1 3} {
         set x [lindex $strips $i]
         cut via2 [expr {$x - 0.1}] [expr {$y_drain - 0.1}] [expr {$x + 0.1}] [expr {$y_drain + 0.1}]
     }
-    set x_far [lindex $strips [expr {$dir > 0 ? 5 : 1}]]
+    set x_far [lindex $strips [expr {$dir > 0 ? 3 : 1}]]
     hwire 3 $x_line $x_far $y_drain
 
     # gate strap carried past the outer strip to its via
     set x_strap [expr {$xs + $dir * 3.5}]
-    set x_end [lindex $strips [expr {$dir > 0 ? 6 : 0}]]
+    set x_end [lindex $strips [expr {$dir > 0 ? 4 : 0}]]
     rect m1 [expr {min($x_end, $x_strap)}] [expr {$y_gate - 0.08}] [expr {max($x_end, $x_strap)}] [expr {$y_gate + 0.08}]
     stack $x_strap $y_gate 1 3
 
@@ -193,7 +196,7 @@ proc switch_and_gate {node dir} {
     rect m1 [expr {$x2out - 0.15}] [expr {$y_tap - 0.13}] [expr {$x2out + 0.15}] [expr {$y_nmos - 0.8}]
 
     # output: n1 and p1 on Metal2, p2 joined on Metal3, then on to the switch
-    rect m2 [expr {$out - 0.1}] [expr {$y_nmos - 0.9}] [expr {$out + 0.1}] [expr {$y_gate + 0.15}]
+    rect m2 [expr {$out - 0.1}] [expr {$y_nmos - 0.9}] [expr {$out + 0.1}] [expr {max($y_gate + 0.15, $y_pmos + 0.9)}]
     set y_bar [expr {$y_pmos - 0.5}]
     foreach x [list $out $x2out] {
         cut via2 [expr {$x - 0.1}] [expr {$y_bar - 0.1}] [expr {$x + 0.1}] [expr {$y_bar + 0.1}]
@@ -233,11 +236,11 @@ proc switch_and_gate {node dir} {
 # Four leaker segments in series from the bottom plate outwards, the last
 # one ending on the switch's tap row at vss.
 proc leaker_chain {node dir} {
-    global xc y_leak y_pad y_drain y_tap
-    set x_line [expr {$xc + $dir * 1.65}]
+    global xc line_offset y_leak y_pad y_drain y_tap
+    set x_line [expr {$xc + $dir * $line_offset}]
     set previous ""
     foreach k {0 1 2 3} letter {a b c d} {
-        set cx [expr {$xc + $dir * (2.5 + 5.4 + 11.4 * $k)}]
+        set cx [expr {$xc + $dir * (5.0 + 5.4 + 11.4 * $k)}]
         lassign [leaker xleak$node$letter $cx $y_leak] left right
         if {$dir > 0} {set near $left; set far $right} else {set near $right; set far $left}
         if {$previous eq ""} {
@@ -260,7 +263,7 @@ proc leaker_chain {node dir} {
 # own. Fixed units take the outer columns, so their Metal5 plates reach
 # the vss rails at the edges.
 proc cap_pair_cell {} {
-    global unit trim big small column width height xc x_line1 x_line2 tm1
+    global unit trim big small column width height xc x_line1 x_line2 tm1 line_offset
     global y_row0 y_row1 y_trim y_mid_top1 y_mid_vss y_mid_top2 y_low_top1 y_low_vss y_low_top2
     global y_vss_top y_vdd y_vdd_top y_range y_released y_drain
     cellname create cap_pair
@@ -321,7 +324,7 @@ proc cap_pair_cell {} {
     # bottom2 line, and a line down the centre gap to its switch
     set x1l [expr {$column(1) + $big - 6.0}]
     set x1r [expr {$column(2) + 6.0}]
-    set x_bridge [expr {$xc - 5.0}]
+    set x_bridge [expr {$x_line2 - 3.3}]
     tm1_v $x1l $cy1 $y_mid_top1
     tm1_v $x1r $cy0 $y_mid_top1
     tm1_h $x1l $x_bridge $y_mid_top1
@@ -330,28 +333,40 @@ proc cap_pair_cell {} {
     tm1_v $x_line1 $y_drain $y_mid_top1
 
     # bottom2: one line up the centre gap, met from the side by both units
-    tm1_v $x_line2 $y_drain $cy1
-    tm1_h [expr {$column(2) + 1.0}] $x_line2 $cy1
+    set y_top2_tab [expr {$y_row1 + 4.0}]
+    tm1_v $x_line2 $y_drain $y_top2_tab
+    tm1_h [expr {$column(2) + 1.0}] $x_line2 $y_top2_tab
     tm1_h [expr {$column(1) + $big - 1.0}] $x_line2 $cy0
+
+    # Metal5 under the lines, on the line's own node, takes their
+    # capacitance off the substrate: the plates of the switched units
+    # beside the gap reach under the lines, and the Metal4 of top1 widens
+    # under the bottom1 tracks.
+    set shield_edge [expr {$line_offset - 1.32}]
+    rect m5 [expr {$column(1) + $big - 0.5}] $y_row0 [expr {$xc - $shield_edge}] [expr {$y_row0 + $big}]
+    rect m5 [expr {$xc + $shield_edge}] $y_row0 [expr {$column(2) + 0.5}] [expr {$y_row0 + $big}]
+    rect m5 [expr {$xc - $shield_edge - 2.64}] $y_row1 [expr {$column(2) + 0.5}] [expr {$y_row1 + 8.0}]
+    rect m4 [expr {$x1l - 0.82}] [expr {$y_mid_top1 - 1.3}] [expr {$x1r + 0.82}] [expr {$y_mid_top1 + 1.3}]
 
     # trim units: T1 to a low bottom1 track, T2 to the bottom2 line, the
     # right one by a bridge under the bottom1 line
-    tm1_v [expr {$t1l - 3.0}] $ct $y_low_top1
-    tm1_v [expr {$t1r + 3.0}] $ct $y_low_top1
-    tm1_h [expr {$t1l - 3.0}] $x_bridge $y_low_top1
-    tm1_h $x_line1 [expr {$t1r + 3.0}] $y_low_top1
+    tm1_v [expr {$t1l + 3.0}] $ct $y_low_top1
+    tm1_v [expr {$t1r - 3.0}] $ct $y_low_top1
+    tm1_h [expr {$t1l + 3.0}] $x_bridge $y_low_top1
+    tm1_h $x_line1 [expr {$t1r - 3.0}] $y_low_top1
     bridge $x_bridge $x_line1 $y_low_top1
+    rect m4 [expr {$t1l + 2.18}] [expr {$y_low_top1 - 1.3}] [expr {$t1r - 2.18}] [expr {$y_low_top1 + 1.3}]
     tm1_h [expr {$t2l + $small / 2.0 - 1.0}] $x_line2 $ct
-    set x_right [expr {$xc + 5.0}]
+    set x_right [expr {$x_line1 + 3.3}]
     tm1_h $x_right [expr {$t2r - $small / 2.0 + 1.0}] $ct
     bridge $x_right $x_line2 $ct
-    m5_drop [expr {$t1l + 3.0}] $y_trim $y_low_top1
-    m5_drop [expr {$t1r - 3.0}] $y_trim $y_low_top1
+    m5_drop [expr {$t1l - 3.0}] $y_trim $y_low_top1
+    m5_drop [expr {$t1r + 3.0}] $y_trim $y_low_top1
     m5_drop $t2l $y_trim $y_low_top2
     m5_drop $t2r $y_trim $y_low_top2
 
     # low channel and the spines that join it to the middle one
-    hwire 4 3.6 [expr {$t1r - 3.0}] $y_low_top1
+    hwire 4 3.6 [expr {$t1r + 3.0}] $y_low_top1
     hwire 4 1.25 [expr {$width - 1.25}] $y_low_vss
     hwire 4 $t2l [expr {$width - 3.6}] $y_low_top2
     foreach x [list 1.25 [expr {$width - 1.25}]] {stack $x $y_low_vss 4 5}
@@ -375,8 +390,8 @@ proc cap_pair_cell {} {
     foreach m {m1 m2} {rect $m 0 $y_vdd $width $y_vdd_top}
     cut via1 3.5 0.5 [expr {$width - 3.5}] 1.0
     cut via1 3.5 [expr {$y_vdd + 0.4}] [expr {$width - 3.5}] [expr {$y_vdd_top - 0.4}]
-    hwire 3 0.2 [expr {$xc + 52.0 - 1.6}] $y_range
-    hwire 3 0.2 [expr {$xc + 52.0 + 3.6}] $y_released
+    hwire 3 0.2 [expr {$xc + 56.0 - 1.6}] $y_range
+    hwire 3 0.2 [expr {$xc + 56.0 + 3.6}] $y_released
 
     switch_and_gate 1 1
     switch_and_gate 2 -1
