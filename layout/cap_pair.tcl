@@ -6,15 +6,16 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------- sizes
 
-set unit      35.95
-set trim      13.37
-set rim       0.6
-set big       [expr {$unit + 2 * $rim}]
-set small     [expr {$trim + 2 * $rim}]
-set side_gap  4.0
+set unit       35.95
+set trim       13.37
+set rim        0.6
+set big        [expr {$unit + 2 * $rim}]
+set small      [expr {$trim + 2 * $rim}]
+set side_gap   4.0
 set centre_gap 22.0
-set edge      5.0
-set tm1       1.64
+set channel    12.0
+set edge       5.0
+set switch_w   4.0
 
 # columns of the big units and the centre of the array
 set column(0) $edge
@@ -24,38 +25,35 @@ set column(3) [expr {$column(2) + $big + $side_gap}]
 set width     [expr {$column(3) + $big + $edge}]
 set xc        [expr {$column(1) + $big + $centre_gap / 2.0}]
 
-# rows, bottom to top
+# rows of the strip under the array, bottom to top
 set y_vss_top  2.0
 set y_leak     15.5
 set y_pad      [expr {$y_leak + 12.74}]
 set y_range    29.6
 set y_released 30.8
-set switch_w   4.0
 set y_tap      32.4
-set y_switch   [expr {$y_tap + $switch_w / 2.0 + 0.7}]
-set y_drain    [expr {$y_switch + 1.0}]
-set y_gate     [expr {$y_switch + $switch_w / 2.0 + 0.22}]
 set y_nmos     [expr {$y_tap + 1.7}]
 set y_pmos     [expr {$y_nmos + 4.6}]
 set y_ntap     [expr {$y_pmos + 1.9}]
+set y_gate1    37.1
+set y_gate2    36.3
 set y_vdd      41.4
 set y_vdd_top  43.0
-set y_low_top1 45.0
-set y_low_vss  47.0
-set y_low_top2 49.0
-set y_trim     50.6
-set y_row0     66.0
-set y_mid_top1 [expr {$y_row0 + $big + 1.85}]
-set y_mid_vss  [expr {$y_mid_top1 + 2.0}]
-set y_mid_top2 [expr {$y_mid_top1 + 4.0}]
-set y_row1     [expr {$y_mid_top2 + 2.2}]
-set height     [expr {$y_row1 + $big + 1.65}]
 
-# bottom-plate lines in the centre gap, far enough apart that C1 and C2
-# barely couple through them
-set line_offset 4.0
-set x_line2 [expr {$xc - $line_offset}]
-set x_line1 [expr {$xc + $line_offset}]
+# rows of units and the channel between them
+set y_row0     46.0
+set y_row1     [expr {$y_row0 + $big + $channel}]
+set height     [expr {$y_row1 + $big + 1.65}]
+set y_mid      [expr {$y_row0 + $big + $channel / 2.0}]
+set y_top1     [expr {$y_mid - 1.5}]
+set y_vss_mid  [expr {$y_mid + 0.25}]
+set y_top2     [expr {$y_mid + 2.0}]
+set y_cross    [expr {$y_top1 - 3.3}]
+
+# bottom-plate lines in the centre gap, beside the trim units
+set line_offset 9.1
+set x_left  [expr {$xc - $line_offset}]
+set x_right [expr {$xc + $line_offset}]
 
 # ---------------------------------------------------------------- primitives
 
@@ -90,14 +88,6 @@ proc tm1_drop {x y_plate y_track} {
     tm1_v $x $y_plate $y_track
     top_via $x $y_track
     stack $x $y_track 4 5
-}
-
-# Metal5 bridge under a TopMetal1 line, from x1 to x2 at y
-proc bridge {x1 x2 y} {
-    top_via $x1 $y
-    top_via $x2 $y
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    rect m5 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
 
 # ---------------------------------------------------------------- devices
@@ -148,36 +138,58 @@ proc tap {kind x1 x2 y} {
 
 # ---------------------------------------------------------------- range gate and switch
 
-# Range switch of one node and its NAND gate. dir is +1 on the right
-# half and -1 on the left half. The sources are even strips, so only the
-# two odd strips carry the bottom plate.
-proc switch_and_gate {node dir} {
-    global xc line_offset switch_w y_switch y_drain y_gate y_nmos y_pmos y_tap y_ntap y_range y_released y_vdd
-    set xs [expr {$xc + $dir * 6.0}]
-    set xn [expr {$xc + $dir * 56.0}]
-    set x_line [expr {$xc + $dir * $line_offset}]
-
-    device sg13_hv_nmos xswitch$node $switch_w 0.45 4 $xs $y_switch
+# Range switch of one node, drawn under a trim unit of the same node, with
+# its drain rail to the bottom-plate line at x_line. dir is +1 for C1,
+# whose gate sits on the right, and -1 for C2. The sources are the even
+# strips, so only the two odd strips carry the bottom plate.
+proc range_switch {node dir xs ys x_line} {
+    global switch_w xc y_tap y_pad
+    set h [expr {$switch_w / 2.0}]
+    set y_rail [expr {$ys + 1.0}]
+    device sg13_hv_nmos xswitch$node $switch_w 0.45 4 $xs $ys
     set strips {}
     for {set i 0} {$i <= 4} {incr i} {lappend strips [strip_x $xs 0.45 4 $i]}
+    set y_row_tap [expr {$ys - $h - 0.7}]
     foreach i {0 2 4} {
         set x [lindex $strips $i]
-        rect m1 [expr {$x - 0.15}] [expr {$y_tap - 0.13}] [expr {$x + 0.15}] [expr {$y_switch - $switch_w / 2.0 + 0.1}]
+        rect m1 [expr {$x - 0.15}] [expr {$y_row_tap - 0.13}] [expr {$x + 0.15}] [expr {$ys - $h + 0.1}]
     }
     foreach i {1 3} {
         set x [lindex $strips $i]
-        cut via2 [expr {$x - 0.1}] [expr {$y_drain - 0.1}] [expr {$x + 0.1}] [expr {$y_drain + 0.1}]
+        cut via2 [expr {$x - 0.1}] [expr {$y_rail - 0.1}] [expr {$x + 0.1}] [expr {$y_rail + 0.1}]
     }
-    set x_far [lindex $strips [expr {$dir > 0 ? 3 : 1}]]
-    hwire 3 $x_line $x_far $y_drain
+    hwire 3 $x_line [lindex $strips [expr {$dir > 0 ? 1 : 3}]] $y_rail
+    top_via $x_line $y_rail
+    stack $x_line $y_rail 3 5
 
-    # gate strap carried past the outer strip to its via
-    set x_strap [expr {$xs + $dir * 3.5}]
-    set x_end [lindex $strips [expr {$dir > 0 ? 4 : 0}]]
-    rect m1 [expr {min($x_end, $x_strap)}] [expr {$y_gate - 0.08}] [expr {max($x_end, $x_strap)}] [expr {$y_gate + 0.08}]
-    stack $x_strap $y_gate 1 3
+    # tap row, down to the tap row of the strip on Metal4
+    set x_vss [expr {$xs + $dir * 2.5}]
+    tap p [expr {[lindex $strips 0] - 0.1}] [expr {[lindex $strips 4] + 0.1}] $y_row_tap
+    rect m1 [expr {min($x_vss, [lindex $strips 4])}] [expr {$y_row_tap - 0.13}] \
+        [expr {max($x_vss, [lindex $strips 0])}] [expr {$y_row_tap + 0.13}]
+    stack $x_vss $y_row_tap 1 4
+    vwire 4 $x_vss $y_tap $y_row_tap
+    stack $x_vss $y_tap 1 4
 
-    # NAND: n1 and p1 take range, n2 and p2 released
+    # bottom plate down to the leaker on Metal4
+    stack $x_line $y_pad 2 4
+    vwire 4 $x_line $y_pad $y_rail
+
+    # gate strap carried past the strips towards the centre
+    set y_strap [expr {$ys + $h + 0.22}]
+    set x_strap [expr {$xs - $dir * 3.5}]
+    set x_end [lindex $strips [expr {$dir > 0 ? 0 : 4}]]
+    rect m1 [expr {min($x_end, $x_strap)}] [expr {$y_strap - 0.08}] [expr {max($x_end, $x_strap)}] [expr {$y_strap + 0.08}]
+    stack $x_strap $y_strap 1 4
+    return [list $x_strap $y_strap]
+}
+
+# NAND gate of one node in the strip under the array, driving the switch
+# gate whose strap via is at (x_gate, y_strap). n1 and p1 take range, n2
+# and p2 released.
+proc range_gate {node dir x_gate y_strap y_wire} {
+    global xc y_nmos y_pmos y_tap y_ntap y_range y_released y_vdd
+    set xn [expr {$xc + $dir * 60.0}]
     set x2 [expr {$xn + $dir * 2.0}]
     device sg13_hv_nmos xnandn1_$node 2 0.45 1 $xn $y_nmos
     device sg13_hv_nmos xnandn2_$node 2 0.45 1 $x2 $y_nmos
@@ -195,35 +207,34 @@ proc switch_and_gate {node dir} {
     vwire 1 $x_mid $y_pmos $y_ntap
     rect m1 [expr {$x2out - 0.15}] [expr {$y_tap - 0.13}] [expr {$x2out + 0.15}] [expr {$y_nmos - 0.8}]
 
-    # output: n1 and p1 on Metal2, p2 joined on Metal3, then on to the switch
-    rect m2 [expr {$out - 0.1}] [expr {$y_nmos - 0.9}] [expr {$out + 0.1}] [expr {max($y_gate + 0.15, $y_pmos + 0.9)}]
+    # output: n1 and p1 on Metal2, p2 joined on Metal3, then to the switch
+    rect m2 [expr {$out - 0.1}] [expr {$y_nmos - 0.9}] [expr {$out + 0.1}] [expr {$y_pmos + 0.9}]
     set y_bar [expr {$y_pmos - 0.5}]
     foreach x [list $out $x2out] {
         cut via2 [expr {$x - 0.1}] [expr {$y_bar - 0.1}] [expr {$x + 0.1}] [expr {$y_bar + 0.1}]
     }
     hwire 3 $out $x2out $y_bar
-    rect m2 [expr {$out - 0.19}] [expr {$y_gate - 0.15}] [expr {$out + 0.19}] [expr {$y_gate + 0.15}]
-    cut via2 [expr {$out - 0.1}] [expr {$y_gate - 0.1}] [expr {$out + 0.1}] [expr {$y_gate + 0.1}]
-    hwire 3 $x_strap $out $y_gate
+    rect m2 [expr {$out - 0.19}] [expr {$y_wire - 0.15}] [expr {$out + 0.19}] [expr {$y_wire + 0.15}]
+    cut via2 [expr {$out - 0.1}] [expr {$y_wire - 0.1}] [expr {$out + 0.1}] [expr {$y_wire + 0.1}]
+    hwire 3 $x_gate $out $y_wire
+    stack $x_gate $y_wire 3 4
+    vwire 4 $x_gate $y_wire $y_strap
 
     # gate inputs down to their buses on Metal3
     set x_range [expr {$xn - $dir * 1.6}]
     set x_released [expr {$xn + $dir * 3.6}]
-    foreach {xa xb x_stack y_bus} [list $xn $xn $x_range $y_range $x2 $x2 $x_released $y_released] {
+    foreach {xa x_stack y_bus} [list $xn $x_range $y_range $x2 $x_released $y_released] {
         foreach y [list $y_nmos $y_pmos] {
             set yg [expr {$y + 1.22}]
-            rect m1 [expr {min($xa, $x_stack)}] [expr {$yg - 0.08}] [expr {max($xb, $x_stack)}] [expr {$yg + 0.08}]
+            rect m1 [expr {min($xa, $x_stack)}] [expr {$yg - 0.08}] [expr {max($xa, $x_stack)}] [expr {$yg + 0.08}]
             stack $x_stack $yg 1 4
         }
         vwire 4 $x_stack $y_bus [expr {$y_pmos + 1.22}]
         stack $x_stack $y_bus 3 4
     }
 
-    # taps: one p row from the switch to the gate, tied to vss at its outer
-    # end, and an n row over the PMOS tied to the vdd rail
-    set x_tap0 [expr {$xs - $dir * 2.8}]
+    # vss strap from the tap row to the bottom rail, n tap row over the PMOS
     set x_tap1 [expr {$x2out + $dir * 0.6}]
-    tap p [expr {min($x_tap0, $x_tap1)}] [expr {max($x_tap0, $x_tap1)}] $y_tap
     vwire 1 $x_tap1 0.5 $y_tap
     set x_n0 [expr {$out - $dir * 0.4}]
     set x_n1 [expr {$x2out + $dir * 0.4}]
@@ -231,16 +242,16 @@ proc switch_and_gate {node dir} {
     vwire 1 $x_mid $y_ntap [expr {$y_vdd + 0.5}]
     rect nwell [expr {min($x_n0, $x_n1) - 1.0}] [expr {$y_pmos - 1.62}] \
         [expr {max($x_n0, $x_n1) + 1.0}] [expr {$y_ntap + 0.9}]
+    return $x_tap1
 }
 
 # Four leaker segments in series from the bottom plate outwards, the last
-# one ending on the switch's tap row at vss.
-proc leaker_chain {node dir} {
-    global xc line_offset y_leak y_pad y_drain y_tap
-    set x_line [expr {$xc + $dir * $line_offset}]
+# one ending on the tap row at vss.
+proc leaker_chain {node dir x_line} {
+    global xc y_leak y_pad y_tap
     set previous ""
     foreach k {0 1 2 3} letter {a b c d} {
-        set cx [expr {$xc + $dir * (5.0 + 5.4 + 11.4 * $k)}]
+        set cx [expr {$xc + $dir * (10.5 + 5.4 + 11.4 * $k)}]
         lassign [leaker xleak$node$letter $cx $y_leak] left right
         if {$dir > 0} {set near $left; set far $right} else {set near $right; set far $left}
         if {$previous eq ""} {
@@ -252,20 +263,21 @@ proc leaker_chain {node dir} {
     }
     vwire 1 $previous $y_pad $y_tap
     rect m2 [expr {$previous - 0.18}] [expr {$y_pad - 0.3}] [expr {$previous + 0.18}] [expr {$y_pad + 0.3}]
-    stack $x_line $y_pad 2 4
-    vwire 4 $x_line $y_pad $y_drain
 }
 
 # ---------------------------------------------------------------- array
 
-# Common centroid: every part of C1 and C2 has one unit in each row, at
-# mirrored columns, and the trim units sit T1 T2 T2 T1 in a row of their
-# own. Fixed units take the outer columns, so their Metal5 plates reach
-# the vss rails at the edges.
+# Common centroid: every big part of C1 and C2 has one unit in each row,
+# at mirrored columns, and the trim units stand in the centre gap as T1
+# T2 T2 T1 from top to bottom. Fixed units take the outer columns, so
+# their Metal5 plates reach the vss rails at the edges. The two
+# bottom-plate lines run down the centre gap beside the trim units and
+# cross once in the channel, and each switch sits under a trim unit of
+# its own node.
 proc cap_pair_cell {} {
-    global unit trim big small column width height xc x_line1 x_line2 tm1 line_offset
-    global y_row0 y_row1 y_trim y_mid_top1 y_mid_vss y_mid_top2 y_low_top1 y_low_vss y_low_top2
-    global y_vss_top y_vdd y_vdd_top y_range y_released y_drain
+    global unit trim big small column width height xc x_left x_right line_offset
+    global y_row0 y_row1 y_mid y_top1 y_vss_mid y_top2 y_cross
+    global y_vss_top y_vdd y_vdd_top y_range y_released y_tap y_gate1 y_gate2
     cellname create cap_pair
     load cap_pair
 
@@ -273,6 +285,10 @@ proc cap_pair_cell {} {
     set cy0 [expr {$y_row0 + $half}]
     set cy1 [expr {$y_row1 + $half}]
     foreach c {0 1 2 3} {set cx($c) [expr {$column($c) + $half}]}
+    set ya [expr {$y_row1 + $big - 1.0 - $small / 2.0}]
+    set yb [expr {$y_row1 + 1.0 + $small / 2.0}]
+    set yc [expr {$y_row0 + $big - 1.0 - $small / 2.0}]
+    set yd [expr {$y_row0 + 1.0 + $small / 2.0}]
 
     # units
     mim xfixed1a  $unit $cx(0) $cy1
@@ -283,15 +299,10 @@ proc cap_pair_cell {} {
     mim xswmain2b $unit $cx(1) $cy0
     mim xswmain1b $unit $cx(2) $cy0
     mim xfixed1b  $unit $cx(3) $cy0
-    set ct [expr {$y_trim + $small / 2.0}]
-    set t2l [expr {$column(1) + $big - $small / 2.0}]
-    set t2r [expr {$column(2) + $small / 2.0}]
-    set t1l [expr {$t2l - $small - 3.0}]
-    set t1r [expr {$t2r + $small + 3.0}]
-    mim xswtrim1a $trim $t1l $ct
-    mim xswtrim2a $trim $t2l $ct
-    mim xswtrim2b $trim $t2r $ct
-    mim xswtrim1b $trim $t1r $ct
+    mim xswtrim1a $trim $xc $ya
+    mim xswtrim2a $trim $xc $yb
+    mim xswtrim2b $trim $xc $yc
+    mim xswtrim1b $trim $xc $yd
 
     # vss rails on Metal5 at both edges, joined to the bottom rail
     rect m5 0 0 2.5 [expr {$height - 1.65}]
@@ -302,107 +313,104 @@ proc cap_pair_cell {} {
         rect m5 [expr {$column(3) + $big - 1.0}] [expr {$cy - 5.0}] [expr {$width - 2.0}] [expr {$cy + 5.0}]
     }
 
-    # middle channel: top1, a vss shield and top2 on Metal4
-    hwire 4 0.2 [expr {$cx(3) - 6.0}] $y_mid_top1
-    hwire 4 1.25 [expr {$width - 1.25}] $y_mid_vss
-    hwire 4 [expr {$cx(0) + 6.0}] [expr {$width - 0.2}] $y_mid_top2
-    foreach x [list 1.25 [expr {$width - 1.25}]] {stack $x $y_mid_vss 4 5}
+    # channel: top1, a vss shield and top2 on Metal4, each top track
+    # widened under the bottom-plate crossing of its own node
+    hwire 4 0.2 [expr {$cx(3) - 6.0}] $y_top1
+    hwire 4 1.25 [expr {$width - 1.25}] $y_vss_mid
+    hwire 4 [expr {$cx(0) + 6.0}] [expr {$width - 0.2}] $y_top2
+    foreach x [list 1.25 [expr {$width - 1.25}]] {stack $x $y_vss_mid 4 5}
+    rect m4 [expr {$x_left - 0.82}] [expr {$y_top1 - 1.0}] [expr {$x_right + 0.82}] [expr {$y_top1 + 1.0}]
+    rect m4 [expr {$xc - 0.82}] [expr {$y_top2 - 1.0}] [expr {$x_right + 0.82}] [expr {$y_top2 + 1.0}]
 
     # fixed units: top plates to their node's track
-    tm1_drop [expr {$cx(0) - 6.0}] $cy1 $y_mid_top1
-    tm1_drop [expr {$cx(3) + 6.0}] $cy1 $y_mid_top2
-    tm1_drop [expr {$cx(0) + 6.0}] $cy0 $y_mid_top2
-    tm1_drop [expr {$cx(3) - 6.0}] $cy0 $y_mid_top1
+    tm1_drop [expr {$cx(0) - 6.0}] $cy1 $y_top1
+    tm1_drop [expr {$cx(3) + 6.0}] $cy1 $y_top2
+    tm1_drop [expr {$cx(0) + 6.0}] $cy0 $y_top2
+    tm1_drop [expr {$cx(3) - 6.0}] $cy0 $y_top1
 
     # switched units: bottom plates to their node's track
-    m5_drop [expr {$column(1) + 6.0}] $y_row1 $y_mid_top1
-    m5_drop [expr {$column(2) + $big - 6.0}] $y_row1 $y_mid_top2
-    m5_drop [expr {$column(1) + 12.0}] [expr {$y_row0 + $big}] $y_mid_top2
-    m5_drop [expr {$column(2) + $big - 12.0}] [expr {$y_row0 + $big}] $y_mid_top1
+    m5_drop [expr {$column(1) + 6.0}] $y_row1 $y_top1
+    m5_drop [expr {$column(2) + $big - 6.0}] $y_row1 $y_top2
+    m5_drop [expr {$column(1) + 12.0}] [expr {$y_row0 + $big}] $y_top2
+    m5_drop [expr {$column(2) + $big - 12.0}] [expr {$y_row0 + $big}] $y_top1
 
-    # bottom1: a TopMetal1 track in the middle channel, bridged under the
-    # bottom2 line, and a line down the centre gap to its switch
-    set x1l [expr {$column(1) + $big - 6.0}]
-    set x1r [expr {$column(2) + 6.0}]
-    set x_bridge [expr {$x_line2 - 3.3}]
-    tm1_v $x1l $cy1 $y_mid_top1
-    tm1_v $x1r $cy0 $y_mid_top1
-    tm1_h $x1l $x_bridge $y_mid_top1
-    tm1_h $x_line1 $x1r $y_mid_top1
-    bridge $x_bridge $x_line1 $y_mid_top1
-    tm1_v $x_line1 $y_drain $y_mid_top1
+    # switches under the lower trim units, their drains on a tab from the
+    # switched unit beside them
+    set y_s1 [expr {$yd - 2.0}]
+    set y_s2 [expr {$yc - 2.0}]
 
-    # bottom2: one line up the centre gap, met from the side by both units
-    set y_top2_tab [expr {$y_row1 + 4.0}]
-    tm1_v $x_line2 $y_drain $y_top2_tab
-    tm1_h [expr {$column(2) + 1.0}] $x_line2 $y_top2_tab
-    tm1_h [expr {$column(1) + $big - 1.0}] $x_line2 $cy0
-
-    # Metal5 under the lines, on the line's own node, takes their
-    # capacitance off the substrate: the plates of the switched units
-    # beside the gap reach under the lines, and the Metal4 of top1 widens
-    # under the bottom1 tracks.
-    set shield_edge [expr {$line_offset - 1.32}]
-    rect m5 [expr {$column(1) + $big - 0.5}] $y_row0 [expr {$xc - $shield_edge}] [expr {$y_row0 + $big}]
-    rect m5 [expr {$xc + $shield_edge}] $y_row0 [expr {$column(2) + 0.5}] [expr {$y_row0 + $big}]
-    rect m5 [expr {$xc - $shield_edge - 2.64}] $y_row1 [expr {$column(2) + 0.5}] [expr {$y_row1 + 8.0}]
-    rect m4 [expr {$x1l - 0.82}] [expr {$y_mid_top1 - 1.3}] [expr {$x1r + 0.82}] [expr {$y_mid_top1 + 1.3}]
-
-    # trim units: T1 to a low bottom1 track, T2 to the bottom2 line, the
-    # right one by a bridge under the bottom1 line
-    tm1_v [expr {$t1l + 3.0}] $ct $y_low_top1
-    tm1_v [expr {$t1r - 3.0}] $ct $y_low_top1
-    tm1_h [expr {$t1l + 3.0}] $x_bridge $y_low_top1
-    tm1_h $x_line1 [expr {$t1r - 3.0}] $y_low_top1
-    bridge $x_bridge $x_line1 $y_low_top1
-    rect m4 [expr {$t1l + 2.18}] [expr {$y_low_top1 - 1.3}] [expr {$t1r - 2.18}] [expr {$y_low_top1 + 1.3}]
-    tm1_h [expr {$t2l + $small / 2.0 - 1.0}] $x_line2 $ct
-    set x_right [expr {$x_line1 + 3.3}]
-    tm1_h $x_right [expr {$t2r - $small / 2.0 + 1.0}] $ct
-    bridge $x_right $x_line2 $ct
-    m5_drop [expr {$t1l - 3.0}] $y_trim $y_low_top1
-    m5_drop [expr {$t1r + 3.0}] $y_trim $y_low_top1
-    m5_drop $t2l $y_trim $y_low_top2
-    m5_drop $t2r $y_trim $y_low_top2
-
-    # low channel and the spines that join it to the middle one
-    hwire 4 3.6 [expr {$t1r + 3.0}] $y_low_top1
-    hwire 4 1.25 [expr {$width - 1.25}] $y_low_vss
-    hwire 4 $t2l [expr {$width - 3.6}] $y_low_top2
-    foreach x [list 1.25 [expr {$width - 1.25}]] {stack $x $y_low_vss 4 5}
-    vwire 3 3.6 $y_low_top1 $y_mid_top1
-    stack 3.6 $y_low_top1 3 4
-    stack 3.6 $y_mid_top1 3 4
-    set x_spine [expr {$width - 3.6}]
-    vwire 3 $x_spine $y_low_top2 $y_mid_top2
-    stack $x_spine $y_low_top2 3 4
-    stack $x_spine $y_mid_top2 3 4
-
-    # line ends down to the switch drains
-    foreach x [list $x_line1 $x_line2] {
-        top_via $x $y_drain
-        stack $x $y_drain 3 5
+    # Metal5 of each line's own node under the line: the plates of the
+    # switched units beside the gap reach under it, and straps join the
+    # trim units' bottom plates to them. In the bottom row they leave a
+    # hole round the vias down to the switches.
+    set inner [expr {$small / 2.0 + 0.7}]
+    set outer [expr {$column(1) + $big - 0.5}]
+    rect m5 $outer $y_row1 [expr {$xc - $inner}] [expr {$y_row1 + $big}]
+    rect m5 [expr {$xc + $inner}] $y_row1 [expr {$column(2) + 0.5}] [expr {$y_row1 + $big}]
+    foreach {x0 x1 y_hole} [list $outer [expr {$xc - $inner}] $y_s2 [expr {$xc + $inner}] [expr {$column(2) + 0.5}] $y_s1] {
+        rect m5 $x0 $y_row0 $x1 [expr {$y_hole - 1.1}]
+        rect m5 $x0 [expr {$y_hole + 1.1}] $x1 [expr {$y_row0 + $big}]
+    }
+    foreach {y side} [list $ya -1 $yb 1 [expr {$yc + 3.0}] -1 [expr {$yd + 3.0}] 1] {
+        set x0 [expr {$xc + $side * ($small / 2.0 - 1.0)}]
+        set x1 [expr {$xc + $side * ($inner + 0.5)}]
+        rect m5 [expr {min($x0, $x1)}] [expr {$y - 2.0}] [expr {max($x0, $x1)}] [expr {$y + 2.0}]
     }
 
-    # supply rails and the range and released buses
+    # Bottom plates: each trim unit joins the switched unit of its node
+    # beside it on TopMetal1, and the lines only cross the channel. bottom1
+    # runs from the left unit in the top row to the right one in the
+    # bottom row, bottom2 the other way, bridged under bottom1.
+    set tab [expr {$small / 2.0 - 1.0}]
+    set y_tab1 [expr {$y_row1 + 4.0}]
+    set y_tab0 [expr {$y_row0 + $big - 4.0}]
+    set x_plate1 [expr {$column(1) + $big - 1.0}]
+    set x_plate2 [expr {$column(2) + 1.0}]
+    tm1_v $x_left $y_top1 $y_tab1
+    tm1_h $x_plate1 $x_left $y_tab1
+    tm1_h [expr {$xc - $tab}] $x_plate1 $ya
+    tm1_h $x_left $x_right $y_top1
+    tm1_v $x_right $y_tab0 $y_top1
+    tm1_h $x_plate2 $x_right $y_tab0
+    tm1_h [expr {$xc + $tab}] $x_plate2 $yd
+    tm1_h $x_right $x_plate2 $y_s1
+
+    tm1_v $x_right $y_top2 $y_tab1
+    tm1_h $x_plate2 $x_right $y_tab1
+    tm1_h [expr {$xc + $tab}] $x_plate2 $yb
+    tm1_h $xc $x_right $y_top2
+    top_via $xc $y_top2
+    rect m5 [expr {$xc - 0.5}] $y_cross [expr {$xc + 0.5}] $y_top2
+    top_via $xc $y_cross
+    tm1_h $x_left $xc $y_cross
+    tm1_v $x_left $y_tab0 $y_cross
+    tm1_h $x_plate1 $x_left $y_tab0
+    tm1_h [expr {$xc - $tab}] $x_plate1 $yc
+    tm1_h $x_plate1 $x_left $y_s2
+
+    # supply rails, the vss tap row and the range and released buses
     rect m1 0 0 $width $y_vss_top
     rect m2 0 0 $width 1.4
     foreach m {m1 m2} {rect $m 0 $y_vdd $width $y_vdd_top}
     cut via1 3.5 0.5 [expr {$width - 3.5}] 1.0
     cut via1 3.5 [expr {$y_vdd + 0.4}] [expr {$width - 3.5}] [expr {$y_vdd_top - 0.4}]
-    hwire 3 0.2 [expr {$xc + 56.0 - 1.6}] $y_range
-    hwire 3 0.2 [expr {$xc + 56.0 + 3.6}] $y_released
+    hwire 3 0.2 [expr {$xc + 60.0 - 1.6}] $y_range
+    hwire 3 0.2 [expr {$xc + 60.0 + 3.6}] $y_released
 
-    switch_and_gate 1 1
-    switch_and_gate 2 -1
-    leaker_chain 1 1
-    leaker_chain 2 -1
+    # switches and their gates in the strip below
+    lassign [range_switch 1 1 [expr {$xc + 3.0}] [expr {$y_s1 - 1.0}] $x_right] xg1 yg1
+    lassign [range_switch 2 -1 [expr {$xc - 3.0}] [expr {$y_s2 - 1.0}] $x_left] xg2 yg2
+    set x_tap1 [range_gate 1 1 $xg1 $yg1 $y_gate1]
+    set x_tap2 [range_gate 2 -1 $xg2 $yg2 $y_gate2]
+    tap p $x_tap2 $x_tap1 $y_tap
+    leaker_chain 1 1 $x_right
+    leaker_chain 2 -1 $x_left
 
     flush_cuts
     label_port vdd      m2 0.3 [expr {($y_vdd + $y_vdd_top) / 2.0}] 1
     label_port vss      m2 [expr {$width / 2.0}] 0.3 2
-    label_port top1     m4 0.3 $y_mid_top1 3
-    label_port top2     m4 [expr {$width - 0.3}] $y_mid_top2 4
+    label_port top1     m4 0.3 $y_top1 3
+    label_port top2     m4 [expr {$width - 0.3}] $y_top2 4
     label_port range    m3 0.3 $y_range 5
     label_port released m3 0.3 $y_released 6
 }
