@@ -13,7 +13,7 @@ set big        [expr {$unit + 2 * $rim}]
 set small      [expr {$trim + 2 * $rim}]
 set side_gap   4.0
 set centre_gap 22.0
-set channel    12.0
+set channel    20.0
 set edge       5.0
 set switch_w   4.0
 
@@ -45,10 +45,10 @@ set y_row0     46.0
 set y_row1     [expr {$y_row0 + $big + $channel}]
 set height     [expr {$y_row1 + $big + 1.65}]
 set y_mid      [expr {$y_row0 + $big + $channel / 2.0}]
-set y_top1     [expr {$y_mid - 1.5}]
-set y_vss_mid  [expr {$y_mid + 0.25}]
-set y_top2     [expr {$y_mid + 2.0}]
-set y_cross    [expr {$y_top1 - 3.3}]
+set y_top1     [expr {$y_mid - 1.0}]
+set y_vss_mid  [expr {$y_mid + 1.5}]
+set y_top2     [expr {$y_mid + 4.0}]
+set y_cross    [expr {$y_top1 - 5.0}]
 
 # bottom-plate lines in the centre gap, beside the trim units
 set line_offset 9.1
