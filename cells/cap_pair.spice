@@ -13,16 +13,12 @@
 * carries far more capacitance to the substrate.
 Xfixed1a  top1    vss     cap_cmim w=35.95u l=35.95u  $ 1.94 pF, half of the fixed part
 Xfixed1b  top1    vss     cap_cmim w=35.95u l=35.95u
-Xswmain1a bottom1 top1    cap_cmim w=35.95u l=35.95u  $ same unit as Xfixed1a for matching
-Xswmain1b bottom1 top1    cap_cmim w=35.95u l=35.95u
-Xswtrim1a bottom1 top1    cap_cmim w=13.37u l=13.37u  $ 0.27 pF, half of the trim unit
-Xswtrim1b bottom1 top1    cap_cmim w=13.37u l=13.37u
+Xswmain1a bottom1 top1    cap_cmim w=38.35u l=38.35u  $ 2.21 pF, half of the switched part
+Xswmain1b bottom1 top1    cap_cmim w=38.35u l=38.35u
 Xfixed2a  top2    vss     cap_cmim w=35.95u l=35.95u
 Xfixed2b  top2    vss     cap_cmim w=35.95u l=35.95u
-Xswmain2a bottom2 top2    cap_cmim w=35.95u l=35.95u
-Xswmain2b bottom2 top2    cap_cmim w=35.95u l=35.95u
-Xswtrim2a bottom2 top2    cap_cmim w=13.37u l=13.37u
-Xswtrim2b bottom2 top2    cap_cmim w=13.37u l=13.37u
+Xswmain2a bottom2 top2    cap_cmim w=38.35u l=38.35u
+Xswmain2b bottom2 top2    cap_cmim w=38.35u l=38.35u
 
 * ---------------------------------------------------------------- range gates
 * The switch is closed unless range is high and the hold has released.

@@ -7,23 +7,27 @@ source [file join [file dirname [info script]] draw.tcl]
 # ---------------------------------------------------------------- sizes
 
 set unit       35.95
-set trim       13.37
+set unit_sw    38.35
 set rim        0.6
 set big        [expr {$unit + 2 * $rim}]
-set small      [expr {$trim + 2 * $rim}]
+set big_sw     [expr {$unit_sw + 2 * $rim}]
 set side_gap   4.0
-set centre_gap 22.0
+set centre_gap 14.0
 set channel    20.0
 set edge       5.0
 set switch_w   4.0
 
-# columns of the big units and the centre of the array
+# columns: fixed units outside, switched units beside the centre gap
 set column(0) $edge
 set column(1) [expr {$edge + $big + $side_gap}]
-set column(2) [expr {$column(1) + $big + $centre_gap}]
-set column(3) [expr {$column(2) + $big + $side_gap}]
+set column(2) [expr {$column(1) + $big_sw + $centre_gap}]
+set column(3) [expr {$column(2) + $big_sw + $side_gap}]
+set size(0)   $big
+set size(1)   $big_sw
+set size(2)   $big_sw
+set size(3)   $big
 set width     [expr {$column(3) + $big + $edge}]
-set xc        [expr {$column(1) + $big + $centre_gap / 2.0}]
+set xc        [expr {$column(1) + $big_sw + $centre_gap / 2.0}]
 
 # rows of the strip under the array, bottom to top
 set y_vss_top  2.0
@@ -42,16 +46,16 @@ set y_vdd_top  43.0
 
 # rows of units and the channel between them
 set y_row0     46.0
-set y_row1     [expr {$y_row0 + $big + $channel}]
-set height     [expr {$y_row1 + $big + 1.65}]
-set y_mid      [expr {$y_row0 + $big + $channel / 2.0}]
+set y_row1     [expr {$y_row0 + $big_sw + $channel}]
+set height     [expr {$y_row1 + $big_sw + 1.65}]
+set y_mid      [expr {$y_row0 + $big_sw + $channel / 2.0}]
 set y_top1     [expr {$y_mid - 1.0}]
 set y_vss_mid  [expr {$y_mid + 1.5}]
 set y_top2     [expr {$y_mid + 4.0}]
 set y_cross    [expr {$y_top1 - 5.0}]
 
-# bottom-plate lines in the centre gap, beside the trim units
-set line_offset 9.1
+# bottom-plate lines in the centre gap
+set line_offset 4.0
 set x_left  [expr {$xc - $line_offset}]
 set x_right [expr {$xc + $line_offset}]
 
@@ -92,13 +96,17 @@ proc tm1_drop {x y_plate y_track} {
 
 # ---------------------------------------------------------------- devices
 
+# A MIM unit turned so that its TopMetal1 strip runs across it in x. The
+# strip covers a fifth of the unit (ccov 20), because the fringe of the
+# top plate to the substrate is most of what the switched-off plate
+# carries, and it grows with the strip's edge.
 proc mim {name size cx cy} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 doports 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 ccov 20 doports 0
     set cell [instance list celldef $name]
     select cell $name
     delete
-    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
+    getcell $cell 90 child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
     identify $name
     select clear
 }
@@ -175,10 +183,10 @@ proc range_switch {node dir xs ys x_line} {
     stack $x_line $y_pad 2 4
     vwire 4 $x_line $y_pad $y_rail
 
-    # gate strap carried past the strips towards the centre
+    # gate strap carried past the strips away from the centre
     set y_strap [expr {$ys + $h + 0.22}]
-    set x_strap [expr {$xs - $dir * 3.5}]
-    set x_end [lindex $strips [expr {$dir > 0 ? 0 : 4}]]
+    set x_strap [expr {$xs + $dir * 3.5}]
+    set x_end [lindex $strips [expr {$dir > 0 ? 4 : 0}]]
     rect m1 [expr {min($x_end, $x_strap)}] [expr {$y_strap - 0.08}] [expr {max($x_end, $x_strap)}] [expr {$y_strap + 0.08}]
     stack $x_strap $y_strap 1 4
     return [list $x_strap $y_strap]
@@ -251,7 +259,7 @@ proc leaker_chain {node dir x_line} {
     global xc y_leak y_pad y_tap
     set previous ""
     foreach k {0 1 2 3} letter {a b c d} {
-        set cx [expr {$xc + $dir * (10.5 + 5.4 + 11.4 * $k)}]
+        set cx [expr {$xc + $dir * (5.0 + 5.4 + 11.4 * $k)}]
         lassign [leaker xleak$node$letter $cx $y_leak] left right
         if {$dir > 0} {set near $left; set far $right} else {set near $right; set far $left}
         if {$previous eq ""} {
@@ -267,42 +275,32 @@ proc leaker_chain {node dir x_line} {
 
 # ---------------------------------------------------------------- array
 
-# Common centroid: every big part of C1 and C2 has one unit in each row,
-# at mirrored columns, and the trim units stand in the centre gap as T1
-# T2 T2 T1 from top to bottom. Fixed units take the outer columns, so
-# their Metal5 plates reach the vss rails at the edges. The two
-# bottom-plate lines run down the centre gap beside the trim units and
-# cross once in the channel, and each switch sits under a trim unit of
-# its own node.
+# Common centroid: every part of C1 and C2 has one unit in each row, at
+# mirrored columns. Fixed units take the outer columns, so their Metal5
+# plates reach the vss rails at the edges. The two bottom-plate lines run
+# down the centre gap and cross once in the channel, and each switch sits
+# in the gap beside the switched unit of its node in the bottom row.
 proc cap_pair_cell {} {
-    global unit trim big small column width height xc x_left x_right line_offset
+    global unit unit_sw big big_sw column size width height xc x_left x_right line_offset
     global y_row0 y_row1 y_mid y_top1 y_vss_mid y_top2 y_cross
     global y_vss_top y_vdd y_vdd_top y_range y_released y_tap y_gate1 y_gate2
     cellname create cap_pair
     load cap_pair
 
-    set half [expr {$big / 2.0}]
-    set cy0 [expr {$y_row0 + $half}]
-    set cy1 [expr {$y_row1 + $half}]
-    foreach c {0 1 2 3} {set cx($c) [expr {$column($c) + $half}]}
-    set ya [expr {$y_row1 + $big - 1.0 - $small / 2.0}]
-    set yb [expr {$y_row1 + 1.0 + $small / 2.0}]
-    set yc [expr {$y_row0 + $big - 1.0 - $small / 2.0}]
-    set yd [expr {$y_row0 + 1.0 + $small / 2.0}]
+    set cy0 [expr {$y_row0 + $big_sw / 2.0}]
+    set cy1 [expr {$y_row1 + $big_sw / 2.0}]
+    foreach c {0 1 2 3} {set cx($c) [expr {$column($c) + $size($c) / 2.0}]}
+    set row0_top [expr {$y_row0 + $big_sw}]
 
     # units
-    mim xfixed1a  $unit $cx(0) $cy1
-    mim xswmain1a $unit $cx(1) $cy1
-    mim xswmain2a $unit $cx(2) $cy1
-    mim xfixed2a  $unit $cx(3) $cy1
-    mim xfixed2b  $unit $cx(0) $cy0
-    mim xswmain2b $unit $cx(1) $cy0
-    mim xswmain1b $unit $cx(2) $cy0
-    mim xfixed1b  $unit $cx(3) $cy0
-    mim xswtrim1a $trim $xc $ya
-    mim xswtrim2a $trim $xc $yb
-    mim xswtrim2b $trim $xc $yc
-    mim xswtrim1b $trim $xc $yd
+    mim xfixed1a  $unit    $cx(0) $cy1
+    mim xswmain1a $unit_sw $cx(1) $cy1
+    mim xswmain2a $unit_sw $cx(2) $cy1
+    mim xfixed2a  $unit    $cx(3) $cy1
+    mim xfixed2b  $unit    $cx(0) $cy0
+    mim xswmain2b $unit_sw $cx(1) $cy0
+    mim xswmain1b $unit_sw $cx(2) $cy0
+    mim xfixed1b  $unit    $cx(3) $cy0
 
     # vss rails on Metal5 at both edges, joined to the bottom rail
     rect m5 0 0 2.5 [expr {$height - 1.65}]
@@ -330,63 +328,50 @@ proc cap_pair_cell {} {
 
     # switched units: bottom plates to their node's track
     m5_drop [expr {$column(1) + 6.0}] $y_row1 $y_top1
-    m5_drop [expr {$column(2) + $big - 6.0}] $y_row1 $y_top2
-    m5_drop [expr {$column(1) + 12.0}] [expr {$y_row0 + $big}] $y_top2
-    m5_drop [expr {$column(2) + $big - 12.0}] [expr {$y_row0 + $big}] $y_top1
+    m5_drop [expr {$column(2) + $big_sw - 6.0}] $y_row1 $y_top2
+    m5_drop [expr {$column(1) + 12.0}] $row0_top $y_top2
+    m5_drop [expr {$column(2) + $big_sw - 12.0}] $row0_top $y_top1
 
-    # switches under the lower trim units, their drains on a tab from the
-    # switched unit beside them
-    set y_s1 [expr {$yd - 2.0}]
-    set y_s2 [expr {$yc - 2.0}]
+    # switches in the gap beside the bottom-row switched units
+    set y_s [expr {$cy0 - 4.0}]
 
     # Metal5 of each line's own node under the line: the plates of the
-    # switched units beside the gap reach under it, and straps join the
-    # trim units' bottom plates to them. In the bottom row they leave a
-    # hole round the vias down to the switches.
-    set inner [expr {$small / 2.0 + 0.7}]
-    set outer [expr {$column(1) + $big - 0.5}]
-    rect m5 $outer $y_row1 [expr {$xc - $inner}] [expr {$y_row1 + $big}]
-    rect m5 [expr {$xc + $inner}] $y_row1 [expr {$column(2) + 0.5}] [expr {$y_row1 + $big}]
-    foreach {x0 x1 y_hole} [list $outer [expr {$xc - $inner}] $y_s2 [expr {$xc + $inner}] [expr {$column(2) + 0.5}] $y_s1] {
-        rect m5 $x0 $y_row0 $x1 [expr {$y_hole - 1.1}]
-        rect m5 $x0 [expr {$y_hole + 1.1}] $x1 [expr {$y_row0 + $big}]
-    }
-    foreach {y side} [list $ya -1 $yb 1 [expr {$yc + 3.0}] -1 [expr {$yd + 3.0}] 1] {
-        set x0 [expr {$xc + $side * ($small / 2.0 - 1.0)}]
-        set x1 [expr {$xc + $side * ($inner + 0.5)}]
-        rect m5 [expr {min($x0, $x1)}] [expr {$y - 2.0}] [expr {max($x0, $x1)}] [expr {$y + 2.0}]
+    # switched units beside the gap reach under it, with a hole round the
+    # vias down to the switches.
+    set outer1 [expr {$column(1) + $big_sw - 0.5}]
+    set outer2 [expr {$column(2) + 0.5}]
+    rect m5 $outer1 $y_row1 [expr {$xc - 0.5}] [expr {$y_row1 + $big_sw}]
+    rect m5 [expr {$xc + 0.5}] $y_row1 $outer2 [expr {$y_row1 + $big_sw}]
+    foreach {x0 x1 x_hole} [list $outer1 [expr {$xc - 0.5}] $x_left [expr {$xc + 0.5}] $outer2 $x_right] {
+        rect m5 $x0 [expr {$y_s + 1.1}] $x1 $row0_top
+        rect m5 $x0 $y_row0 $x1 [expr {$y_s - 1.1}]
+        if {$x_hole < $xc} {
+            rect m5 $x0 $y_row0 [expr {$x_hole - 1.1}] $row0_top
+        } else {
+            rect m5 [expr {$x_hole + 1.1}] $y_row0 $x1 $row0_top
+        }
     }
 
-    # Bottom plates: each trim unit joins the switched unit of its node
-    # beside it on TopMetal1, and the lines only cross the channel. bottom1
-    # runs from the left unit in the top row to the right one in the
-    # bottom row, bottom2 the other way, bridged under bottom1.
-    set tab [expr {$small / 2.0 - 1.0}]
-    set y_tab1 [expr {$y_row1 + 4.0}]
-    set y_tab0 [expr {$y_row0 + $big - 4.0}]
-    set x_plate1 [expr {$column(1) + $big - 1.0}]
-    set x_plate2 [expr {$column(2) + 1.0}]
-    tm1_v $x_left $y_top1 $y_tab1
-    tm1_h $x_plate1 $x_left $y_tab1
-    tm1_h [expr {$xc - $tab}] $x_plate1 $ya
+    # Bottom plates: bottom1 runs from the left unit in the top row to the
+    # right one in the bottom row, bottom2 the other way, bridged under
+    # bottom1 in the channel.
+    set x_plate1 [expr {$column(1) + $big_sw - 1.5}]
+    set x_plate2 [expr {$column(2) + 1.5}]
+    tm1_v $x_left $y_top1 $cy1
+    tm1_h $x_plate1 $x_left $cy1
     tm1_h $x_left $x_right $y_top1
-    tm1_v $x_right $y_tab0 $y_top1
-    tm1_h $x_plate2 $x_right $y_tab0
-    tm1_h [expr {$xc + $tab}] $x_plate2 $yd
-    tm1_h $x_right $x_plate2 $y_s1
+    tm1_v $x_right $y_s $y_top1
+    tm1_h $x_plate2 $x_right $cy0
 
-    tm1_v $x_right $y_top2 $y_tab1
-    tm1_h $x_plate2 $x_right $y_tab1
-    tm1_h [expr {$xc + $tab}] $x_plate2 $yb
+    tm1_v $x_right $y_top2 $cy1
+    tm1_h $x_plate2 $x_right $cy1
     tm1_h $xc $x_right $y_top2
     top_via $xc $y_top2
     rect m5 [expr {$xc - 0.5}] $y_cross [expr {$xc + 0.5}] $y_top2
     top_via $xc $y_cross
     tm1_h $x_left $xc $y_cross
-    tm1_v $x_left $y_tab0 $y_cross
-    tm1_h $x_plate1 $x_left $y_tab0
-    tm1_h [expr {$xc - $tab}] $x_plate1 $yc
-    tm1_h $x_plate1 $x_left $y_s2
+    tm1_v $x_left $y_s $y_cross
+    tm1_h $x_plate1 $x_left $cy0
 
     # supply rails, the vss tap row and the range and released buses
     rect m1 0 0 $width $y_vss_top
@@ -398,8 +383,8 @@ proc cap_pair_cell {} {
     hwire 3 0.2 [expr {$xc + 60.0 + 3.6}] $y_released
 
     # switches and their gates in the strip below
-    lassign [range_switch 1 1 [expr {$xc + 3.0}] [expr {$y_s1 - 1.0}] $x_right] xg1 yg1
-    lassign [range_switch 2 -1 [expr {$xc - 3.0}] [expr {$y_s2 - 1.0}] $x_left] xg2 yg2
+    lassign [range_switch 1 1 [expr {$xc + 3.0}] [expr {$y_s - 1.0}] $x_right] xg1 yg1
+    lassign [range_switch 2 -1 [expr {$xc - 3.0}] [expr {$y_s - 1.0}] $x_left] xg2 yg2
     set x_tap1 [range_gate 1 1 $xg1 $yg1 $y_gate1]
     set x_tap2 [range_gate 2 -1 $xg2 $yg2 $y_gate2]
     tap p $x_tap2 $x_tap1 $y_tap
