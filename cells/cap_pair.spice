@@ -32,8 +32,8 @@ Xnandp1_2 gate2   range    vdd     vdd sg13_hv_pmos w=2u l=0.45u ng=1
 Xnandp2_2 gate2   released vdd     vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
 * ---------------------------------------------------------------- switches and leakers
-Xswitch1  bottom1 gate1 vss vss sg13_hv_nmos w=16u l=0.45u ng=4
-Xswitch2  bottom2 gate2 vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+Xswitch1  bottom1 gate1 vss vss sg13_hv_nmos w=14u l=0.45u ng=4
+Xswitch2  bottom2 gate2 vss vss sg13_hv_nmos w=14u l=0.45u ng=4
 Xleak1a   bottom1 leak1a  vss rhigh w=0.5u l=250u
 Xleak1b   leak1a  leak1b  vss rhigh w=0.5u l=250u
 Xleak1c   leak1b  leak1c  vss rhigh w=0.5u l=250u

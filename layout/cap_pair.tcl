@@ -12,10 +12,10 @@ set rim        0.6
 set big        [expr {$unit + 2 * $rim}]
 set big_sw     [expr {$unit_sw + 2 * $rim}]
 set side_gap   4.0
-set centre_gap 14.0
+set centre_gap 16.0
 set channel    20.0
 set edge       5.0
-set switch_w   4.0
+set switch_w   3.5
 
 # columns: fixed units outside, switched units beside the centre gap
 set column(0) $edge
@@ -55,7 +55,7 @@ set y_top2     [expr {$y_mid + 4.0}]
 set y_cross    [expr {$y_top1 - 5.0}]
 
 # bottom-plate lines in the centre gap
-set line_offset 4.0
+set line_offset 7.0
 set x_left  [expr {$xc - $line_offset}]
 set x_right [expr {$xc + $line_offset}]
 
@@ -79,6 +79,14 @@ proc top_via {x y} {
     cut via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
+# TopMetal1 from the end of a switched unit's strip to a line, as tall as
+# the strip so that the two leave no notch
+proc strip_tab {x_strip x_line y} {
+    set x0 [expr {min($x_strip, $x_line) - 0.82}]
+    set x1 [expr {max($x_strip, $x_line) + 0.82}]
+    rect m6 $x0 [expr {$y - 1.895}] $x1 [expr {$y + 1.895}]
+}
+
 # Metal5 tab of width 1.0 from a bottom plate to a via on a Metal4 track
 proc m5_drop {x y_plate y_track} {
     set low [expr {min($y_plate, $y_track) - 0.5}]
@@ -97,12 +105,12 @@ proc tm1_drop {x y_plate y_track} {
 # ---------------------------------------------------------------- devices
 
 # A MIM unit turned so that its TopMetal1 strip runs across it in x. The
-# strip covers a fifth of the unit (ccov 20), because the fringe of the
+# strip covers a tenth of the unit (ccov 10), because the fringe of the
 # top plate to the substrate is most of what the switched-off plate
 # carries, and it grows with the strip's edge.
 proc mim {name size cx cy} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 ccov 20 doports 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 ccov 10 doports 0
     set cell [instance list celldef $name]
     select cell $name
     delete
@@ -170,23 +178,19 @@ proc range_switch {node dir xs ys x_line} {
     top_via $x_line $y_rail
     stack $x_line $y_rail 3 5
 
-    # tap row, down to the tap row of the strip on Metal4
-    set x_vss [expr {$xs + $dir * 2.5}]
-    tap p [expr {[lindex $strips 0] - 0.1}] [expr {[lindex $strips 4] + 0.1}] $y_row_tap
-    rect m1 [expr {min($x_vss, [lindex $strips 4])}] [expr {$y_row_tap - 0.13}] \
-        [expr {max($x_vss, [lindex $strips 0])}] [expr {$y_row_tap + 0.13}]
-    stack $x_vss $y_row_tap 1 4
-    vwire 4 $x_vss $y_tap $y_row_tap
-    stack $x_vss $y_tap 1 4
+    # tap row, reaching the centre where both switches share one via down
+    # to the tap row of the strip
+    tap p [expr {min($xc, [lindex $strips 0] - 0.1)}] [expr {max($xc, [lindex $strips 4] + 0.1)}] $y_row_tap
 
     # bottom plate down to the leaker on Metal4
     stack $x_line $y_pad 2 4
     vwire 4 $x_line $y_pad $y_rail
 
-    # gate strap carried past the strips away from the centre
+    # gate strap carried past the strips towards the centre, clear of the
+    # bottom-plate line
     set y_strap [expr {$ys + $h + 0.22}]
-    set x_strap [expr {$xs + $dir * 3.5}]
-    set x_end [lindex $strips [expr {$dir > 0 ? 4 : 0}]]
+    set x_strap [expr {$xs - $dir * 2.4}]
+    set x_end [lindex $strips [expr {$dir > 0 ? 0 : 4}]]
     rect m1 [expr {min($x_end, $x_strap)}] [expr {$y_strap - 0.08}] [expr {max($x_end, $x_strap)}] [expr {$y_strap + 0.08}]
     stack $x_strap $y_strap 1 4
     return [list $x_strap $y_strap]
@@ -259,7 +263,7 @@ proc leaker_chain {node dir x_line} {
     global xc y_leak y_pad y_tap
     set previous ""
     foreach k {0 1 2 3} letter {a b c d} {
-        set cx [expr {$xc + $dir * (5.0 + 5.4 + 11.4 * $k)}]
+        set cx [expr {$xc + $dir * (8.0 + 5.4 + 11.4 * $k)}]
         lassign [leaker xleak$node$letter $cx $y_leak] left right
         if {$dir > 0} {set near $left; set far $right} else {set near $right; set far $left}
         if {$previous eq ""} {
@@ -283,7 +287,7 @@ proc leaker_chain {node dir x_line} {
 proc cap_pair_cell {} {
     global unit unit_sw big big_sw column size width height xc x_left x_right line_offset
     global y_row0 y_row1 y_mid y_top1 y_vss_mid y_top2 y_cross
-    global y_vss_top y_vdd y_vdd_top y_range y_released y_tap y_gate1 y_gate2
+    global y_vss_top y_vdd y_vdd_top y_range y_released y_tap y_gate1 y_gate2 switch_w
     cellname create cap_pair
     load cap_pair
 
@@ -333,7 +337,7 @@ proc cap_pair_cell {} {
     m5_drop [expr {$column(2) + $big_sw - 12.0}] $row0_top $y_top1
 
     # switches in the gap beside the bottom-row switched units
-    set y_s [expr {$cy0 - 4.0}]
+    set y_s [expr {$y_row0 + 4.5}]
 
     # Metal5 of each line's own node under the line: the plates of the
     # switched units beside the gap reach under it, with a hole round the
@@ -355,23 +359,23 @@ proc cap_pair_cell {} {
     # Bottom plates: bottom1 runs from the left unit in the top row to the
     # right one in the bottom row, bottom2 the other way, bridged under
     # bottom1 in the channel.
-    set x_plate1 [expr {$column(1) + $big_sw - 1.5}]
-    set x_plate2 [expr {$column(2) + 1.5}]
+    set x_plate1 [expr {$column(1) + $big_sw - 2.0}]
+    set x_plate2 [expr {$column(2) + 2.0}]
     tm1_v $x_left $y_top1 $cy1
-    tm1_h $x_plate1 $x_left $cy1
+    strip_tab $x_plate1 $x_left $cy1
     tm1_h $x_left $x_right $y_top1
     tm1_v $x_right $y_s $y_top1
-    tm1_h $x_plate2 $x_right $cy0
+    strip_tab $x_plate2 $x_right $cy0
 
     tm1_v $x_right $y_top2 $cy1
-    tm1_h $x_plate2 $x_right $cy1
+    strip_tab $x_plate2 $x_right $cy1
     tm1_h $xc $x_right $y_top2
     top_via $xc $y_top2
     rect m5 [expr {$xc - 0.5}] $y_cross [expr {$xc + 0.5}] $y_top2
     top_via $xc $y_cross
     tm1_h $x_left $xc $y_cross
     tm1_v $x_left $y_s $y_cross
-    tm1_h $x_plate1 $x_left $cy0
+    strip_tab $x_plate1 $x_left $cy0
 
     # supply rails, the vss tap row and the range and released buses
     rect m1 0 0 $width $y_vss_top
@@ -388,6 +392,10 @@ proc cap_pair_cell {} {
     set x_tap1 [range_gate 1 1 $xg1 $yg1 $y_gate1]
     set x_tap2 [range_gate 2 -1 $xg2 $yg2 $y_gate2]
     tap p $x_tap2 $x_tap1 $y_tap
+    set y_switch_tap [expr {$y_s - 1.0 - $switch_w / 2.0 - 0.7}]
+    stack $xc $y_switch_tap 1 4
+    vwire 4 $xc $y_tap $y_switch_tap
+    stack $xc $y_tap 1 4
     leaker_chain 1 1 $x_right
     leaker_chain 2 -1 $x_left
 
