@@ -5,20 +5,18 @@
 .subckt cap_bank vdd vss top range released
 
 * ---------------------------------------------------------------- capacitors
-* The switched part is the fixed part plus a trim unit, so the node
-* capacitance halves in the high range. The trim unit covers the outside
-* parasitic at top and the lift of fo by the transconductors' excess phase,
-* and is set by the range ratio at tt. Each part is two equal units, as
-* drawn in the array of cells/cap_pair.spice, which places both banks and
-* must keep the same units and devices. The switched units turn their top
-* plate (first terminal) to the switch, because the Metal5 bottom plate
-* carries far more capacitance to the substrate.
+* The switched part is larger than the fixed part by the trim, so the
+* node capacitance halves in the high range. The trim covers the outside
+* parasitic at top and the lift of fo by the transconductors' excess
+* phase, and is set by the range ratio at tt. Each part is two equal
+* units, as drawn in the array of cells/cap_pair.spice, which places both
+* banks and must keep the same units and devices. The switched units turn
+* their top plate (first terminal) to the switch, because the Metal5
+* bottom plate carries far more capacitance to the substrate.
 Xfixeda  top    vss    cap_cmim w=35.95u l=35.95u  $ 1.94 pF, under the 5625 um2 MIM.g limit
 Xfixedb  top    vss    cap_cmim w=35.95u l=35.95u
-Xswmaina bottom top    cap_cmim w=35.95u l=35.95u  $ same unit as Xfixeda for matching
-Xswmainb bottom top    cap_cmim w=35.95u l=35.95u
-Xswtrima bottom top    cap_cmim w=13.37u l=13.37u  $ 0.27 pF each, set by the range ratio at tt with the extracted VDTA
-Xswtrimb bottom top    cap_cmim w=13.37u l=13.37u
+Xswa     bottom top    cap_cmim w=38.60u l=38.60u  $ 2.21 pF, the fixed unit and half the trim, set by the range ratio at tt
+Xswb     bottom top    cap_cmim w=38.60u l=38.60u
 
 * ---------------------------------------------------------------- range gate
 * The switch is closed unless range is high and the hold has released.
@@ -28,7 +26,7 @@ Xnandp1 gate   range    vdd    vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ either PMOS
 Xnandp2 gate   released vdd    vdd sg13_hv_pmos w=2u l=0.45u ng=1  $ same as Xnandp1
 
 * ---------------------------------------------------------------- switch and leaker
-Xswitch bottom gate   vss vss sg13_hv_nmos w=36u  l=0.45u ng=6  $ Ron 34 Ohm at slow_cold, scaled with the capacitors
+Xswitch bottom gate   vss vss sg13_hv_nmos w=14u  l=0.45u ng=4  $ Ron 88 Ohm at slow_cold, under the 100 Ohm budget
 * The leaker is a kit resistor because a MOS channel of 2 MOhm with its
 * gate at vdd loads the bottom plate with about 140 fF of gate capacitance.
 * It is drawn as four resistors in series, because the kit's model puts

@@ -5,7 +5,7 @@
 .subckt cap_pair vdd vss top1 top2 range released
 
 * ---------------------------------------------------------------- capacitors
-* Each bank of cells/cap_bank.spice is split into two equal units per part,
+* Both banks of cells/cap_bank.spice, each part split into two equal units,
 * so that the fixed and switched units of C1 and C2 share one centroid in
 * the drawn array. Every unit and every device here must equal its
 * counterpart in cells/cap_bank.spice. A MIM's top plate comes first, and
@@ -13,12 +13,12 @@
 * carries far more capacitance to the substrate.
 Xfixed1a  top1    vss     cap_cmim w=35.95u l=35.95u  $ 1.94 pF, half of the fixed part
 Xfixed1b  top1    vss     cap_cmim w=35.95u l=35.95u
-Xswmain1a bottom1 top1    cap_cmim w=38.35u l=38.35u  $ 2.21 pF, half of the switched part
-Xswmain1b bottom1 top1    cap_cmim w=38.35u l=38.35u
+Xswmain1a bottom1 top1    cap_cmim w=38.60u l=38.60u  $ 2.21 pF, half of the switched part
+Xswmain1b bottom1 top1    cap_cmim w=38.60u l=38.60u
 Xfixed2a  top2    vss     cap_cmim w=35.95u l=35.95u
 Xfixed2b  top2    vss     cap_cmim w=35.95u l=35.95u
-Xswmain2a bottom2 top2    cap_cmim w=38.35u l=38.35u
-Xswmain2b bottom2 top2    cap_cmim w=38.35u l=38.35u
+Xswmain2a bottom2 top2    cap_cmim w=38.60u l=38.60u
+Xswmain2b bottom2 top2    cap_cmim w=38.60u l=38.60u
 
 * ---------------------------------------------------------------- range gates
 * The switch is closed unless range is high and the hold has released.

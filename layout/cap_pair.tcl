@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # ---------------------------------------------------------------- sizes
 
 set unit       35.95
-set unit_sw    38.35
+set unit_sw    38.60
 set rim        0.6
 set big        [expr {$unit + 2 * $rim}]
 set big_sw     [expr {$unit_sw + 2 * $rim}]
@@ -80,11 +80,13 @@ proc top_via {x y} {
 }
 
 # TopMetal1 from the end of a switched unit's strip to a line, as tall as
-# the strip so that the two leave no notch
+# the strip so that the two leave no notch. The generator makes the strip
+# a tenth of the unit less 40 nm wide, floored to 10 nm.
 proc strip_tab {x_strip x_line y} {
+    set half [expr {floor(($::unit_sw * 0.1 - 0.04) * 100.0 + 1e-6) / 200.0}]
     set x0 [expr {min($x_strip, $x_line) - 0.82}]
     set x1 [expr {max($x_strip, $x_line) + 0.82}]
-    rect m6 $x0 [expr {$y - 1.895}] $x1 [expr {$y + 1.895}]
+    rect m6 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
 # Metal5 tab of width 1.0 from a bottom plate to a via on a Metal4 track
