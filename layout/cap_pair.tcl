@@ -31,7 +31,7 @@ set xc        [expr {$column(1) + $big_sw + $centre_gap / 2.0}]
 
 # rows of the strip under the array, bottom to top
 set y_vss_top  2.0
-set y_leak     15.5
+set y_leak     27.5
 set y_pad      [expr {$y_leak + 12.74}]
 set y_range    29.6
 set y_released 30.8
@@ -161,7 +161,7 @@ proc tap {kind x1 x2 y} {
 # whose gate sits on the right, and -1 for C2. The sources are the even
 # strips, so only the two odd strips carry the bottom plate.
 proc range_switch {node dir xs ys x_line} {
-    global switch_w xc y_tap y_pad
+    global switch_w xc y_pad
     set h [expr {$switch_w / 2.0}]
     set y_rail [expr {$ys + 1.0}]
     device sg13_hv_nmos xswitch$node $switch_w 0.45 4 $xs $ys
@@ -260,9 +260,9 @@ proc range_gate {node dir x_gate y_strap y_wire} {
 }
 
 # Four leaker segments in series from the bottom plate outwards, the last
-# one ending on the tap row at vss.
+# one ending on the vss rail.
 proc leaker_chain {node dir x_line} {
-    global xc y_leak y_pad y_tap
+    global xc y_leak y_pad
     set previous ""
     foreach k {0 1 2 3} letter {a b c d} {
         set cx [expr {$xc + $dir * (8.0 + 5.4 + 11.4 * $k)}]
@@ -275,8 +275,10 @@ proc leaker_chain {node dir x_line} {
         }
         set previous $far
     }
-    vwire 1 $previous $y_pad $y_tap
-    rect m2 [expr {$previous - 0.18}] [expr {$y_pad - 0.3}] [expr {$previous + 0.18}] [expr {$y_pad + 0.3}]
+    set x_vss [expr {$previous + $dir * 2.3}]
+    hwire 2 $previous $x_vss $y_pad
+    stack $x_vss $y_pad 1 2
+    vwire 1 $x_vss 1.0 $y_pad
 }
 
 # ---------------------------------------------------------------- array
@@ -393,11 +395,12 @@ proc cap_pair_cell {} {
     lassign [range_switch 2 -1 [expr {$xc - 3.0}] [expr {$y_s - 1.0}] $x_left] xg2 yg2
     set x_tap1 [range_gate 1 1 $xg1 $yg1 $y_gate1]
     set x_tap2 [range_gate 2 -1 $xg2 $yg2 $y_gate2]
-    tap p $x_tap2 $x_tap1 $y_tap
+    tap p $x_tap2 [expr {$xc - 56.0}] $y_tap
+    tap p [expr {$xc + 56.0}] $x_tap1 $y_tap
     set y_switch_tap [expr {$y_s - 1.0 - $switch_w / 2.0 - 0.7}]
     stack $xc $y_switch_tap 1 4
-    vwire 4 $xc $y_tap $y_switch_tap
-    stack $xc $y_tap 1 4
+    vwire 4 $xc 1.0 $y_switch_tap
+    stack $xc 1.0 1 4
     leaker_chain 1 1 $x_right
     leaker_chain 2 -1 $x_left
 
