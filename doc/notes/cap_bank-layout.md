@@ -29,16 +29,16 @@ The cell is 187.9 um wide and 145.6 um high. Its ports are listed below.
 
 The bank's own row (signoff/cap_pair.toml, cap_pair_residual, at most 60 fF) is read by benches/blocks/cap_pair.spice on the extracted cell. It drives one node with the other held at vcm and takes the capacitance on the bottom plate from the divider ratio k = v(bottom) / v(top) at 1 MHz in the high range as (Ylow - Yhigh)(1 - k)/k^2. The capacitance of the top node itself (the Metal5 plates of the switched units, about 64 fF) is printed apart as top1_extra_ff and top2_extra_ff, because it is present in both ranges and is covered by the trim.
 
-The terms of bottom2 at tt in the committed layout are listed below. The first two come from the device models, the others from Magic's extraction.
+The terms of bottom2 at tt in the committed layout are listed below. The first row comes from the device models, read with every extracted capacitor on the bottom plates removed, the others from Magic's extraction.
 
 | Term | fF |
 |---|---|
-| leaker, 40 rhigh strips of 25u, seen at 1 MHz | about 32 |
-| switch drain, 14u in four fingers | about 7 |
-| wiring and top-plate strips to the substrate | 14.9 |
+| leaker (40 rhigh strips of 25u) and switch drain (14u in four fingers) | 41.8 |
+| wiring and top-plate strips to the substrate | 14.2 |
 | bottom1 | 1.2 |
-| gate2 | 0.7 |
-| top1, vdd, range, released, leaker inner nets | 0.9 |
+| gate2 | 0.6 |
+| top1, vdd and the leaker's inner nets | 0.8 |
+| total | 58.6 |
 
 The top-plate strip of a switched unit is extracted with a fringe of about 36 aF per um of its edge to the substrate, which Metal5 beside it does not reduce in Magic's model, so the strip's length rather than its area sets that term.
 
@@ -56,8 +56,9 @@ Each layout was extracted with `make extract` (or the same steps by hand) and re
 | trim folded into 38.35u switched units, units turned with a 20 % top-plate strip | 60.8 |
 | 14u switches, lines 14 um apart, ccov 10, switch gates and taps at the centre | 59.5 |
 | switched units 38.60u, re-centred on the range ratio | 59.6 |
+| leakers raised next to the switches, switch taps straight to the vss rail | 58.6 |
 
-The committed layout gives 59.6 fF at tt, 58.4 fF at slow_cold and 59.8 fF at fast_cold, so the row is met with little margin. Any line, via or wire added to a bottom plate must be paid for elsewhere.
+The committed layout gives 58.6 fF at tt, 57.5 fF at slow_cold and 58.8 fF at fast_cold (`signoff run signoff/cap_pair.toml`), so the row is met with little margin. Any line, via or wire added to a bottom plate must be paid for elsewhere.
 
 ## 4 Failures met
 
