@@ -156,8 +156,8 @@ proc tap {kind x1 x2 y} {
 
 # ---------------------------------------------------------------- range gate and switch
 
-# Range switch of one node, drawn under a trim unit of the same node, with
-# its drain rail to the bottom-plate line at x_line. dir is +1 for C1,
+# Range switch of one node, drawn in the centre gap beside the switched
+# unit of its node, with its drain rail to the bottom-plate line at x_line. dir is +1 for C1,
 # whose gate sits on the right, and -1 for C2. The sources are the even
 # strips, so only the two odd strips carry the bottom plate.
 proc range_switch {node dir xs ys x_line} {
@@ -181,7 +181,7 @@ proc range_switch {node dir xs ys x_line} {
     stack $x_line $y_rail 3 5
 
     # tap row, reaching the centre where both switches share one via down
-    # to the tap row of the strip
+    # to the vss rail
     tap p [expr {min($xc, [lindex $strips 0] - 0.1)}] [expr {max($xc, [lindex $strips 4] + 0.1)}] $y_row_tap
 
     # bottom plate down to the leaker on Metal4
