@@ -6,6 +6,7 @@ import sys
 
 import klayout.db as db
 
+ACTIV     = (1, 0)
 GAT_POLY  = (5, 0)
 POLY_RES  = (128, 0)
 PSD       = (14, 0)
@@ -20,8 +21,10 @@ EXT_BLOCK = (111, 0)
 # pSD of rhigh, so the same shapes are copied here. Magic also writes the
 # resistor body as PolyRes alone, where the kit's PCells have GatPoly
 # under it, and the KLayout deck finds the body and its contacts (Rhi.d,
-# Rppd.c) only on GatPoly, so GatPoly is added under PolyRes.
+# Rppd.c) only on GatPoly, so GatPoly is added under PolyRes. A guard ring
+# is refused, because the copied shapes would cover its taps.
 def mend(layout):
+    activ = layout.layer(*ACTIV)
     gat_poly = layout.layer(*GAT_POLY)
     poly_res = layout.layer(*POLY_RES)
     psd = layout.layer(*PSD)
@@ -33,6 +36,8 @@ def mend(layout):
         kind = cell.name.split("_")[0]
         if kind not in ("rppd", "rhigh"):
             continue
+        if not cell.shapes(activ).is_empty():
+            raise RuntimeError(f"{cell.name} has a guard ring; draw it with guard 0")
         region = db.Region(cell.shapes(psd)) + db.Region(cell.shapes(sal))
         if region.is_empty():
             raise RuntimeError(f"{cell.name} has neither pSD nor SalBlock")
