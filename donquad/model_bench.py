@@ -340,7 +340,8 @@ NOISY = ("input pairs", "PMOS loads", "NMOS output mirrors", "tail mirrors", "sq
 
 
 def vdta_devices(netlist):
-    """Nets and model of each MOS of the vdta subcircuit, by instance name."""
+    """Nets and model of each MOS of the vdta subcircuit, by instance name, and
+    of each device of the extracted banks under ("xbanks", instance name)."""
     text = open(netlist).read()
     match = re.search(r"(?ims)^\.subckt\s+vdta\s.*?^\.ends", text)
     if not match:
@@ -350,7 +351,38 @@ def vdta_devices(netlist):
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xX" and "mos" in fields[5]:
             devices[fields[0].lower()] = (fields[1:5], fields[5])
+    devices.update(bank_devices(text))
     return devices
+
+
+BANK_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim")
+
+
+def bank_devices(text):
+    """Nets and model of each device of the cap_pair subcircuit, keyed ("xbanks", name)."""
+    match = re.search(r"(?ims)^\.subckt\s+cap_pair\s.*?^\.ends", text)
+    devices = {}
+    if not match:
+        return devices
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 3 or fields[0][0] not in "xX":
+            continue
+        model = next((field for field in fields[1:] if field.lower() in BANK_MODELS), None)
+        if model is not None:
+            devices[("xbanks", fields[0].lower())] = (fields[1:fields.index(model)], model.lower())
+    return devices
+
+
+def bank_class(nets, device_model):
+    """Noise class of one device of the extracted banks, which keeps Magic's instance names."""
+    if device_model == "rhigh":
+        return "leakers"
+    if device_model == "cap_cmim":
+        return "MIM series resistance"
+    if any(net.lower() in ("bottom1", "bottom2") for net in nets):
+        return "range switches"
+    return "range gates"
 
 
 def vdta_class(nets, device_model):
@@ -392,6 +424,9 @@ def noise_class(vector, devices):
         if match.group(1) not in devices:
             raise MeasureError(f"{vector} is no device of the vdta subcircuit")
         return vdta_class(*devices[match.group(1)])
+    match = re.search(r"\.xbanks\.(x[^.]+)\.", "." + path)
+    if match and ("xbanks", match.group(1)) in devices:
+        return bank_class(*devices[("xbanks", match.group(1))])
     for name, pattern in NOISE_CLASSES:
         if pattern != "vdta" and re.search(pattern, path if pattern.startswith("^") else "." + path):
             return name

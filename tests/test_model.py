@@ -178,6 +178,26 @@ def test_noise_classes_of_the_vdta_schematic(vector, name):
     assert model_bench.noise_class(vector, devices) == name
 
 
+@pytest.mark.parametrize("vector, name", [
+    ("onoise_n.xdut.xbanks.xm1.nsg13_hv_nmos", "range switches"),
+    ("onoise_n.xdut.xbanks.xm4.nsg13_hv_pmos", "range gates"),
+    ("onoise_n.xdut.xbanks.x10.nr1", "leakers"),
+    ("onoise_r.xdut.xbanks.x3.r1", "MIM series resistance"),
+    ("onoise_n.xdut.xbanks.xswitch2.nsg13_hv_nmos", "range switches"),
+])
+def test_noise_classes_of_the_extracted_banks(vector, name):
+    netlist = """.subckt cap_pair vdd vss top1 top2 range released
+X3 bottom1 top1 cap_cmim l=38.6u w=38.6u
+X10 bottom1 net_1 vss rhigh l=25u w=0.5u
+XM1 bottom1 gate1 vss vss sg13_hv_nmos w=1.4e-05 l=0.45u ng=4
+XM4 gate2 range vdd vdd sg13_hv_pmos w=2e-06 l=0.45u ng=1
+C1 bottom1 vss 1f
+.ends cap_pair
+"""
+    devices = model_bench.bank_devices(netlist)
+    assert model_bench.noise_class(vector, devices) == name
+
+
 def test_unknown_device_of_the_vdta_schematic_fails():
     with pytest.raises(MeasureError, match="no known device"):
         model_bench.noise_class("onoise_n.xdut.xvdta1.xgm_f.xextra.nsg13_hv_nmos", {})
