@@ -55,12 +55,15 @@ cbuf2 buffer_bp_out 0 2p
 cbuf3 buf3          0 2p
 
 * ---------------------------------------------------------------- capacitor bank in both ranges
+* The drawn pair is read at its C1 node, with C2 held at the same level,
+* so the model sees the wiring of the extracted banks.
 vbank_low  bank_low  0 dc 1.65 ac 0
 vbank_high bank_high 0 dc 1.65 ac 0
+vbank_c2   bank_c2   0 dc 1.65 ac 0
 vrange_low  range_low  0 dc 0
 vrange_high range_high 0 dc {vdd}
-xbank_low  vdd 0 bank_low  range_low  vdd cap_bank
-xbank_high vdd 0 bank_high range_high vdd cap_bank
+xbank_low  vdd 0 bank_low  bank_c2 range_low  vdd cap_pair
+xbank_high vdd 0 bank_high bank_c2 range_high vdd cap_pair
 
 * the top level's own capacitor on lp is added by the model bench as
 * xextra extra 0 ..., copied from the filter's netlist
