@@ -71,7 +71,7 @@ The committed layout gives 58.6 fF at tt, 57.5 fF at slow_cold and 58.8 fF at fa
 | LVS: bottom plates shorted to top1 and top2 | the vias down to the switches passed through the own-node Metal5 under the lines | holes in that Metal5 round the vias |
 | LVS: both switch gates on one net | the gate straps of the two switches met at the centre | straps led away from each other |
 | DRC TM1.b notches | a 1.64 um tab into a wider top-plate strip | the tab is drawn as tall as the strip |
-| model_fo 1.99 % at tt against 0.59 % before the banks were drawn | the model's fixture read the schematic cap_bank, about 75 fF short of the extracted pair at each node | the fixture reads cap_pair at its C1 node with C2 held, 0.54 % at tt |
+| model_fo 1.99 % at tt against 0.59 % before the banks were drawn | the model's fixture read the schematic cap_bank, 74 fF (low range) and 82 fF (high range) short of the extracted pair | the fixture reads cap_pair at its C1 node with C2 held, 0.54 % at tt |
 | residual 89 fF on the first layout | bottom-plate lines of 190 um on TopMetal1, running parallel, and the top-plate fringe of the trim units | section 3 |
 
 ## 5 Leaker segments
