@@ -61,24 +61,6 @@ set x_right [expr {$xc + $line_offset}]
 
 # ---------------------------------------------------------------- primitives
 
-# TopMetal1 line of minimum width, horizontal or vertical
-proc tm1_h {x1 x2 y} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    rect m6 [expr {$x1 - 0.82}] [expr {$y - 0.82}] [expr {$x2 + 0.82}] [expr {$y + 0.82}]
-}
-
-proc tm1_v {x y1 y2} {
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    rect m6 [expr {$x - 0.82}] [expr {$y1 - 0.82}] [expr {$x + 0.82}] [expr {$y2 + 0.82}]
-}
-
-# TopVia1 with its Metal5 and TopMetal1 pads
-proc top_via {x y} {
-    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    cut via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
-
 # TopMetal1 from the end of a switched unit's strip to a line, as tall as
 # the strip so that the two leave no notch. The generator makes the strip
 # a tenth of the unit less 40 nm wide, floored to 10 nm.
@@ -87,21 +69,6 @@ proc strip_tab {x_strip x_line y} {
     set x0 [expr {min($x_strip, $x_line) - 0.82}]
     set x1 [expr {max($x_strip, $x_line) + 0.82}]
     rect m6 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# Metal5 tab of width 1.0 from a bottom plate to a via on a Metal4 track
-proc m5_drop {x y_plate y_track} {
-    set low [expr {min($y_plate, $y_track) - 0.5}]
-    set high [expr {max($y_plate, $y_track) + 0.5}]
-    rect m5 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
-    stack $x $y_track 4 5
-}
-
-# TopMetal1 tab from a top plate down to a Metal4 track
-proc tm1_drop {x y_plate y_track} {
-    tm1_v $x $y_plate $y_track
-    top_via $x $y_track
-    stack $x $y_track 4 5
 }
 
 # ---------------------------------------------------------------- devices

@@ -58,6 +58,41 @@ proc label_port {name layer x y index} {
     port make $index
 }
 
+# ---------------------------------------------------------------- top metals
+
+# TopMetal1 line of minimum width, horizontal or vertical
+proc tm1_h {x1 x2 y} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect m6 [expr {$x1 - 0.82}] [expr {$y - 0.82}] [expr {$x2 + 0.82}] [expr {$y + 0.82}]
+}
+
+proc tm1_v {x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect m6 [expr {$x - 0.82}] [expr {$y1 - 0.82}] [expr {$x + 0.82}] [expr {$y2 + 0.82}]
+}
+
+# TopVia1 with its Metal5 and TopMetal1 pads
+proc top_via {x y} {
+    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    cut via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# Metal5 tab of width 1.0 from a bottom plate to a via on a Metal4 track
+proc m5_drop {x y_plate y_track} {
+    set low [expr {min($y_plate, $y_track) - 0.5}]
+    set high [expr {max($y_plate, $y_track) + 0.5}]
+    rect m5 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+    stack $x $y_track 4 5
+}
+
+# TopMetal1 tab from a top plate down to a Metal4 track
+proc tm1_drop {x y_plate y_track} {
+    tm1_v $x $y_plate $y_track
+    top_via $x $y_track
+    stack $x $y_track 4 5
+}
+
 # ---------------------------------------------------------------- devices
 
 # Places a generator device with its active area centred on (cx, cy).
