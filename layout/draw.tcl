@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 if {![info exists ::env(PDK_ROOT)]} {
-    puts stderr "vdta.tcl: PDK_ROOT is not set"
+    puts stderr "layout: PDK_ROOT is not set"
     exit 1
 }
 set gds_dir build/gds
