@@ -19,7 +19,7 @@ test:
 # writes its merged netlist build/merged/BLOCK.spice, which every filter
 # bench simulates.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := vdta
+DRAWN   := vdta trim_dac
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }

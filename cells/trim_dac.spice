@@ -21,7 +21,11 @@ xmp_off_ga ga     pdb    vdd    vdd  sg13_hv_pmos w=1u    l=0.45u ng=1   $ off r
 * ------------------------------------------------------------------ input mirror
 xmn_ref    iref   iref   vss    vss  sg13_hv_nmos w=16u   l=8u    ng=4   $ L=8u and Vdsat near 0.2 V hold the copies within 1 % with drains at 0.45 V
 xr_gn      iref   gn     vss   rppd         w=0.5u l=1.67u   $ 1 kOhm, below the diode's own noise
-xc_gn      gn     vss    cap_cmim w=44.72u l=44.72u  $ 3 pF, charged by iref within 0.3 us
+* Four 0.75 pF units, because the kit's MIM is at most 30 um on a side.
+xc_gn_a    gn     vss    cap_cmim w=22.36u l=22.36u  $ 3 pF in all, charged by iref within 0.3 us
+xc_gn_b    gn     vss    cap_cmim w=22.36u l=22.36u
+xc_gn_c    gn     vss    cap_cmim w=22.36u l=22.36u
+xc_gn_d    gn     vss    cap_cmim w=22.36u l=22.36u
 xmn_ib     nb     gn     vss    vss  sg13_hv_nmos w=32u   l=8u    ng=8   $ 20 uA into the IB master
 xmn_ia     ga_diode gn   vss    vss  sg13_hv_nmos w=16u   l=8u    ng=4   $ 10 uA into the IA master
 
