@@ -273,10 +273,29 @@ proc trim_dac_cell {} {
         foreach group {b 0 1 2 3 4 5} {lappend inner $prefix$group}
     }
     set full [concat $::ports {gn gp gp_diode ga ga_diode}]
-    route_rows [concat $::ports $inner] $full {} {} [expr {$xend + 2.0}] 0.0 $top
+    set spines [concat [lrange $::ports 1 end] $inner vdd]
+    route_rows $spines $full {} {} [expr {$xend + 2.0}] 0.0 $top
+
+    # The unit sources take their vdd from the tap rows, so a drop along
+    # the supply would set the units' currents apart. The vdd spine is
+    # widened to 8 um, and a Metal2 strap joins the left ends of the PMOS
+    # tap rows.
+    set xspine_end [expr {$::spine(vdd) + 8.0}]
+    rect m4 [expr {$::spine(vdd) - 0.15}] -0.19 $xspine_end [expr {$top + 0.19}]
+    set ylow $top
+    set yhigh 0.0
+    foreach tap $::taps {
+        lassign $tap net xa xb yt
+        if {$net ne "vdd"} continue
+        set x [expr {$xa - 0.55}]
+        rect m2 [expr {$x - 0.15}] [expr {$yt - 0.13}] [expr {$x + 0.15}] [expr {$yt + 0.13}]
+        cut via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        set ylow [expr {min($ylow, $yt)}]
+        set yhigh [expr {max($yhigh, $yt)}]
+    }
+    rect m2 [expr {$x - 0.15}] [expr {$ylow - 0.13}] [expr {$x + 0.15}] [expr {$yhigh + 0.13}]
 
     # passives right of the spines, clear of every other layer
-    set xspine_end [expr {$xend + 2.0 + $::track * ([llength $::ports] + [llength $inner])}]
     set xr [expr {$xspine_end + 4.0}]
     set y 6.0
     foreach {name l top_net bottom_net} {
