@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test layout extract layout-plot check crossings-trim plots clean
 
-# filter at tt, code 32, both ranges, on the extracted VDTA
+# filter at tt, code 32, both ranges, on the extracted VDTA and trim DAC
 sim: extract
 	$(SIGNOFF) sim signoff/donquad.toml response --corner tt
 
