@@ -77,3 +77,27 @@ The own rows of signoff/trim_dac.toml read benches/blocks/trim_dac_linearity.spi
 | fast_cold | 0.00012 | 0.00015 | 0.00017 | 0.00017 |
 
 The wiring adds only capacitance, and the code sweep is a series of operating points, so both netlists give nearly the same figures. Mismatch is not simulated in these rows.
+
+## 6 Filter benches on the extracted DAC
+
+With the DAC drawn, every filter bench simulates build/merged/trim_dac.spice. The trim and model figures below come from `signoff sim signoff/donquad.toml BENCH --corner CORNER --samples 0`, before the DAC was drawn and after (layout of commit 05635ae).
+
+| Corner | fo_trimmed_low (%) before | after | fo_trimmed_high (%) before | after | bp_peak_reading (%) before | after |
+|---|---|---|---|---|---|---|
+| tt | -0.832 | -0.831 | -0.0300 | -0.0313 | -0.0603 | -0.0625 |
+| slow_cold | 0.817 | 0.817 | -0.0305 | -0.0321 | -0.0478 | -0.0500 |
+| slow_hot | -0.357 | -0.357 | 0.0480 | 0.0462 | -0.0494 | -0.0509 |
+| fast_cold | -0.950 | -0.948 | 0.147 | 0.147 | -0.0731 | -0.0762 |
+
+The trimmed codes do not change (24 and 25 at tt, 26 and 26 at slow_cold, 43 and 44 at slow_hot, 10 and 11 at fast_cold). At tt the model bench gives model_fo 0.586 % before and after, and dynamic_range 51.19 dB before and after.
+
+The DAC's own start-up is slower. A copy of the transient of benches/blocks/trim_dac.spice, run by hand at slow_cold, gives the settling of the IB load after the supply ramp as 1.76 us on the schematic and 1.99 us on the extracted DAC, and after pd falls as 2.28 us and 2.66 us. The wiring adds about 2.1 pF to gp (1.0 pF of it to vdd), 0.55 pF to nb and 0.5 pF to gp_diode, on top of the 20 pF of unit gates.
+
+The power_down bench takes the bandpass phase between 4.5 us and 6 us after the start as its reference. At slow_cold the high range settles just before 4.5 us on the schematic and about 0.25 us later with the extracted DAC, so the reference is 2.06 degrees off the settled phase and the bench stops with "bp phase is still 2.06 degrees off at the end of the run". The phase itself settles about 4.1 us after pd falls. The low range gives a wake-up of 4.29 us (3.94 us before). At fast_cold the wake-up is 4.24 us (4.04 us before).
+
+| Run | Phase, 4.25 us (deg) | 4.5 us | 4.75 us | 5.0 us | Settled |
+|---|---|---|---|---|---|
+| high range, schematic DAC | -33.93 | -10.85 | -10.73 | -10.71 | -10.69 |
+| high range, extracted DAC | -65.13 | -24.98 | -10.78 | -10.71 | -10.70 |
+
+The block bench benches/blocks/trim_dac.spice reads the operating point of named devices (xmp_f1_b and the like) for its headroom figures, which the extracted netlist does not have, so it now runs only with `--schematic`.
