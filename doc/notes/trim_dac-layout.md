@@ -93,7 +93,7 @@ The trimmed codes do not change (24 and 25 at tt, 26 and 26 at slow_cold, 43 and
 
 The DAC's own start-up is slower. A copy of the transient of benches/blocks/trim_dac.spice, run by hand at slow_cold, gives the settling of the IB load after the supply ramp as 1.76 us on the schematic and 1.99 us on the extracted DAC, and after pd falls as 2.28 us and 2.66 us. The wiring adds about 2.1 pF to gp (1.0 pF of it to vdd), 0.55 pF to nb and 0.5 pF to gp_diode, on top of the 20 pF of unit gates.
 
-The power_down bench takes the bandpass phase between 4.5 us and 6 us after the start as its reference. At slow_cold the high range settles just before 4.5 us on the schematic and about 0.25 us later with the extracted DAC, so the reference is 2.06 degrees off the settled phase and the bench stops with "bp phase is still 2.06 degrees off at the end of the run". The phase itself settles about 4.1 us after pd falls. The low range gives a wake-up of 4.29 us (3.94 us before). At fast_cold the wake-up is 4.24 us (4.04 us before).
+The power_down bench takes the bandpass phase between 4.5 us and 6 us after the start as its reference. At slow_cold the high range settles just before 4.5 us on the schematic and about 0.25 us later with the extracted DAC, so the reference is 2.06 degrees off the settled phase and the bench stops with "bp phase is still 2.06 degrees off at the end of the run". The phase itself settles about 4.1 us after pd falls. The low range gives a wake-up of 4.29 us (3.94 us before). At fast_cold the wake-up is 4.24 us (4.04 us before). The phase of the high range at slow_cold around the start of the reference window is listed below.
 
 | Run | Phase, 4.25 us (deg) | 4.5 us | 4.75 us | 5.0 us | Settled |
 |---|---|---|---|---|---|
