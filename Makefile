@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test layout extract layout-plot check crossings-trim plots clean
 
-# filter at tt, code 32, both ranges, on the extracted VDTA
+# filter at tt, code 32, both ranges, on the extracted VDTA and trim DAC
 sim: extract
 	$(SIGNOFF) sim signoff/donquad.toml response --corner tt
 
@@ -20,8 +20,8 @@ test:
 # which every filter bench simulates. A script may draw more than one cell
 # (sf_buffer draws one for each output), so the cells are listed apart.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := vdta cap_pair sf_buffer range_hold
-CELLS   := vdta cap_pair sf_buffer_lp sf_buffer_bp sf_buffer_hp range_hold
+DRAWN   := vdta trim_dac cap_pair sf_buffer range_hold
+CELLS   := vdta trim_dac cap_pair sf_buffer_lp sf_buffer_bp sf_buffer_hp range_hold
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
