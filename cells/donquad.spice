@@ -27,8 +27,8 @@ xcap_q lp_core vss cap_cmim w=29.17u l=29.17u  $ 1.28 pF, centres Q at 1.00 in b
 * until bp and lp have reached vcm, so the switched bottom plates stay at vss
 * while the nodes rise. A bottom plate lifted with its node would otherwise
 * decay only through its leaker, and a range fall within tens of us would
-* dump it onto bp and lp. The block is placed between the banks, on the
-* routes of bp_core and lp_core.
+* dump it onto bp and lp. The block is placed beside the banks, where
+* bp_core and lp_core leave them.
 xhold  vdd vss vcm bp_core lp_core pd released range_hold
 
 * unused x+ of VDTA1
@@ -44,25 +44,4 @@ xbuf_lp vdd vss lp_core lp ibuf1 pd sf_buffer_lp
 xbuf_bp vdd vss bp_core bp ibuf2 pd sf_buffer_bp
 xbuf_hp vdd vss hp_core hp ibuf3 pd sf_buffer_hp
 
-* ---------------------------------------------------------------- wire loads
-* Estimated at about 0.1 fF/um of Metal2 to Metal4 over the planned routes.
-cwire_hp    hp_core vss 60f
-cwire_bp    bp_core vss 80f
-cwire_lp    lp_core vss 80f
-cwire_in    in      vss 30f
-cwire_vcm   vcm     vss 60f
-cwire_x1p   x1p     vss 10f
-cwire_pd    pd      vss 60f
-cwire_rel   released vss 30f
-cwire_ib_f1 ib_f1   vss 20f
-cwire_ib_s1 ib_s1   vss 20f
-cwire_ib_f2 ib_f2   vss 20f
-cwire_ib_s2 ib_s2   vss 20f
-cwire_ia1   ia1     vss 20f
-cwire_ia2   ia2     vss 20f
-cwire_ia3   ia3     vss 20f
-cwire_ia4   ia4     vss 20f
-cwire_buf1  ibuf1   vss 20f
-cwire_buf2  ibuf2   vss 20f
-cwire_buf3  ibuf3   vss 20f
 .ends donquad

@@ -17,6 +17,7 @@ BLOCK_AC = "ac dec 1 1meg 10meg"
 BLOCK_NOISE = "dec 1 100k 10meg"
 LOW_FREQUENCY, HIGH_FREQUENCY = 1e6, 10e6
 TOP_LEVEL = "cells/donquad.spice"
+WIRED_TOP = "build/merged/donquad.spice"
 
 # Port driven in each AC run of the VDTA, and the currents read. The sign
 # turns a source current into the current into the node (gm) or into the
@@ -42,21 +43,33 @@ NOISE_SWEEP = "dec 20 10k 20meg"  # with one point per summary, so that each dev
 
 # ---------------------------------------------------------------- top level
 
-def top_level(path=TOP_LEVEL):
-    """Wire loads of in, hp, bp and lp, and the instance line of lp's own capacitor."""
+def top_level(path=TOP_LEVEL, wired=WIRED_TOP):
+    """Wiring loads of in, hp, bp and lp, and the instance line of lp's own capacitor.
+
+    The loads are the sums of the top level's own wiring capacitors on each
+    node, from the netlist that make extract writes.
+    """
+    if not os.path.isfile(wired):
+        raise MeasureError(f"no extracted top level at {wired}; run make extract")
+    text = open(wired).read()
+    body = re.search(r"(?msi)^\.subckt\s+donquad\s.*?^\.ends", text)
+    if not body:
+        raise MeasureError(f"{wired} has no subcircuit donquad")
+    wires = {}
+    for node, net in (("in", "in"), ("hp", "hp_core"), ("bp", "bp_core"), ("lp", "lp_core")):
+        total = 0.0
+        for match in re.finditer(r"(?mi)^cwire\S*\s+(\S+)\s+(\S+)\s+(\S+)", body.group(0)):
+            if net in match.group(1, 2):
+                try:
+                    total += spice_value(match.group(3))
+                except NetlistError as error:
+                    raise MeasureError(f"{wired}: {error}") from None
+        if total <= 0:
+            raise MeasureError(f"{wired} has no wiring capacitor on {net}")
+        wires[node] = total
     if not os.path.isfile(path):
         raise MeasureError(f"no top level at {path}")
-    text = open(path).read()
-    wires = {}
-    for node in ("in", "hp", "bp", "lp"):
-        match = re.search(rf"(?mi)^cwire_{node}\s+\S+\s+\S+\s+(\S+)", text)
-        if not match:
-            raise MeasureError(f"{path} has no wire load cwire_{node}")
-        try:
-            wires[node] = spice_value(match.group(1))
-        except NetlistError as error:
-            raise MeasureError(f"{path}: cwire_{node}: {error}") from None
-    match = re.search(r"(?mi)^xcap_q\s+lp_core\s+vss\s+(cap_cmim\s[^$\n]*)", text)
+    match = re.search(r"(?mi)^xcap_q\s+lp_core\s+vss\s+(cap_cmim\s[^$\n]*)", open(path).read())
     if not match:
         raise MeasureError(f"{path} has no capacitor xcap_q from lp_core to vss")
     return wires, "xextra extra 0 " + match.group(1).strip()

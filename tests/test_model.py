@@ -140,11 +140,22 @@ def test_cut_rawfile_fails_clearly():
 
 # ---------------------------------------------------------------- netlists
 
-def test_top_level_loads_are_read_from_the_filter():
-    wires, extra = model_bench.top_level(os.path.join(ROOT, "cells", "donquad.spice"))
-    assert set(wires) == {"in", "hp", "bp", "lp"}
-    assert all(0 < value < 1e-12 for value in wires.values())
+def test_top_level_loads_are_summed_from_the_wiring():
+    wires, extra = model_bench.top_level(os.path.join(ROOT, "cells", "donquad.spice"),
+                                         os.path.join(CASES, "top_wiring.spice"))
+    expected = {"in": 30e-15, "hp": 52e-15, "bp": 80e-15, "lp": 82e-15}
+    assert set(wires) == set(expected)
+    for node, value in expected.items():
+        assert wires[node] == pytest.approx(value)
     assert extra.startswith("xextra extra 0 cap_cmim w=")
+
+
+def test_top_level_without_wiring_on_a_node_fails(tmp_path):
+    path = tmp_path / "wired.spice"
+    text = open(os.path.join(CASES, "top_wiring.spice")).read()
+    path.write_text("\n".join(line for line in text.splitlines() if "bp_core" not in line))
+    with pytest.raises(MeasureError, match="bp_core"):
+        model_bench.top_level(os.path.join(ROOT, "cells", "donquad.spice"), str(path))
 
 
 def test_top_level_without_its_capacitor_fails(tmp_path):
@@ -152,7 +163,7 @@ def test_top_level_without_its_capacitor_fails(tmp_path):
     text = open(os.path.join(ROOT, "cells", "donquad.spice")).read()
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcap_q")))
     with pytest.raises(MeasureError, match="xcap_q"):
-        model_bench.top_level(str(path))
+        model_bench.top_level(str(path), os.path.join(CASES, "top_wiring.spice"))
 
 
 def test_noise_classes_of_vdta_devices():
