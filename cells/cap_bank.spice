@@ -13,10 +13,10 @@
 * banks and must keep the same units and devices. The switched units turn
 * their top plate (first terminal) to the switch, because the Metal5
 * bottom plate carries far more capacitance to the substrate.
-Xfixeda  top    vss    cap_cmim w=35.95u l=35.95u  $ 1.94 pF, under the 5625 um2 MIM.g limit
-Xfixedb  top    vss    cap_cmim w=35.95u l=35.95u
-Xswa     bottom top    cap_cmim w=38.60u l=38.60u  $ 2.21 pF, the fixed unit and half the trim, set by the range ratio at tt
-Xswb     bottom top    cap_cmim w=38.60u l=38.60u
+Xfixeda  top    vss    cap_cmim w=35.50u l=35.50u  $ 1.89 pF, under the 5625 um2 MIM.g limit
+Xfixedb  top    vss    cap_cmim w=35.50u l=35.50u
+Xswa     bottom top    cap_cmim w=38.20u l=38.20u  $ 2.16 pF, the fixed unit and half the trim, set by the range ratio at tt
+Xswb     bottom top    cap_cmim w=38.20u l=38.20u
 
 * ---------------------------------------------------------------- range gate
 * The switch is closed unless range is high and the hold has released.

@@ -11,14 +11,14 @@
 * counterpart in cells/cap_bank.spice. A MIM's top plate comes first, and
 * the switched units turn it to the switch, because the Metal5 bottom plate
 * carries far more capacitance to the substrate.
-Xfixed1a  top1    vss     cap_cmim w=35.95u l=35.95u  $ 1.94 pF, half of the fixed part
-Xfixed1b  top1    vss     cap_cmim w=35.95u l=35.95u
-Xswmain1a bottom1 top1    cap_cmim w=38.60u l=38.60u  $ 2.21 pF, half of the switched part
-Xswmain1b bottom1 top1    cap_cmim w=38.60u l=38.60u
-Xfixed2a  top2    vss     cap_cmim w=35.95u l=35.95u
-Xfixed2b  top2    vss     cap_cmim w=35.95u l=35.95u
-Xswmain2a bottom2 top2    cap_cmim w=38.60u l=38.60u
-Xswmain2b bottom2 top2    cap_cmim w=38.60u l=38.60u
+Xfixed1a  top1    vss     cap_cmim w=35.50u l=35.50u  $ 1.89 pF, half of the fixed part; sets the tuning span at tt with the drawn parasitics
+Xfixed1b  top1    vss     cap_cmim w=35.50u l=35.50u
+Xswmain1a bottom1 top1    cap_cmim w=38.20u l=38.20u  $ 2.16 pF, half of the switched part
+Xswmain1b bottom1 top1    cap_cmim w=38.20u l=38.20u
+Xfixed2a  top2    vss     cap_cmim w=35.50u l=35.50u
+Xfixed2b  top2    vss     cap_cmim w=35.50u l=35.50u
+Xswmain2a bottom2 top2    cap_cmim w=38.20u l=38.20u
+Xswmain2b bottom2 top2    cap_cmim w=38.20u l=38.20u
 
 * ---------------------------------------------------------------- range gates
 * The switch is closed unless range is high and the hold has released.

@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # ---------------------------------------------------------------- sizes
 
-set unit       35.95
-set unit_sw    38.60
+set unit       35.50
+set unit_sw    38.20
 set rim        0.6
 set big        [expr {$unit + 2 * $rim}]
 set big_sw     [expr {$unit_sw + 2 * $rim}]

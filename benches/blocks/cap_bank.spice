@@ -22,8 +22,8 @@ Xdut   vdd vss top range vdd cap_bank
 Vref   ref    0     0
 Rref   cm     reftop 1g
 Iref   0      reftop dc 0 ac 1
-Xrefa  reftop vss   cap_cmim w=35.95u l=35.95u  $ must equal Xfixeda and Xfixedb of cells/cap_bank.spice
-Xrefb  reftop vss   cap_cmim w=35.95u l=35.95u
+Xrefa  reftop vss   cap_cmim w=35.50u l=35.50u  $ must equal Xfixeda and Xfixedb of cells/cap_bank.spice
+Xrefb  reftop vss   cap_cmim w=35.50u l=35.50u
 
 .control
 * ---------------------------------------------------------------- low range

@@ -25,8 +25,8 @@ Xtwo   vdd vss cm   top2 range vdd cap_pair
 * the fixed units and everything else at the node.
 Rref   cm     reftop 1g
 Iref   0      reftop dc 0 ac 1
-Xrefa  reftop vss   cap_cmim w=35.95u l=35.95u  $ must equal Xfixed1a and Xfixed1b of cells/cap_pair.spice
-Xrefb  reftop vss   cap_cmim w=35.95u l=35.95u
+Xrefa  reftop vss   cap_cmim w=35.50u l=35.50u  $ must equal Xfixed1a and Xfixed1b of cells/cap_pair.spice
+Xrefb  reftop vss   cap_cmim w=35.50u l=35.50u
 
 .control
 * ---------------------------------------------------------------- low range
