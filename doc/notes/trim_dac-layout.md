@@ -101,3 +101,7 @@ The power_down bench takes the bandpass phase between 4.5 us and 6 us after the 
 | high range, extracted DAC | -65.13 | -24.98 | -10.78 | -10.71 | -10.70 |
 
 The block bench benches/blocks/trim_dac.spice reads the operating point of named devices (xmp_f1_b and the like) for its headroom figures, which the extracted netlist does not have, so it now runs only with `--schematic`.
+
+## 7 Planted fault
+
+tests/faults/trim_dac_bits_exchanged.patch exchanges the code inputs of bits 4 and 5 in layout/trim_dac.tcl and cells/trim_dac.spice together, and its [[fault]] builds with `make extract`. In `signoff run signoff/donquad.toml --only faults -j 2` the build took 63 s and the fo_trimmed_low row 191 s, and the row failed at tt (-23.0 %, code 11), slow_cold (-22.7 %) and fast_cold (-23.1 %), while slow_hot gave -1.52 %.
