@@ -309,11 +309,16 @@ def settling_bench(session):
         figure(f"bottom_plate_{1e6 * at:.0f}us_mv", 1e3 * plate)
 
 
-PD_RISE = 6e-6
-PD_FALL = 16e-6
-PD_STOP = 24e-6
+# The reference phase is taken just before pd rises, once the filter has
+# settled after the supply ramp. With the drawn trim DAC the high range at
+# slow_cold settles about 0.25 us later than on the schematic, just after
+# the old window of 4.5 to 6 us (note Layout: the drawn trim DAC,
+# section 6), so pd rises at 8 us.
+PD_RISE = 8e-6
+PD_FALL = 18e-6
+PD_STOP = 26e-6
 PD_TONE_MVPP = 20
-PD_REFERENCE = (4.5e-6, 6e-6)
+PD_REFERENCE = (6.5e-6, 8e-6)
 PD_HELD = 2e-6
 PD_PERIODS = 2
 PD_HOP = 0.05e-6
