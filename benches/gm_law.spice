@@ -1,7 +1,7 @@
 gm_law: gm of one VDTA against the IB that the trim DAC delivers
 .param code = 0 drive_f = 1 drive_s = 0
 .include cells/vdta.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * supply, reference and common mode
 vsupply    vdd 0    dc {vdd}

@@ -1,7 +1,7 @@
 power: supply current at code 63 after power-up
 .param code = 63
 .include benches/fixture_tran.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 vinput in_source 0 pwl(0 0 {ramp} 1.65)
 vrange range_source 0 dc 0

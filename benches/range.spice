@@ -1,7 +1,7 @@
 range: bandpass peak at code 32 in both ranges
 .param code = 32 rng = 0
 .include benches/fixture_ac.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

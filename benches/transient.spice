@@ -1,7 +1,7 @@
 transient: whole filter from power-up through both range changes
 .param code = 32
 .include benches/fixture_tran.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * 1 MHz tone of 100 mVpp on the common mode
 vinput in_source 0 sin(1.65 0.05 1meg 0 0 0)

@@ -1,7 +1,7 @@
 tuning: bandpass peak at codes 0 and 63 in both ranges
 .param code = 0 rng = 0
 .include benches/fixture_ac.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -20,6 +20,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+# KLU factors the drawn filter's matrix about twenty times faster than
+# Sparse at -40 C, where Sparse spends nearly all its time in factoring,
+# but ngspice refuses a noise analysis under KLU, so those runs keep Sparse.
+def solver_options(control):
+    if re.search(r"(?m)^\s*noise\s", control):
+        return ".options method=gear reltol=1e-4"
+    return ".options method=gear reltol=1e-4 klu"
+
+
 class Session:
     """ngspice runs in the sign-off run folder, on the header and netlist it supplies."""
 
@@ -60,7 +69,7 @@ class Session:
             ".param " + " ".join(f"{key} = {value}" for key, value in params.items()),
             f".include {os.path.join(self.root, 'benches', fixture + '.spice')}",
             extra,
-            ".options method=gear reltol=1e-4",
+            solver_options(control),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
