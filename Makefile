@@ -62,11 +62,11 @@ extract: layout
 	  $(SIGNOFF) extract -D merged= --to build/magic signoff/$$block.toml || exit 1; \
 	done
 	@for cell in $(CELLS); do \
-	  $(PYTHON) -m donquad.merge_fingers build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 	$(PYTHON) layout/top_netlist.py cells/donquad.spice build/magic/donquad_wiring.spice build/merged build/merged/donquad.spice
 	$(SIGNOFF) extract -D merged= --to build/magic signoff/macro.toml donquad
-	$(PYTHON) -m donquad.merge_fingers build/magic/donquad.spice build/merged/donquad_flat.spice
+	$(PYTHON) layout/merge_fingers.py build/magic/donquad.spice build/merged/donquad_flat.spice
 
 # pictures of the drawn VDTA and top level for the datasheet
 layout-plot: layout

@@ -9,7 +9,6 @@ import numpy as np
 
 from . import measure, model, trim, wrdata
 from .measure import MeasureError
-from .merge_fingers import NetlistError, spice_value
 from .post import figure
 
 FIT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -61,9 +60,9 @@ def top_level(path=TOP_LEVEL, wired=WIRED_TOP):
         for match in re.finditer(r"(?mi)^cwire\S*\s+(\S+)\s+(\S+)\s+(\S+)", body.group(0)):
             if net in match.group(1, 2):
                 try:
-                    total += spice_value(match.group(3))
-                except NetlistError as error:
-                    raise MeasureError(f"{wired}: {error}") from None
+                    total += float(match.group(3))
+                except ValueError:
+                    raise MeasureError(f"{wired}: {match.group(0)!r} has no plain number") from None
         if total <= 0:
             raise MeasureError(f"{wired} has no wiring capacitor on {net}")
         wires[node] = total

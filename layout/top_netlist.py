@@ -10,6 +10,8 @@ import os
 import re
 import sys
 
+from merge_fingers import NetlistError, spice_value
+
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUBSTRATE = {"sub", "vsubs", "0"}
 
@@ -48,8 +50,12 @@ def wiring(path, nets):
             if node not in nets:
                 raise TopError(f"{path}:{number}: {node} is no net of the top level")
             ends.append(node)
+        try:
+            value = spice_value(match.group(3))
+        except NetlistError as error:
+            raise TopError(f"{path}:{number}: {error}") from None
         if ends[0] != ends[1]:
-            capacitors.append(f"cwire{len(capacitors)} {ends[0]} {ends[1]} {match.group(3)}")
+            capacitors.append(f"cwire{len(capacitors)} {ends[0]} {ends[1]} {value:.6g}")
     if not capacitors:
         raise TopError(f"{path} holds no capacitor")
     return capacitors

@@ -10,7 +10,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def merge(source, target):
-    return subprocess.run([sys.executable, "-m", "donquad.merge_fingers", source, target],
+    return subprocess.run([sys.executable, os.path.join("layout", "merge_fingers.py"), source, target],
                           capture_output=True, text=True, cwd=ROOT)
 
 

@@ -1,12 +1,17 @@
 # ----------------------------------------------------------------------
 # test_rules.py  tie distance and wide-line spacing on small layouts
 # ----------------------------------------------------------------------
+import importlib.util
 import math
+import os
 
 import klayout.db as db
 import pytest
 
-from donquad import rules
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("rules", os.path.join(ROOT, "layout", "rules.py"))
+rules = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(rules)
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)

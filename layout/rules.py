@@ -202,7 +202,7 @@ def measure(path, cell_name=None, netlist=None):
 
 def main(argv):
     parser = argparse.ArgumentParser(
-        prog="python3 -m donquad.rules",
+        prog="python3 layout/rules.py",
         description="Measure the N+ to substrate-tie distance (LU.b) and the space beside "
                     "wide lines on Metal1 to Metal5 and TopMetal2 of a GDS.")
     parser.add_argument("gds", help="layout to measure")
