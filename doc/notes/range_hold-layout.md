@@ -34,7 +34,7 @@ xm_tail_rel is a 1 µm PMOS with both of its diffusions on rails, and the upper 
 
 A fault inside the hold was tried so that the planted bypass would patch the layout script and the schematic together. The first version put the gates of the output stage on vss, and LVS of the faulted copy found top shorted to vss. The gate stub of xm_out_p, now running to the vss trunk, lay at the same height (about 106 µm) as the stub from the tail's top end and overlapped it between the two trunks. Stubs from the column and from the passives may share a height only where their trunk spans do not overlap, which holds in the drawn cell.
 
-The second version put the gate of xm_set on vdd. It matched in LVS, but the hold then released 0.52 µs after the ramp and 0.01 µs after pd fell, before bp and lp had risen. The range_change bench times its range changes from released, so each change came while the plates were still near vss, and at tt range_change_departure read 22.1 mV (met) while only the recovery row failed (2.2 µs). Any fault inside the hold moves released in the same way. The planted bypass therefore stays at the banks' hold input in cells/donquad.spice, the top level, which is not drawn and so still reaches the bench. With it applied to a copy of commit b46ff94, range_change_departure read 842 mV at tt on the drawn blocks.
+The second version put the gate of xm_set on vdd. It matched in LVS, but the hold then released 0.52 µs after the ramp and 0.01 µs after pd fell, before bp and lp had risen. The range_change bench times its range changes from released, so each change came while the plates were still near vss, and at tt range_change_departure read 22.1 mV (met) while only the recovery row failed (2.2 µs). Any fault inside the hold moves released in the same way. The planted bypass therefore stays at the banks' hold input in the top level. With it applied to cells/donquad.spice in a copy of commit b46ff94, before the top level was drawn, range_change_departure read 842 mV at tt on the drawn blocks. Now that the top level is drawn, the patch ties the banks' released input to vdd in layout/donquad.tcl and cells/donquad.spice together, and its build draws the top level and writes its netlist again.
 
 ### 3.3 Window wider than planned
 

@@ -27,7 +27,7 @@ signoff/sf_buffer.toml is of kind analog at tt, slow_cold and fast_cold. The dec
 | pole_bp | ≥ 135 MHz | peak reading within 0.1 % at the 8.5 MHz known-code peak of the high range |
 | pole_bp_fast_cold | ≥ 181 MHz | the same at 11.4 MHz, the highest known-code peak with mismatch |
 
-A pole at fp moves a Q = 1 peak down by about (fo/fp)²/4, which gives the two bp limits. The rules bench runs `python3 -m donquad.rules` on each of the three cells.
+A pole at fp moves a Q = 1 peak down by about (fo/fp)²/4, which gives the two bp limits. The rules bench runs `python3 layout/rules.py` on each of the three cells.
 
 ## 3 Failures met
 

@@ -104,4 +104,4 @@ The block bench benches/blocks/trim_dac.spice reads the operating point of named
 
 ## 7 Planted fault
 
-tests/faults/trim_dac_bits_exchanged.patch exchanges the code inputs of bits 4 and 5 in layout/trim_dac.tcl and cells/trim_dac.spice together, and its [[fault]] builds with `make extract`. In `signoff run signoff/donquad.toml --only faults -j 2` the build took 63 s and the fo_trimmed_low row 191 s, and the row failed at tt (-23.0 %, code 11), slow_cold (-22.7 %) and fast_cold (-23.1 %), while slow_hot gave -1.52 %.
+tests/faults/trim_dac_bits_exchanged.patch exchanges the code inputs of bits 4 and 5 in layout/trim_dac.tcl and cells/trim_dac.spice together, and its [[fault]] builds with `make extract` (now `make extract DRAWN=trim_dac CELLS=trim_dac`, which draws and extracts the DAC alone and then the top level). In `signoff run signoff/donquad.toml --only faults -j 2`, with the whole `make extract`, the build took 63 s and the fo_trimmed_low row 191 s, and the row failed at tt (-23.0 %, code 11), slow_cold (-22.7 %) and fast_cold (-23.1 %), while slow_hot gave -1.52 %.
