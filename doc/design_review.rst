@@ -254,10 +254,12 @@ drawn VDTA, by reading and hand calculation. The table below lists its cases.
        before drawing) pass in the fault copies.
      - serious
      - Both faults patch the layout script and the schematic together, with
-       a build step that draws and extracts again, when those blocks are
-       drawn.
-     - the faults of the filter configuration after the DAC and the banks
-       are drawn.
+       a build step that draws and extracts the patched block again, then
+       the top level and its netlist. The buffer and range-hold faults do
+       the same, the latter in the top level's script and schematic.
+     - the four faults of the filter configuration, each built with
+       ``make extract`` limited to its block, in every CI run since the
+       whole filter was drawn.
 
 5. Cases of the fifth review
 ----------------------------

@@ -188,8 +188,9 @@ Trimmed fo under mismatch at slow_hot, in doc/notes).
 
 ## 4 Use
 
-The project needs ngspice, Magic, the IHP SG13G2 PDK under $PDK_ROOT and the
-`signoff` command, which is the project's sign-off and a required tool. Only a
+The project needs ngspice, Magic, xschem (for the test of the symbol), the
+IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command, which is the
+project's sign-off and a required tool. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, which `make check` prints whole at its
 end. Python 3.11 with NumPy, pytest and the KLayout module runs the
@@ -198,10 +199,11 @@ Matplotlib draws the datasheet's plots.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the VDTA drawn and extracted, then the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
-| `make layout` | the VDTA drawn by layout/vdta.tcl in Magic, written to build/gds |
-| `make extract` | the VDTA extracted by `signoff extract`, with its parallel fingers merged into build/merged, the netlist that every filter bench simulates |
-| `make layout-plot` | the picture doc/vdta_layout.png of the drawn VDTA |
+| `make sim` | every block and the top level drawn and extracted, then the filter at tt, code 32, both ranges: fo, Q and the passband gains of lp, bp and hp |
+| `make layout` | every block drawn by its script in layout/, then the top level by layout/donquad.tcl, written to build/gds, with the LEF in build/lef and the top level's own wiring extracted |
+| `make macro` | the hard macro: build/gds/donquad.gds and build/lef/donquad.lef |
+| `make extract` | every block extracted by `signoff extract` with its parallel fingers merged into build/merged, the netlist build/merged/donquad.spice of the blocks and the top level's wiring that every filter bench simulates, and the whole top level extracted flat for signoff/macro.toml |
+| `make layout-plot` | the pictures doc/vdta_layout.png and doc/donquad_layout.png of the drawn VDTA and top level |
 | `make check` | the Python tests, the layout and its extraction, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings-trim` | the trim bench at the four crossings, outside CI |
 | `make plots` | the datasheet's plots in doc/plots, from the folders of the last `make check` and `make crossings-trim` |
@@ -211,7 +213,7 @@ Matplotlib draws the datasheet's plots.
 | `signoff sim signoff/donquad.toml mismatch_split --corner tt` | σ of the untrimmed fo at code 21 split by device class, outside CI (about 6 minutes) |
 | `signoff sim signoff/donquad.toml trim_fit --corner tt` | the trim law's constants refitted on typical process, outside CI (about 7 to 11 minutes) |
 | `python3 -m donquad.trim` | the trim code of one range from one measured peak |
-| `python3 -m donquad.rules GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
+| `python3 layout/rules.py GDS` | the tie distance (LU.b) and the wide-line spacing of a GDS |
 
 `.ci/run` installs what CI needs and calls `make check`. The crossings of the
 corners are run by hand from signoff/crossings/crossings.toml, outside CI
@@ -222,9 +224,10 @@ corners are run by hand from signoff/crossings/crossings.toml, outside CI
 | Folder | Content |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block |
-| layout | the Magic Tcl script of the VDTA and the script of its picture |
+| layout | one Magic Tcl script for each drawn block and one for the top level, with their shared drawing procedures, and the layout tools: the resistor layers, the finger merge, the top level's wiring and netlist, the rule script and the picture |
 | benches | ngspice decks of the sign-off benches and their fixtures; blocks/ holds each block's own testbench |
-| donquad | Python measurement code, the model, the trim procedure, the rule script, the plot script, the finger merge of the extracted VDTA and the command benches |
-| signoff | the sign-off configurations, the locked limits, the crossing configuration and the pending list |
+| donquad | Python measurement code, the model, the trim procedure, the plot script and the command benches |
+| signoff | the sign-off configurations (the filter, each drawn block and the top level), the locked limits, the crossing configuration and the pending list |
+| xschem | the symbol of the top level, for a chip team's own schematic |
 | tests | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | doc | the datasheet and its plots, the design review table, the layout picture and notes on design failures |
