@@ -4,6 +4,7 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -34,9 +35,11 @@ FIXED_READINGS = (("bank_low", "-i(vbank_low)"), ("bank_high", "-i(vbank_high)")
                   ("bp_buffer_gain", "v(buffer_bp_out)"), ("hp_buffer_in", "-i(vbuffer_hp)"))
 NOISE_OUTPUTS = ("z", "xp", "xn", "sum")
 
-COARSE_SWEEP = "ac dec 10 1meg 40meg"
-FINE_DECADE = 50
-FINE_SPAN = (0.45, 2.2)
+# One sweep for each code: at -40 C every AC run of the drawn filter starts
+# with an operating point of about 10 s, which a second, finer sweep would
+# repeat. The codes of each range are split over SWEEP_RUNS ngspice runs.
+CODE_SWEEP = "ac dec 50 1meg 40meg"
+SWEEP_RUNS = 4
 NOISE_SWEEP = "dec 20 10k 20meg"  # with one point per summary, so that each device is kept
 
 
@@ -293,21 +296,15 @@ class Blocks:
 
 # ---------------------------------------------------------------- the filter on transistors
 
-def sweep_control(range_bit, supply):
-    """Every code of one range: a coarse sweep, then a fine one around its peak.
+def sweep_control(range_bit, supply, codes):
+    """Some codes of one range, each with one sweep.
 
     The code pins are set with alter, which keeps the circuit and saves a
     reset, the larger part of each setting's time."""
-    low, high = FINE_SPAN
     lines = []
-    for code in trim.CODES:
+    for code in codes:
         lines += [f"alter vcode{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(6)]
-        lines += [COARSE_SWEEP,
-                  "let bp_gain = mag(v(bp)/v(in))",
-                  "meas ac coarse_peak max_at bp_gain",
-                  f"let fine_low = coarse_peak*{low}",
-                  f"let fine_high = coarse_peak*{high}",
-                  f"ac dec {FINE_DECADE} $&fine_low $&fine_high",
+        lines += [CODE_SWEEP,
                   "let bp_gain = mag(v(bp)/v(in))",
                   f"wrdata model_sweep_{range_bit}_{code}.txt bp_gain",
                   "destroy all"]
@@ -316,11 +313,19 @@ def sweep_control(range_bit, supply):
 
 def run_sweep(session):
     """fo and Q of the bandpass at every code in both ranges: {(code, range): (fo, q)}."""
+    codes = list(trim.CODES)
+    jobs = [(range_bit, part) for range_bit in trim.RANGE_BITS.values() for part in range(SWEEP_RUNS)]
+
+    def run(job):
+        range_bit, part = job
+        session.run(f"model_sweep_{range_bit}_part{part}", {"code": 0, "rng": range_bit},
+                    sweep_control(range_bit, session.supply, codes[part::SWEEP_RUNS]))
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(run, jobs))
     result = {}
     for range_bit in trim.RANGE_BITS.values():
-        session.run(f"model_sweep_{range_bit}", {"code": 0, "rng": range_bit},
-                    sweep_control(range_bit, session.supply))
-        for code in trim.CODES:
+        for code in codes:
             table = session.table(f"model_sweep_{range_bit}_{code}.txt", ["frequency", "bp_gain"])
             fo, _, q = measure.bandpass_peak(table["frequency"], table["bp_gain"])
             result[(code, range_bit)] = (fo, q)
