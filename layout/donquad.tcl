@@ -94,18 +94,20 @@ proc track {net y stops} {
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     hwire 3 $x0 $x1 $y
-    # a net label on the track, clear of its vias
+    # a net label on the track, clear of its vias, or on its only via
     set middle [expr {($x0 + $x1) / 2.0}]
+    set at $x0
     foreach x [list $middle [expr {$middle + 0.6}] [expr {$middle - 0.6}]] {
         set clear [expr {$x > $x0 && $x < $x1}]
         foreach stop_x $xs {if {abs($stop_x - $x) < 0.4} {set clear 0}}
         if {$clear} {
-            set x [format %.3f $x]
-            box values ${x}um ${y}um ${x}um ${y}um
-            label $net c m3
+            set at $x
             break
         }
     }
+    set at [format %.3f $at]
+    box values ${at}um ${y}um ${at}um ${y}um
+    label $net c m3
 }
 
 # metal 3 stub from a side pin to the vertical at x
