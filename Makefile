@@ -73,12 +73,24 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/vdta.gds doc/vdta_layout.png --width 700
 	$(PYTHON) layout/plot.py build/gds/donquad.gds doc/donquad_layout.png --width 700
 
-# the pending list is printed whole whatever the verdict, because signoff
-# shows only its keys with a colon
+# The drawn blocks' and the top level's configurations run side by side,
+# each into its own log, before the filter's, which uses every core itself.
+# The pending list is printed whole whatever the verdict, because signoff
+# shows only its keys with a colon.
+BLOCK_CONFIGS := $(filter-out signoff/donquad.toml,$(CONFIGS))
+
 check: test extract
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/check-$$name.rc; \
+	  ( $(SIGNOFF) run $$config > build/check-$$name.log 2>&1; echo $$? > build/check-$$name.rc ) & \
 	done; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check-$$name.log; \
+	  test "$$(cat build/check-$$name.rc 2>/dev/null)" = 0 || { echo "check: $$config did not pass"; status=1; }; \
+	done; \
+	$(SIGNOFF) run signoff/donquad.toml || status=1; \
 	echo; echo "signoff/pending (open rows and parts not built yet):"; \
 	cat signoff/pending || status=1; \
 	exit $$status
