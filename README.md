@@ -31,107 +31,121 @@ IB, and a range pin halves both integrating capacitors to double fo.
 The datasheet, "Donquad tunable biquad, IHP SG13G2" in doc/, describes the
 design, its pins and operating conditions, power-down, range change, supply
 rejection, large signals, the trim procedure and the model, with its main
-curves. The table below is taken from the CI run of commit e749b6f
+curves. The table below is taken from the CI run of commit d738043
 (2026-12-25, `.ci/run` on a fresh clone with an empty HOME, `signoff run
 signoff/donquad.toml`, verdict SIGNOFF PASS), the same run as the datasheet.
-Every filter bench simulates the VDTA as extracted from its layout, with the
-trim DAC, the capacitor banks, the range hold and the buffers as schematics.
-The sign-off table labels these figures "on the schematic" because the
-configuration is of kind models, which the extracted VDTA inside it does not
-change. Model figures come from the model bench of the same run. Mismatch
-rows give the range over 10 samples of seed 1.
+Every filter bench simulates the whole filter as drawn: the VDTAs, the trim
+DAC, the capacitor banks, the range hold and the output buffers as extracted
+from their layouts, with their parallel fingers merged, and the top level's
+own wiring as Magic extracts it from the top cell ("extracted filter"). The
+sign-off table labels these figures "on the schematic" because the
+configuration is of kind models, which the extracted netlists inside it do
+not change. Model figures come from the model bench of the same run.
+Mismatch rows give the range over 10 samples of seed 1.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | -0.832 | 0.817 | -0.357 | -0.950 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.0300 | -0.0305 | 0.0480 | 0.147 | extracted VDTA | met |
-| q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 1.00 | 0.984 | 0.991 | 1.02 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.586 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.6 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 16.5 | 14.9 | 14.5 | 17.6 | extracted VDTA | met |
-| q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.977 to 1.03 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.07 | 4.99 | 3.89 | 6.70 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.1 | 9.90 | 7.72 | 13.3 | extracted VDTA | reported |
-| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.701 to 1.06 |  | -0.805 to 1.05 | -1.57 to 1.16 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.753 to 0.797 |  | -1.08 to 1.36 | -1.02 to 1.15 | extracted VDTA | met |
-| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.978 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 2.1e-05 | 1.5e-05 | 2.2e-05 | 6e-06 | extracted VDTA | met |
-| power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
-| bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
-| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
-| psrr_1mhz (dB), own row | ≥ 40 | 54.9 | 53.4 | 52.0 | 55.9 | extracted VDTA | met |
-| large_signal_input (mVpp), own row | reported | 1280 | 1294 | 1300 | 928 | extracted VDTA | reported |
-| power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
-| power_down_current_corners (µA), own row | reported | 0.122 | 0.0896 | 0.146 | 0.0947 | extracted VDTA | reported |
-| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
-| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
-| wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
-| range_change_departure (mV), own row | ≤ 60 | 15.2 | 9.14 | 10.9 | 11.8 | extracted VDTA | met |
-| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.170 | 0.200 | 0.130 | extracted VDTA | met |
+| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted filter | met |
+| fo_trimmed_low (%) | ±2 | -0.730 | -0.651 | -0.264 | -0.898 | extracted filter | met |
+| fo_trimmed_high (%) | ±2 | 0.614 | 0.802 | -0.336 | 0.620 | extracted filter | met |
+| q_low | 0.85 to 1.15 | 0.996 | 0.987 | 0.985 | 1.01 | extracted filter | met |
+| q_high | 0.85 to 1.15 | 0.997 | 0.981 | 0.985 | 1.01 | extracted filter | met |
+| range_ratio | 1.88 to 2.12 | 1.99 | 2.00 | 2.00 | 1.99 | extracted filter | met |
+| thd_lp (dBc) | ≤ -36 | -68.0 | -68.5 | -74.7 | -65.6 | extracted filter | met |
+| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted filter | met |
+| model_fo (%) | ≤ 3 | 0.502 | 0.535 | 1.25 | 0.674 | model against extracted filter | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted filter | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted filter | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.23 |  |  |  | extracted filter | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.7 |  |  |  | extracted filter | met |
+| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted filter | met |
+| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted filter | met |
+| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted filter | met |
+| stability (%) | ≤ 30 | 16.3 | 14.1 | 13.4 | 17.5 | extracted filter | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.977 to 1.02 |  |  |  | extracted filter | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted filter | met |
+| fo_untrimmed_low (MHz) | reported | 5.08 | 5.00 | 3.89 | 6.70 | extracted filter | reported |
+| fo_untrimmed_high (MHz) | reported | 10.1 | 9.98 | 7.77 | 13.3 | extracted filter | reported |
+| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted filter | reported |
+| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted filter | reported |
+| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.5 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.39 | 2.78 | 2.94 | 3.55 | extracted filter | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.666 to 0.859 |  | -0.979 to 0.914 | -1.49 to 0.209 | extracted filter | met |
+| fo_high_mismatch (%), own row | ±2 | -0.443 to 1.09 |  | -0.837 to 1.17 | -1.34 to 0.896 | extracted filter | met |
+| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.11 | schematic (capacitor bank) | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.968 to 1.00 | 0.982 to 1.04 | extracted filter | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.968 to 1.01 | 0.986 to 1.05 | extracted filter | met |
+| thd_settled (mV), own row | ±1 | 1.3e-05 | -6e-06 | 0.00012 | -1.5e-05 | extracted filter | met |
+| power_settled (%), own row | ±0.5 | -0.0011 |  |  |  | extracted filter | met |
+| bp_peak_reading (%), own row | ±0.1 | -0.0662 | -0.0528 | -0.0539 | -0.0804 | extracted filter | met |
+| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted filter | reported |
+| psrr_1mhz (dB), own row | ≥ 40 | 49.4 | 49.3 | 48.1 | 49.9 | extracted filter | met |
+| large_signal_input (mVpp), own row | reported | 1282 | 1257 | 1302 | 927 | extracted filter | reported |
+| power_down_current (µA), own row | ≤ 1 | 0.126 |  |  |  | extracted filter | met |
+| power_down_current_corners (µA), own row | reported | 0.126 | 0.0921 | 0.149 | 0.0962 | extracted filter | reported |
+| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.166 | extracted filter | reported |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted filter | met |
+| wake_up (µs), own row | ≤ 5 | 3.99 | 4.24 | 4.14 | 4.34 | extracted filter | met |
+| range_change_departure (mV), own row | ≤ 60 | 9.11 | 11.4 | 5.76 | 10.9 | extracted filter | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.150 | 0.180 | 0.0800 | 0.130 | extracted filter | met |
 
 All 19 binding rows of the specification and every row of the project's own
-are met at every corner. The stretch row dynamic_range reads 50.4 to 52.6 dB
-in the model against 55 dB after three attempts (the note Noise: dynamic
-range short of the stretch row, in doc/notes) and is printed unmet. The power
-at code 63 and tt is 10.27 mW, under the 10.4 mW that "Donquad architecture",
-section 7.3, sets to leave room for the tracking loop, and the dynamic range
-on the transistors at tt is 51.62 dB (model bench). The power is largest at
-fast_cold, 11.67 mW at 3.6 V.
+are met at every corner on the extracted filter. The stretch row
+dynamic_range reads 50.5 to 52.6 dB in the model against 55 dB after three
+attempts (the note Noise: dynamic range short of the stretch row, in
+doc/notes) and is printed unmet. The power at code 63 and tt is 10.27 mW,
+under the 10.4 mW that "Donquad architecture", section 7.3, sets to leave
+room for the tracking loop, and 11.67 mW at fast_cold and 3.6 V. Against the
+run of commit e749b6f, with only the VDTA extracted, the supply rejection at
+1 MHz fell from 52.0 to 55.9 dB to 48.1 to 49.9 dB, the wake-up rose from
+3.79 to 4.04 µs to 3.99 to 4.34 µs, and fo at a fixed code is within 0.7 %
+of its old value after the banks' units were resized for the drawn
+parasitics (the note Layout: the drawn top level).
 
 The planted faults were caught in the same run: with bits 4 and 5 of the trim
-DAC exchanged fo_trimmed_low reads down to -23.1 % (outside ±2 % at three
-corners of four), with the range inverter left out range_ratio reads 0.50,
-with the buffer sink's power-down switch on the wrong rail
-power_down_current reads 101 µA, and with the range hold bypassed
-range_change_departure reads 810 to 908 mV. With one tail unit of the transconductor left
-unconnected in the layout script, LVS of the VDTA fails.
+DAC exchanged fo_trimmed_low reads -2.59 to -22.99 %, with the range gate left
+out of the banks range_ratio reads 0.50, with the buffer sink's power-down
+switch on the wrong rail power_down_current reads 101 µA, and with the range
+hold bypassed range_change_departure reads 777 to 910 mV. Each patches a
+layout script and its schematic together and draws and extracts the block
+and the top level again. With one C2 unit of the banks left unconnected in
+the layout script LVS of the banks fails, and with one tail unit of the
+transconductor left unconnected LVS of the VDTA fails.
 
-The drawn VDTA has its own configuration, signoff/vdta.toml, which gave
-SIGNOFF PASS in the same run. It is DRC clean in the PDK's KLayout deck and
-matches its schematic in LVS, with an area of 150,674 µm². Its own rows,
-measured on the extracted netlist at tt, slow_cold and fast_cold, are listed
-below.
+Every drawn block and the top level has its own configuration of kind analog,
+and each gave SIGNOFF PASS in the same run, DRC clean in the PDK's KLayout
+deck and matched in LVS, with the rows below on its extracted netlist. Each
+also holds the tie distance (LU.b) and the wide-line spacing of the project's
+rule script at zero violations.
 
-| Row | Limit | tt | slow_cold | fast_cold | Status |
+| Configuration | Row | Limit | tt | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| gm_linearity_vdta (%) | ≤ 10 | 5.65 | 5.76 | 6.52 | met |
-| tie_distance (LU.b), violations | 0 | 0 | 0 | 0 | met |
-| wide_line_spacing, violations | 0 | 0 | 0 | 0 | met |
+| signoff/trim_dac.toml | ib_inl (unit) | ≤ 0.1 | 0.00011 | 0.00017 | 0.00015 |
+| signoff/trim_dac.toml | ib_dnl (unit) | ≤ 0.1 | 0.00010 | 0.00013 | 0.00017 |
+| signoff/cap_pair.toml | cap_pair_residual (fF) | ≤ 60 | 58.5 | 57.4 | 58.7 |
+| signoff/sf_buffer.toml | gain_lp, gain_bp, gain_hp (dB) | ≥ -2 | -1.53 to -1.54 | -1.53 to -1.55 | -1.46 to -1.47 |
+| signoff/sf_buffer.toml | pole_lp (MHz) | ≥ 60 | 81.2 | 95.1 | 96.8 |
+| signoff/sf_buffer.toml | pole_bp (MHz) | ≥ 135, ≥ 181 at fast_cold | 170 | 193 | 197 |
+| signoff/sf_buffer.toml | pole_hp (MHz) | ≥ 60 | 71.7 | 82.0 | 83.9 |
+| signoff/range_hold.toml | release_delay (µs) | ≤ 2 | 0.37 | 1.05 | 0.22 |
+| signoff/vdta.toml | gm_linearity_vdta (%) | ≤ 10 | 5.65 | 5.76 | 6.52 |
+| signoff/macro.toml | fo_trimmed_low_macro, fo_trimmed_high_macro (%) | ±2 | -0.76, +0.56 | | |
+| signoff/macro.toml | q_low_macro, q_high_macro | 0.85 to 1.15 | 0.996, 0.997 | | |
 
-The whole CI run took 20 min 57 s of wall time and 118 CPU minutes on 8
-cores, of which the four faults of the filter took 214 s. The model bench,
-the longest job, took the times below on one core in that run (file times of
-its run folder).
+The macro measures 882 µm by 933 µm (822,949 µm²) and is handed over as GDS
+and LEF from `make macro`, with the netlists, the model, the datasheet and
+the xschem symbol xschem/donquad.sym.
 
-| Corner | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| model bench (s) | 260 | 919 | 255 | 572 |
+The whole CI run took 23 min 57 s of wall time on 8 cores: the blocks' and
+the top level's configurations ran side by side before the filter's, whose
+spec rows took 864 s and whose four faults took 301 s.
 
 The open items, with their reasons, are listed in signoff/pending, which
-`make check` prints at its end. It holds two rows. One runs outside CI: the
-residual capacitance of the switched-off bank half at the crossings, 64.9 fF
-against the crossing configuration's 60 fF (the note Crossing runs, section
-6). The other is the aim of ±0.75 % for the nominal trimmed fo, which three
-corners of the low range miss by up to 0.2 % because one DAC step there is
-1.7 to 2.2 % of fo (the note Trim law and known code, section 8).
+`make check` prints at its end. It holds one row: the aim of ±0.75 % for the
+nominal trimmed fo, which fast_cold misses in the low range (-0.90 %) and
+slow_cold in the high range (+0.80 %), because one DAC step there is 1.7 to
+2.2 % of fo and the law already takes the nearest code (the note Layout: the
+drawn top level, section 4).
 
 ## 2 Pins
 

@@ -87,11 +87,11 @@ against the transistors, supply and temperature were run outside CI
 
 ## 4 Electrical characteristics
 
-The table below is taken from the CI run of commit e749b6f (`.ci/run` on a
+The table below is taken from the CI run of commit d738043 (`.ci/run` on a
 fresh clone, `signoff run signoff/donquad.toml`, 2026-12-25). "Extracted
-VDTA" means the filter with both VDTAs as extracted from their layout and the
-trim DAC, capacitor banks, range hold, buffers and top level from their
-schematics. The sign-off
+filter" means the whole filter as drawn: every block as extracted from its
+layout and the top level's own wiring as extracted from the top cell
+(section 12). The sign-off
 tool's own table labels these figures "on the schematic", because the
 configuration is of kind models. "Model" figures come from the model of
 section 11, fitted in the same run. Mismatch rows give the range over 10
@@ -102,49 +102,49 @@ project's additions to the specification's limits.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted VDTA | met |
-| fo_trimmed_low (%) | ±2 | -0.832 | 0.817 | -0.357 | -0.950 | extracted VDTA | met |
-| fo_trimmed_high (%) | ±2 | -0.0300 | -0.0305 | 0.0480 | 0.147 | extracted VDTA | met |
-| q_low | 0.85 to 1.15 | 1.00 | 0.991 | 0.992 | 1.01 | extracted VDTA | met |
-| q_high | 0.85 to 1.15 | 1.00 | 0.984 | 0.991 | 1.02 | extracted VDTA | met |
-| range_ratio | 1.88 to 2.12 | 1.98 | 1.98 | 1.98 | 1.98 | extracted VDTA | met |
-| thd_lp (dBc) | ≤ -36 | -68.0 | -68.7 | -74.7 | -65.6 | extracted VDTA | met |
-| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted VDTA | met |
-| model_fo (%) | ≤ 3 | 0.586 | 0.627 | 1.24 | 0.642 | model against extracted VDTA | met |
-| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted VDTA | met |
-| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted VDTA | met |
-| span_high_bottom (MHz) | ≤ 5.4 | 5.20 |  |  |  | extracted VDTA | met |
-| span_high_top (MHz) | ≥ 14.4 | 14.6 |  |  |  | extracted VDTA | met |
-| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted VDTA | met |
-| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted VDTA | met |
-| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted VDTA | met |
-| stability (%) | ≤ 30 | 16.5 | 14.9 | 14.5 | 17.6 | extracted VDTA | met |
-| q_low_mismatch | 0.85 to 1.15 | 0.979 to 1.02 |  |  |  | extracted VDTA | met |
-| q_high_mismatch | 0.85 to 1.15 | 0.977 to 1.03 |  |  |  | extracted VDTA | met |
-| fo_untrimmed_low (MHz) | reported | 5.07 | 4.99 | 3.89 | 6.70 | extracted VDTA | reported |
-| fo_untrimmed_high (MHz) | reported | 10.1 | 9.90 | 7.72 | 13.3 | extracted VDTA | reported |
-| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted VDTA | reported |
-| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted VDTA | reported |
-| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.4 | 52.1 | model | stretch, unmet |
-| q_all_codes (%) | ≤ 10 | 1.69 | 2.48 | 2.53 | 4.06 | extracted VDTA | stretch, met |
-| fo_low_mismatch (%), own row | ±2 | -0.701 to 1.06 |  | -0.805 to 1.05 | -1.57 to 1.16 | extracted VDTA | met |
-| fo_high_mismatch (%), own row | ±2 | -0.753 to 0.797 |  | -1.08 to 1.36 | -1.02 to 1.15 | extracted VDTA | met |
-| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.10 | schematic (capacitor bank) | met |
-| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.981 to 1.01 | 0.975 to 1.04 | extracted VDTA | met |
-| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.978 to 1.01 | 0.975 to 1.06 | extracted VDTA | met |
-| thd_settled (mV), own row | ±1 | 2.1e-05 | 1.5e-05 | 2.2e-05 | 6e-06 | extracted VDTA | met |
-| power_settled (%), own row | ±0.5 | -0.00083 |  |  |  | extracted VDTA | met |
-| bp_peak_reading (%), own row | ±0.1 | -0.0603 | -0.0478 | -0.0494 | -0.0731 | extracted VDTA | met |
-| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted VDTA | reported |
-| psrr_1mhz (dB), own row | ≥ 40 | 54.9 | 53.4 | 52.0 | 55.9 | extracted VDTA | met |
-| large_signal_input (mVpp), own row | reported | 1280 | 1294 | 1300 | 928 | extracted VDTA | reported |
-| power_down_current (µA), own row | ≤ 1 | 0.122 |  |  |  | extracted VDTA | met |
-| power_down_current_corners (µA), own row | reported | 0.122 | 0.0896 | 0.146 | 0.0947 | extracted VDTA | reported |
-| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.168 | extracted VDTA | reported |
-| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted VDTA | met |
-| wake_up (µs), own row | ≤ 5 | 3.79 | 3.94 | 3.89 | 4.04 | extracted VDTA | met |
-| range_change_departure (mV), own row | ≤ 60 | 15.2 | 9.14 | 10.9 | 11.8 | extracted VDTA | met |
-| range_change_recovery (µs), own row | ≤ 2 | 0.180 | 0.170 | 0.200 | 0.130 | extracted VDTA | met |
+| gm_linearity (%) | ≤ 10 | 5.65 | 5.76 | 4.40 | 6.52 | extracted filter | met |
+| fo_trimmed_low (%) | ±2 | -0.730 | -0.651 | -0.264 | -0.898 | extracted filter | met |
+| fo_trimmed_high (%) | ±2 | 0.614 | 0.802 | -0.336 | 0.620 | extracted filter | met |
+| q_low | 0.85 to 1.15 | 0.996 | 0.987 | 0.985 | 1.01 | extracted filter | met |
+| q_high | 0.85 to 1.15 | 0.997 | 0.981 | 0.985 | 1.01 | extracted filter | met |
+| range_ratio | 1.88 to 2.12 | 1.99 | 2.00 | 2.00 | 1.99 | extracted filter | met |
+| thd_lp (dBc) | ≤ -36 | -68.0 | -68.5 | -74.7 | -65.6 | extracted filter | met |
+| power (mW) | ≤ 12 | 10.27 |  |  |  | extracted filter | met |
+| model_fo (%) | ≤ 3 | 0.502 | 0.535 | 1.25 | 0.674 | model against extracted filter | met |
+| span_low_bottom (MHz) | ≤ 2.7 | 2.63 |  |  |  | extracted filter | met |
+| span_low_top (MHz) | ≥ 7.2 | 7.36 |  |  |  | extracted filter | met |
+| span_high_bottom (MHz) | ≤ 5.4 | 5.23 |  |  |  | extracted filter | met |
+| span_high_top (MHz) | ≥ 14.4 | 14.7 |  |  |  | extracted filter | met |
+| function_tt (dB) | ≥ -4 | -1.53 |  |  |  | extracted filter | met |
+| function_corners (dB) | ≥ -4 | -1.53 | -1.53 | -1.59 | -1.47 | extracted filter | met |
+| passband (dB) | ≥ -4 | -1.51 | -1.52 | -1.60 | -1.44 | extracted filter | met |
+| stability (%) | ≤ 30 | 16.3 | 14.1 | 13.4 | 17.5 | extracted filter | met |
+| q_low_mismatch | 0.85 to 1.15 | 0.977 to 1.02 |  |  |  | extracted filter | met |
+| q_high_mismatch | 0.85 to 1.15 | 0.978 to 1.03 |  |  |  | extracted filter | met |
+| fo_untrimmed_low (MHz) | reported | 5.08 | 5.00 | 3.89 | 6.70 | extracted filter | reported |
+| fo_untrimmed_high (MHz) | reported | 10.1 | 9.98 | 7.77 | 13.3 | extracted filter | reported |
+| drift_cold (%) | reported | 13.6 | 13.9 | 13.9 | 13.5 | extracted filter | reported |
+| drift_hot (%) | reported | -11.2 | -11.4 | -11.4 | -11.1 | extracted filter | reported |
+| dynamic_range (dB) | ≥ 55 | 51.2 | 52.6 | 50.5 | 52.1 | model | stretch, unmet |
+| q_all_codes (%) | ≤ 10 | 1.39 | 2.78 | 2.94 | 3.55 | extracted filter | stretch, met |
+| fo_low_mismatch (%), own row | ±2 | -0.666 to 0.859 |  | -0.979 to 0.914 | -1.49 to 0.209 | extracted filter | met |
+| fo_high_mismatch (%), own row | ±2 | -0.443 to 1.09 |  | -0.837 to 1.17 | -1.34 to 0.896 | extracted filter | met |
+| leaker_fast_hot (MOhm), own row | ≥ 2 |  |  |  | 2.11 | schematic (capacitor bank) | met |
+| q_low_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.968 to 1.00 | 0.982 to 1.04 | extracted filter | met |
+| q_high_mismatch_ends, own row | 0.85 to 1.15 |  |  | 0.968 to 1.01 | 0.986 to 1.05 | extracted filter | met |
+| thd_settled (mV), own row | ±1 | 1.3e-05 | -6e-06 | 0.00012 | -1.5e-05 | extracted filter | met |
+| power_settled (%), own row | ±0.5 | -0.0011 |  |  |  | extracted filter | met |
+| bp_peak_reading (%), own row | ±0.1 | -0.0662 | -0.0528 | -0.0539 | -0.0804 | extracted filter | met |
+| power_corners (mW), own row | reported | 10.27 | 9.18 | 9.01 | 11.67 | extracted filter | reported |
+| psrr_1mhz (dB), own row | ≥ 40 | 49.4 | 49.3 | 48.1 | 49.9 | extracted filter | met |
+| large_signal_input (mVpp), own row | reported | 1282 | 1257 | 1302 | 927 | extracted filter | reported |
+| power_down_current (µA), own row | ≤ 1 | 0.126 |  |  |  | extracted filter | met |
+| power_down_current_corners (µA), own row | reported | 0.126 | 0.0921 | 0.149 | 0.0962 | extracted filter | reported |
+| power_down_current_fast_hot (µA), own row | reported |  |  |  | 0.166 | extracted filter | reported |
+| power_down_iref (V), own row | ≤ 1 | 0.0056 | 0.005 | 0.0075 | 0.0041 | extracted filter | met |
+| wake_up (µs), own row | ≤ 5 | 3.99 | 4.24 | 4.14 | 4.34 | extracted filter | met |
+| range_change_departure (mV), own row | ≤ 60 | 9.11 | 11.4 | 5.76 | 10.9 | extracted filter | met |
+| range_change_recovery (µs), own row | ≤ 2 | 0.150 | 0.180 | 0.0800 | 0.130 | extracted filter | met |
 
 The specification's 19 binding rows and every own row are met at every
 corner. The stretch row dynamic_range reads 50.4 to 52.6 dB against 55 dB and
@@ -503,30 +503,42 @@ long as the others.
 
 ## 12 Layout
 
-The VDTA is drawn in Magic from the PDK's device generators and is DRC clean
-in the PDK's KLayout deck and LVS clean against its schematic. Its input pairs
-are common centroid with end dummies, its tail mirrors a 3×3 array with the
-diode in the centre, and the loop devices of each squarer sit in isolated
-p-wells, matched at pocket level in common centroid with their replicas. The
-power-down switches sit outside these arrays. Every filter bench simulates its
-extracted netlist, with Magic's parallel fingers merged into one device each
-(the wiring capacitance is kept whole).
+Every block is drawn in Magic from the PDK's device generators by its own script in layout/, and layout/donquad.tcl places the blocks and writes every top-level wire. Each block and the top level are DRC clean in the PDK's KLayout deck and match their schematics in LVS, each in its own configuration of kind analog, which gave SIGNOFF PASS in the CI run of commit d738043. The blocks and their matching are listed below.
 
-![The drawn VDTA](vdta_layout.png)
+| Block | Cell | Size (µm) | Matching |
+|---|---|---|---|
+| VDTA | vdta | 415 × 363 | input pairs common centroid with end dummies, tail mirrors a 3×3 array with the diode in the centre, loop devices of each squarer in isolated p-wells in common centroid with their replicas |
+| trim DAC | trim_dac | 359 × 474 | the 1u/8u units of the four IB outputs in one array of 22 rows by 26 columns with dummies, columns in the order ABCDDCBA, the base and bits 1 to 5 of every output centred on the array's centre; the IA units likewise in 11 rows |
+| capacitor banks | cap_pair | 186 × 145 | C1 and C2 in two rows, each part with one unit in each row at mirrored columns, so that both ranges are common centroid; the range switches in the centre gap beside their bottom plates |
+| output buffers | sf_buffer_lp, _bp, _hp | 63 × 158, 78 × 158 | each follower above its sink, with its cascode beside it |
+| range hold | range_hold | 47 × 159 | the node device of each comparator between its two reference units, each mirror diode beside its mirror device |
+| top level | donquad | 882 × 933 | the VDTAs mirrored about the DAC's axis |
 
-The VDTA measures 150,674 µm² (415 µm by 363 µm). Magic extracts 355 MOS and
-9,878 fF of wiring capacitance from it, most of it on the squarers' own
-nodes, and the merged netlist holds 78 MOS with the same wiring. The trim DAC,
-the capacitor banks, the range hold, the output buffers and the top level are
-simulated from their schematics, with estimated wire loads on the top-level
-nets.
+Each configuration holds the rows below on its extracted netlist at tt, slow_cold and fast_cold (the top level at tt), with the project's own limits, and the tie distance (LU.b) and wide-line spacing of the project's rule script at zero violations on every drawn cell.
 
-The planted faults were caught in the run of section 4. With bits 4 and 5 of
-the trim DAC exchanged fo_trimmed_low fails, with the range inverter left out
-range_ratio fails, with the buffer sink's power-down switch on the wrong rail
-the power-down current fails, with the range hold bypassed
-range_change_departure fails, and with one tail unit of the transconductor
-left unconnected in the layout LVS of the VDTA fails.
+| Configuration | Row | Limit | tt | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| signoff/trim_dac.toml | ib_inl (unit) | ≤ 0.1 | 0.00011 | 0.00017 | 0.00015 |
+| signoff/trim_dac.toml | ib_dnl (unit) | ≤ 0.1 | 0.00010 | 0.00013 | 0.00017 |
+| signoff/cap_pair.toml | cap_pair_residual (fF) | ≤ 60 | 58.5 | 57.4 | 58.7 |
+| signoff/sf_buffer.toml | gain_lp, gain_bp, gain_hp (dB) | ≥ -2 | -1.53 to -1.54 | -1.53 to -1.55 | -1.46 to -1.47 |
+| signoff/sf_buffer.toml | pole_lp (MHz) | ≥ 60 | 81.2 | 95.1 | 96.8 |
+| signoff/sf_buffer.toml | pole_bp (MHz) | ≥ 135, ≥ 181 at fast_cold | 170 | 193 | 197 |
+| signoff/sf_buffer.toml | pole_hp (MHz) | ≥ 60 | 71.7 | 82.0 | 83.9 |
+| signoff/range_hold.toml | release_delay (µs) | ≤ 2 | 0.37 | 1.05 | 0.22 |
+| signoff/vdta.toml | gm_linearity_vdta (%) | ≤ 10 | 5.65 | 5.76 | 6.52 |
+| signoff/macro.toml | fo_trimmed_low_macro, fo_trimmed_high_macro (%) | ±2 | -0.76, +0.56 | | |
+| signoff/macro.toml | q_low_macro, q_high_macro | 0.85 to 1.15 | 0.996, 0.997 | | |
+
+![The drawn top level](donquad_layout.png)
+
+The upper row holds the two VDTAs, VDTA1 mirrored, with a 24 µm gap between them; the lower row holds the trim DAC on the axis, the capacitor banks, the range hold and the Q-centring capacitor on its left and the three buffers and the load of VDTA1's unused x+ on its right. The blocks meet in two routing channels of Metal3 tracks with Metal4 drops. The filter nodes run between grounded tracks, the outputs lp, bp and hp leave on their own tracks to the right edge, away from the code, range and pd lines, which enter at the left edge. The supply rings are Metal1 and Metal2, vss outside. The pins are listed in section 2; in, vcm, iref, code0 to code5, range and pd are on Metal3 at the left edge, lp, bp and hp on Metal3 at the right edge, vss on the Metal2 ring and vdd on Metal3 at the bottom edge. About two fifths of the lower row, beside and below the smaller blocks, is empty, because the trim DAC sets its height.
+
+The IP is handed over as GDS and LEF (`make macro` writes build/gds/donquad.gds and build/lef/donquad.lef; the LEF passes the sign-off tool's lef check), the netlists in cells/, the model of section 11, this datasheet and the xschem symbol xschem/donquad.sym, whose pins a test checks against cells/donquad.spice.
+
+Every figure of section 4 comes from the filter benches of signoff/donquad.toml, which simulate the blocks as extracted, with their parallel fingers merged, and the top level's own wiring, which Magic extracts from the top cell without its blocks. The wiring adds 90 fF to hp_core, 108 fF to bp_core, 120 fF to lp_core and 39 fF to in. The top level's own rows come from the whole top level extracted flat. An operating point and an AC sweep of the flat extracted top level take 5.5 s at tt on one core (the note Layout: the drawn top level, section 3).
+
+The planted faults were caught in the same run. {FAULTS}
 
 ## 13 Limitations
 
@@ -536,10 +548,12 @@ The following points are open or reported.
 |---|---|
 | dynamic range | 50.4 to 52.6 dB in the model against the 55 dB stretch row, after three attempts. The pairs and the PMOS loads set the noise in about equal parts, and more capacitance with more current is closed by the power row. The row is a stretch row and is printed unmet. |
 | power | 10.27 mW at tt and code 63 against 12 mW, and 11.67 mW at fast_cold and 3.6 V. The tracking loop planned next adds about 1.35 mW. |
-| nominal trimmed fo | Within ±0.75 % at every crossing and in the high range at every corner, but -0.83 % (tt), +0.82 % (slow_cold) and -0.95 % (fast_cold) in the low range, where the target falls near the middle between two codes and one DAC step is 1.7 to 2.2 % of fo (section 10). The worst mismatch sample is -1.57 % in the run of section 4 and was -1.58 % over seeds 1 to 3 at slow_hot and fast_cold on commit d10ef23. |
+| nominal trimmed fo | In the CI run of section 4 the trimmed fo is within ±0.75 % at tt and slow_hot, but -0.90 % at fast_cold in the low range and +0.80 % at slow_cold in the high range, at the nearest code, where one DAC step is 1.7 to 2.2 % of fo. The worst mismatch sample is -1.49 % in that run. The trim table of section 10 and the crossings are from the run of commit e749b6f, before the whole filter was drawn. |
 | temperature drift | +13.6 % at -40 C and -11.2 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
 | untrimmed spread | fo at code 32 spans 3.89 to 6.70 MHz over the corners, so every part must be trimmed. |
 | range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. |
-| model | The model's largest fo error over all codes is 0.59 to 1.24 % over the corners, the model reading high, against 0.25 to 1.01 % in the second cut; the rise came with the smaller followers and the range hold and was not isolated. |
-| bank residual | The switched-off half of each bank left 63.7 to 64.9 fF at the crossings against the 60 fF of the crossing configuration's own row, which was set for the first cut's smaller bank (`signoff sim signoff/crossings/crossings.toml cap_bank_block`, commit e749b6f). The range ratio there is 1.979 to 1.985 (range bench, same commit). |
-| layout | Only the VDTA is drawn. The trim DAC, capacitor banks, range hold, buffers and top-level wiring are simulated from their schematics with estimated wire loads. |
+| model | The model's largest fo error over all codes is 0.50 to 1.25 % over the corners in the CI run of section 4, the model reading high; the table of section 11 is from the run of commit e749b6f. |
+| bank residual | The drawn banks leave 57.4 to 58.7 fF on a switched-off half against 60 fF (section 12), a margin of about 1.3 fF. |
+| layout | Every block and the top level are drawn. About two fifths of the lower row is empty, because the trim DAC is taller than the blocks beside it. The crossing runs and the plots of section 9 were last made before the whole filter was drawn (commit e749b6f). |
+| operating point at -40 C | Every run without a noise analysis uses ngspice's KLU solver, which factors the drawn filter's matrix about twenty times faster than Sparse at -40 C. At slow_cold its operating point is found only by ngspice's transient fallback after gmin and source stepping fail, which the sign-off tool notes for the range and response benches; an AC run at code 24 gave the same peak to seven digits under both solvers (the note Layout: the drawn top level, section 3). |
+| range hold window | The comparators' pairs run in moderate inversion, so a node more than 100 mV below vcm can still release the hold at tt and fast_cold, against the 60 mV planned, and the release comes 0.22 µs after a clean arrival at fast_cold, about the length of the overshoot it was meant to outlast (note Range hold: the drawn cell). The range-change rows are met at every corner. |
