@@ -35,7 +35,7 @@ FIXED_READINGS = (("bank_low", "-i(vbank_low)"), ("bank_high", "-i(vbank_high)")
                   ("bp_buffer_gain", "v(buffer_bp_out)"), ("hp_buffer_in", "-i(vbuffer_hp)"))
 NOISE_OUTPUTS = ("z", "xp", "xn", "sum")
 
-# One sweep for each code: at -40 C every AC run of the drawn filter starts
+# One sweep for each code: at slow_cold every AC run of the drawn filter starts
 # with an operating point of about 10 s, which a second, finer sweep would
 # repeat. The codes of each range are split over SWEEP_RUNS ngspice runs.
 CODE_SWEEP = "ac dec 50 1meg 40meg"
