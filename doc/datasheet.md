@@ -554,6 +554,6 @@ The following points are open or reported.
 | range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. |
 | model | The model's largest fo error over all codes is 0.50 to 1.25 % over the corners in the CI run of section 4, the model reading high; the table of section 11 is from the run of commit e749b6f. |
 | bank residual | The drawn banks leave 57.4 to 58.7 fF on a switched-off half against 60 fF (section 12), a margin of about 1.3 fF. |
-| layout | Every block and the top level are drawn. About two fifths of the lower row is empty, because the trim DAC is taller than the blocks beside it. The crossing runs and the plots of section 9 were last made before the whole filter was drawn (commit e749b6f). |
+| layout | Every block and the top level are drawn. About two fifths of the lower row is empty, because the trim DAC is taller than the blocks beside it. The plots of section 9 are from the CI run of section 4 and from `make crossings-trim` on the same circuits; the crossing figures of sections 6 and 10 were last run before the whole filter was drawn (commit e749b6f). |
 | operating point at -40 C | Every run without a noise analysis uses ngspice's KLU solver, which factors the drawn filter's matrix about twenty times faster than Sparse at -40 C. At slow_cold its operating point is found only by ngspice's transient fallback after gmin and source stepping fail, which the sign-off tool notes for the range and response benches; an AC run at code 24 gave the same peak to seven digits under both solvers (the note Layout: the drawn top level, section 3). |
 | range hold window | The comparators' pairs run in moderate inversion, so a node more than 100 mV below vcm can still release the hold at tt and fast_cold, against the 60 mV planned, and the release comes 0.22 µs after a clean arrival at fast_cold, about the length of the overshoot it was meant to outlast (note Range hold: the drawn cell). The range-change rows are met at every corner. |
