@@ -329,3 +329,9 @@ so V1, V2 and V4 have no bench so far. The table below lists the cases.
        after pd falls.
      - range_change_departure and range_change_recovery at every corner;
        the planted fault that removes the hold.
+   * - V6
+     - Runs with 20 and 100 µs supply ramps: the hold ends before vdd is
+       up, and a range fall 1 µs later fails range_change_departure.
+     - minor
+     - None in the circuit. The datasheet states the 1 µs ramp.
+     - Not built.

@@ -89,11 +89,16 @@ Mismatch rows give the range over 10 samples of seed 1.
 | range_change_departure (mV), own row | ≤ 60 | 9.11 | 11.4 | 5.76 | 10.9 | extracted filter | met |
 | range_change_recovery (µs), own row | ≤ 2 | 0.150 | 0.180 | 0.0800 | 0.130 | extracted filter | met |
 
+At slow_cold and slow_hot the step of the stability testbench comes at 4 µs,
+about when the range hold releases there (datasheet section 6), before the
+filter has settled, so those two figures read low against a settled filter.
+
 All 19 binding rows of the specification and every row of the project's own
-are met at every corner on the extracted filter. The stretch row
-dynamic_range reads 50.5 to 52.6 dB in the model against 55 dB after three
-attempts (the note Noise: dynamic range short of the stretch row, in
-doc/notes) and is printed unmet. The power at code 63 and tt is 10.27 mW,
+are met at every corner on the extracted filter after the 1 µs supply ramp.
+The row range_change_departure fails after a 20 µs or 100 µs ramp
+(datasheet section 6). The stretch row dynamic_range reads 50.5 to 52.6 dB
+in the model against 55 dB after three attempts (the note Noise: dynamic
+range short of the stretch row, in doc/notes) and is printed unmet. The power at code 63 and tt is 10.27 mW,
 under the 10.4 mW that "Donquad architecture", section 7.3, sets to leave
 room for the tracking loop, and 11.67 mW at fast_cold and 3.6 V. Against the
 run of commit e749b6f, with only the VDTA extracted, the supply rejection at
@@ -159,7 +164,7 @@ The top level (cells/donquad.spice) has the pins below.
 | in | input | signal, DC level at vcm, driven through 1 kΩ |
 | lp, bp, hp | output | buffered outputs, each loaded with 2 pF, DC level near 0.8 V at tt |
 | code0 to code5 | input | trim code, IB = (42 + code)·0.5 µA, static CMOS levels |
-| range | input | 0 low range (8.3 pF a bank), 1 high range (3.9 pF); the filter stays in the low range after the supply ramp and after pd falls until bp and lp settle |
+| range | input | 0 low range (8.3 pF a bank), 1 high range (3.9 pF); the filter stays in the low range after the supply ramp and after pd falls until bp and lp settle (after a slow supply ramp the hold can end early, datasheet section 6) |
 | pd | input | 1 power-down, 0 operation, static CMOS level |
 
 

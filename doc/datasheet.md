@@ -72,6 +72,7 @@ those of every testbench.
 | input source | 1 kΩ, DC level at vcm, 100 mVpp largest signal for the specification's rows |
 | output loads | 2 pF on each of lp, bp and hp |
 | code, range and pd | static, driven through 1 kΩ with 1 ns edges |
+| supply ramp | 1 µs, with vcm and iref rising with vdd (section 6 for slower ramps) |
 
 The sign-off corners are listed below. Passives (resistors, MIM capacitors)
 follow the transistors at each corner. The four crossings of the passives
@@ -146,9 +147,14 @@ project's additions to the specification's limits.
 | range_change_departure (mV), own row | ≤ 60 | 9.11 | 11.4 | 5.76 | 10.9 | extracted filter | met |
 | range_change_recovery (µs), own row | ≤ 2 | 0.150 | 0.180 | 0.0800 | 0.130 | extracted filter | met |
 
+At slow_cold and slow_hot the step of the stability testbench comes at 4 µs,
+about when the range hold releases there (section 6), before the filter has
+settled, so those two figures read low against a settled filter.
+
 The specification's 19 binding rows and every own row are met at every
-corner. The stretch row dynamic_range reads 50.4 to 52.6 dB against 55 dB and
-is printed unmet (section 13).
+corner after the 1 µs supply ramp. The row range_change_departure fails after
+a 20 µs or 100 µs ramp (section 6). The stretch row dynamic_range reads 50.4
+to 52.6 dB against 55 dB and is printed unmet (section 13).
 
 The supply power at code 63, the largest, is printed at every corner by the
 row power_corners. It is 10.27 mW at tt and largest at fast_cold, 11.67 mW at
@@ -216,8 +222,14 @@ while its node lies above vcm less the window and discharges it while the
 node lies below, so the hold ends once both nodes have stayed in the window
 for about 1 µs, or, with a signal on them, once each spends more than half of
 its period there. The hold starts with the supply ramp and again with
-every rise of pd, and it ends on the nodes themselves, not on a time. Until
-it ends the filter runs in the low range. Once released, the comparators that
+every rise of pd, and it ends on the nodes themselves, not on a time. The
+hold does not wait for the supply or vcm to reach their levels. With a supply
+ramp of some tens of µs it can end during the ramp, the switched plates then
+rise with bp and lp, and a range change before their leakers have discharged
+them steps bp and lp by far more than after a 1 µs ramp. After a 20 µs or a
+100 µs ramp at tt, with range falling 1 µs after it, range_change_departure
+fails. The figures of this section are for the 1 µs ramp. Until the hold
+ends the filter runs in the low range. Once released, the comparators that
 sense the nodes are switched off, and only the signal itself sits on an open
 plate, so a range change steps bp and lp by up to about half the change of
 the signal since the release.
@@ -362,7 +374,7 @@ commit e749b6f). The DC level of lp moves by +0.05 mV between 4 and 40 µs
 after the supply ramp in the high range (+0.57 mV at slow_cold, +0.64 mV at
 slow_hot and -0.02 mV at fast_cold, same command), against 1.57 mV before the
 range hold of section 6, which keeps the switched bottom plates at vss while
-the nodes rise.
+the nodes rise after a 1 µs ramp.
 
 The output noise density at lp, trimmed to 4.5 MHz at tt, on the transistors
 and in the model, with its integral from 10 kHz:
@@ -551,7 +563,7 @@ The following points are open or reported.
 | nominal trimmed fo | In the CI run of section 4 the trimmed fo is within ±0.75 % at tt and slow_hot, but -0.90 % at fast_cold in the low range and +0.80 % at slow_cold in the high range, at the nearest code, where one DAC step is 1.7 to 2.2 % of fo. The worst mismatch sample is -1.49 % in that run. The trim table of section 10 and the crossings are from the run of commit e749b6f, before the whole filter was drawn. |
 | temperature drift | +13.6 % at -40 C and -11.2 % at 85 C after a trim at 27 C. An IA that tracks mobility would shrink it. |
 | untrimmed spread | fo at code 32 spans 3.89 to 6.70 MHz over the corners, so every part must be trimmed. |
-| range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. |
+| range hold | The filter runs in the low range until bp and lp settle after the supply ramp and after pd falls, 2.3 to 4.2 µs with 100 mVpp on in and up to 5.6 µs with the larger tones of section 6. A signal that is not symmetric about vcm, or a node held outside the window, can keep it there, as the hold has no time-out. A range change with a signal present steps bp and lp by up to half the change of the signal since the release. After a supply ramp of tens of µs the hold can end before the supply is up, and a range change within a few leaker time constants then fails range_change_departure (section 6). |
 | model | The model's largest fo error over all codes is 0.50 to 1.25 % over the corners in the CI run of section 4, the model reading high; the table of section 11 is from the run of commit e749b6f. |
 | bank residual | The drawn banks leave 57.4 to 58.7 fF on a switched-off half against 60 fF (section 12), a margin of about 1.3 fF. |
 | layout | Every block and the top level are drawn. About two fifths of the lower row is empty, because the trim DAC is taller than the blocks beside it. The plots of section 9 are from the CI run of section 4 and from `make crossings-trim` on the same circuits; the crossing figures of sections 6 and 10 were last run before the whole filter was drawn (commit e749b6f). |
